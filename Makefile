@@ -1,0 +1,62 @@
+# ==============================================================================
+# Makefile   netlists, benches and sign-off of manifold-booster
+# ==============================================================================
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES   := driver_stage power_stage bias_mirror envelope_detector
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+CONFIGS  := $(wildcard signoff/*.toml)
+BENCHES  := sparam stage tone compress idle powerup detector
+
+.PHONY: all netlist sim test tool-test signoff clean
+
+all: netlist
+
+# ------------------------------------------------------------------------------
+# Netlists from the schematics
+# ------------------------------------------------------------------------------
+# xschem exits 1 with no netlist when HOME has no .xschem folder, and runs that
+# start in the same second need an undo buffer of their own.
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Main benches at the typical corner
+# ------------------------------------------------------------------------------
+
+sim: netlist
+	@for bench in $(BENCHES); do \
+	    signoff sim signoff/booster.toml $$bench --corner tt > build/sim_$$bench.log 2>&1 \
+	        || { echo "bench $$bench failed, see build/sim_$$bench.log"; exit 1; }; \
+	done
+	@tclsh tools/results.tcl $(BENCHES:%=build/sim_%.log)
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+tool-test:
+	tclsh tests/gainboost.test
+
+signoff: netlist
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config | tee build/$$(basename $$config .toml).log; \
+	    tail -n 1 build/$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; \
+	echo; echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending; \
+	exit $$status
+
+test: netlist tool-test signoff
+
+clean:
+	rm -rf build

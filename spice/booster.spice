@@ -1,0 +1,138 @@
+* ==============================================================================
+* booster.spice   190 GHz two-stage boosted differential driver
+* ==============================================================================
+* Each half of the differential path is drawn out separately below, the p side
+* first. Lines are lumped_line sections at Q = 20 (190 GHz). Lines marked lead
+* stand for drawn wire inside the future core, 0.5 pH per um of RF wire.
+
+* ------------------------------------------------------------------------------
+* Driver stage with its leads and feeds
+* ------------------------------------------------------------------------------
+* The cross-coupling leads stay outside the core so that a stage can be
+* simulated with and without its parallel element.
+
+.subckt driver_core in_p in_n cross_p cross_n out_p out_n base_p base_n
++ coll_p coll_n emit_p emit_n bias vcc gnd
+xstage in_p in_n cin_p cin_n base_p base_n coll_p coll_n cout_p cout_n
++ out_p out_n cross_p cross_n emit_p emit_n tail bias gnd driver_stage
+
+* 37 pH base line sets X_in with the 26.5 fF series capacitor
+xbase_p   cin_p     base_p    lumped_line l=37.4p
+xbase_n   cin_n     base_n    lumped_line l=37.4p
+* collector leads
+xcoll_p   coll_p    cout_p    lumped_line l=3.25p
+xcoll_n   coll_n    cout_n    lumped_line l=3.25p
+* emitter leads
+xemit_p   emit_p    tail      lumped_line l=2p
+xemit_n   emit_n    tail      lumped_line l=2p
+* collector feeds, part of the output resonance
+xfeed_p   vcc       coll_p    lumped_line l=71.4p
+xfeed_n   vcc       coll_n    lumped_line l=71.4p
+.ends driver_core
+
+* ------------------------------------------------------------------------------
+* Power stage with its leads and feeds
+* ------------------------------------------------------------------------------
+
+.subckt power_core in_p in_n cross_p cross_n out_p out_n base_p base_n
++ coll_p coll_n emit_p emit_n bias vcc gnd
+xstage in_p in_n cin_p cin_n base_p base_n coll_p coll_n cout_p cout_n
++ out_p out_n cross_p cross_n emit_p emit_n tail bias gnd power_stage
+
+* base leads
+xbase_p   cin_p     base_p    lumped_line l=5p
+xbase_n   cin_n     base_n    lumped_line l=5p
+* collector leads
+xcoll_p   coll_p    cout_p    lumped_line l=3.57p
+xcoll_n   coll_n    cout_n    lumped_line l=3.57p
+* emitter leads
+xemit_p   emit_p    tail      lumped_line l=2p
+xemit_n   emit_n    tail      lumped_line l=2p
+* collector feeds
+xfeed_p   vcc       coll_p    lumped_line l=145.5p
+xfeed_n   vcc       coll_n    lumped_line l=145.5p
+.ends power_core
+
+.subckt booster in_p in_n out_p out_n det_p det_n iref vcc gnd
+
+* ------------------------------------------------------------------------------
+* Input network
+* ------------------------------------------------------------------------------
+* Shunt loss path: 154 ohm behind a tank that is open at 190 GHz, so the port
+* sees a resistor away from the band and mu holds down to 1 GHz.
+xrin_p    in_p      tin_p     gnd  rppd w=2e-6 l=0.92e-6 m=1 b=0
+xltin_p   tin_p     gnd       lumped_line l=227p
+xctin_p   tin_p     gnd       cap_cmim w=1.38e-6 l=1.38e-6 m=1
+xlpin_p   in_p      gnd       lumped_line l=538p
+xlsin_p   in_p      din_p     lumped_line l=3p
+xcpin_p   din_p     gnd       cap_cmim w=1.21e-6 l=1.21e-6 m=1
+
+xrin_n    in_n      tin_n     gnd  rppd w=2e-6 l=0.92e-6 m=1 b=0
+xltin_n   tin_n     gnd       lumped_line l=227p
+xctin_n   tin_n     gnd       cap_cmim w=1.38e-6 l=1.38e-6 m=1
+xlpin_n   in_n      gnd       lumped_line l=538p
+xlsin_n   in_n      din_n     lumped_line l=3p
+xcpin_n   din_n     gnd       cap_cmim w=1.21e-6 l=1.21e-6 m=1
+
+* ------------------------------------------------------------------------------
+* Driver stage
+* ------------------------------------------------------------------------------
+xdriver din_p din_n dcross_p dcross_n dout_p dout_n dbase_p dbase_n
++ dcoll_p dcoll_n demit_p demit_n bias_driver vcc gnd driver_core
+
+* cross-coupling leads
+xldx_p    dcross_p  dout_p    lumped_line l=5p
+xldx_n    dcross_n  dout_n    lumped_line l=5p
+
+* ------------------------------------------------------------------------------
+* Interstage network
+* ------------------------------------------------------------------------------
+* The loss path here also keeps any loop through the two stages lossy.
+xrmid_p   dout_p    tmid_p    gnd  rppd w=4e-6 l=0.78e-6 m=1 b=0
+xltmid_p  tmid_p    gnd       lumped_line l=262p
+xctmid_p  tmid_p    gnd       cap_cmim w=1.28e-6 l=1.28e-6 m=1
+xlpmid_p  dout_p    gnd       lumped_line l=317p
+xlsmid_p  dout_p    pin_p     lumped_line l=76.4p
+
+xrmid_n   dout_n    tmid_n    gnd  rppd w=4e-6 l=0.78e-6 m=1 b=0
+xltmid_n  tmid_n    gnd       lumped_line l=262p
+xctmid_n  tmid_n    gnd       cap_cmim w=1.28e-6 l=1.28e-6 m=1
+xlpmid_n  dout_n    gnd       lumped_line l=317p
+xlsmid_n  dout_n    pin_n     lumped_line l=76.4p
+
+* ------------------------------------------------------------------------------
+* Power stage
+* ------------------------------------------------------------------------------
+xpower pin_p pin_n pcross_p pcross_n pout_p pout_n pbase_p pbase_n
++ pcoll_p pcoll_n pemit_p pemit_n bias_power vcc gnd power_core
+
+* cross-coupling leads
+xlpx_p    pcross_p  pout_p    lumped_line l=5p
+xlpx_n    pcross_n  pout_n    lumped_line l=5p
+
+* ------------------------------------------------------------------------------
+* Output network
+* ------------------------------------------------------------------------------
+xlpout_p  pout_p    gnd       lumped_line l=78.5p
+xlsout_p  pout_p    out_p     lumped_line l=80.4p
+xrout_p   out_p     tout_p    gnd  rppd w=2e-6 l=1.71e-6 m=1 b=0
+xltout_p  tout_p    gnd       lumped_line l=291p
+xctout_p  tout_p    gnd       cap_cmim w=1.21e-6 l=1.21e-6 m=1
+
+xlpout_n  pout_n    gnd       lumped_line l=78.5p
+xlsout_n  pout_n    out_n     lumped_line l=80.4p
+xrout_n   out_n     tout_n    gnd  rppd w=2e-6 l=1.71e-6 m=1 b=0
+xltout_n  tout_n    gnd       lumped_line l=291p
+xctout_n  tout_n    gnd       cap_cmim w=1.21e-6 l=1.21e-6 m=1
+
+* ------------------------------------------------------------------------------
+* Bias, detector and supply
+* ------------------------------------------------------------------------------
+xbias iref bias_driver bias_power bias_detector vcc gnd bias_mirror
+xdetector out_p out_n det_p det_n bias_detector vcc gnd envelope_detector
+
+* 1 pF decoupling damped by 2.7 ohm so that it cannot ring with the feed lines
+xcdec     vcc       vdec      cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xrdec     vdec      gnd       gnd  rsil w=10e-6 l=2.6e-6 m=1 b=0
+
+.ends booster

@@ -1,0 +1,95 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {power_stage   boosted common-emitter output pair} -440 -720 0 0 0.4 0.4 {}
+T {ports} -440 -660 0 0 0.3 0.3 {}
+C {iopin.sym} -420 -620 0 0 {name=p1 lab=in_p}
+C {iopin.sym} -420 -600 0 0 {name=p2 lab=in_n}
+C {iopin.sym} -420 -580 0 0 {name=p3 lab=cin_p}
+C {iopin.sym} -420 -560 0 0 {name=p4 lab=cin_n}
+C {iopin.sym} -420 -540 0 0 {name=p5 lab=base_p}
+C {iopin.sym} -420 -520 0 0 {name=p6 lab=base_n}
+C {iopin.sym} -420 -500 0 0 {name=p7 lab=coll_p}
+C {iopin.sym} -420 -480 0 0 {name=p8 lab=coll_n}
+C {iopin.sym} -420 -460 0 0 {name=p9 lab=cout_p}
+C {iopin.sym} -420 -440 0 0 {name=p10 lab=cout_n}
+C {iopin.sym} -420 -420 0 0 {name=p11 lab=out_p}
+C {iopin.sym} -420 -400 0 0 {name=p12 lab=out_n}
+C {iopin.sym} -420 -380 0 0 {name=p13 lab=cross_p}
+C {iopin.sym} -420 -360 0 0 {name=p14 lab=cross_n}
+C {iopin.sym} -420 -340 0 0 {name=p15 lab=emit_p}
+C {iopin.sym} -420 -320 0 0 {name=p16 lab=emit_n}
+C {iopin.sym} -420 -300 0 0 {name=p17 lab=tail}
+C {iopin.sym} -420 -280 0 0 {name=p18 lab=bias}
+C {iopin.sym} -420 -260 0 0 {name=p19 lab=gnd}
+T {pair, Nx=4 at 6 mA each, 1.5 mA per unit where U is within 0.3 dB of its peak} 0 -660 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 0 -580 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 20 -610 0 1 {name=l1 lab=coll_p}
+C {lab_pin.sym} -20 -580 0 0 {name=l2 lab=base_p}
+C {lab_pin.sym} 20 -550 0 1 {name=l3 lab=emit_p}
+C {lab_pin.sym} 20 -580 0 1 {name=l4 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 200 -580 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 220 -610 0 1 {name=l5 lab=coll_n}
+C {lab_pin.sym} 180 -580 0 0 {name=l6 lab=base_n}
+C {lab_pin.sym} 220 -550 0 1 {name=l7 lab=emit_n}
+C {lab_pin.sym} 220 -580 0 1 {name=l8 lab=gnd}
+T {parallel element, 6.8 fF cross-coupled, K 1.36 at tt and 1.10 at ff_cold} 0 -480 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -420 0 0 {name=C1 model=cap_cmim w=2.08e-6 l=2.08e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -450 0 0 {name=l9 lab=in_p}
+C {lab_pin.sym} 0 -390 0 0 {name=l10 lab=cross_n}
+C {sg13g2_pr/cap_cmim.sym} 200 -420 0 0 {name=C2 model=cap_cmim w=2.08e-6 l=2.08e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 -450 0 0 {name=l11 lab=in_n}
+C {lab_pin.sym} 200 -390 0 0 {name=l12 lab=cross_p}
+T {series input element, 166 fF, a DC block that leaves the base lead as X_in} 0 -340 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -280 0 0 {name=C3 model=cap_cmim w=10.45e-6 l=10.45e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -310 0 0 {name=l13 lab=in_p}
+C {lab_pin.sym} 0 -250 0 0 {name=l14 lab=cin_p}
+C {sg13g2_pr/cap_cmim.sym} 200 -280 0 0 {name=C4 model=cap_cmim w=10.45e-6 l=10.45e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 -310 0 0 {name=l15 lab=in_n}
+C {lab_pin.sym} 200 -250 0 0 {name=l16 lab=cin_n}
+T {series output element, 46 fF with the collector lead, also the DC block} 0 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -140 0 0 {name=C5 model=cap_cmim w=5.49e-6 l=5.49e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -170 0 0 {name=l17 lab=cout_p}
+C {lab_pin.sym} 0 -110 0 0 {name=l18 lab=out_p}
+C {sg13g2_pr/cap_cmim.sym} 200 -140 0 0 {name=C6 model=cap_cmim w=5.49e-6 l=5.49e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 -170 0 0 {name=l19 lab=cout_n}
+C {lab_pin.sym} 200 -110 0 0 {name=l20 lab=out_n}
+T {tail, 16.7 ohm, 0.2 V at 12 mA. Kept compact because the substrate capacitance of a larger one made the common mode unstable near 156 GHz} 400 -660 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 400 -580 0 0 {name=R1 w=6e-6 l=13e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -610 0 0 {name=l21 lab=tail}
+C {lab_pin.sym} 400 -550 0 0 {name=l22 lab=gnd}
+T {base feeds, 2.2 kohm against a 30 ohm base, about 0.3 dB of loss} 400 -480 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 400 -420 0 0 {name=R2 w=0.5e-6 l=4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -450 0 0 {name=l23 lab=bias}
+C {lab_pin.sym} 400 -390 0 0 {name=l24 lab=base_p}
+C {sg13g2_pr/rppd.sym} 500 -420 0 0 {name=R3 w=0.5e-6 l=4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 -450 0 0 {name=l25 lab=bias}
+C {lab_pin.sym} 500 -390 0 0 {name=l26 lab=base_n}
+T {estimated wire load, 2 fF for about 20 um of top metal on each RF node} 400 -340 0 0 0.25 0.25 {}
+C {capa.sym} 400 -280 0 0 {name=C7 m=1 value=2f}
+C {lab_pin.sym} 400 -310 0 0 {name=l27 lab=in_p}
+C {lab_pin.sym} 400 -250 0 0 {name=l28 lab=gnd}
+C {capa.sym} 460 -280 0 0 {name=C8 m=1 value=2f}
+C {lab_pin.sym} 460 -310 0 0 {name=l29 lab=in_n}
+C {lab_pin.sym} 460 -250 0 0 {name=l30 lab=gnd}
+C {capa.sym} 520 -280 0 0 {name=C9 m=1 value=2f}
+C {lab_pin.sym} 520 -310 0 0 {name=l31 lab=base_p}
+C {lab_pin.sym} 520 -250 0 0 {name=l32 lab=gnd}
+C {capa.sym} 580 -280 0 0 {name=C10 m=1 value=2f}
+C {lab_pin.sym} 580 -310 0 0 {name=l33 lab=base_n}
+C {lab_pin.sym} 580 -250 0 0 {name=l34 lab=gnd}
+C {capa.sym} 400 -180 0 0 {name=C11 m=1 value=2f}
+C {lab_pin.sym} 400 -210 0 0 {name=l35 lab=coll_p}
+C {lab_pin.sym} 400 -150 0 0 {name=l36 lab=gnd}
+C {capa.sym} 460 -180 0 0 {name=C12 m=1 value=2f}
+C {lab_pin.sym} 460 -210 0 0 {name=l37 lab=coll_n}
+C {lab_pin.sym} 460 -150 0 0 {name=l38 lab=gnd}
+C {capa.sym} 520 -180 0 0 {name=C13 m=1 value=2f}
+C {lab_pin.sym} 520 -210 0 0 {name=l39 lab=out_p}
+C {lab_pin.sym} 520 -150 0 0 {name=l40 lab=gnd}
+C {capa.sym} 580 -180 0 0 {name=C14 m=1 value=2f}
+C {lab_pin.sym} 580 -210 0 0 {name=l41 lab=out_n}
+C {lab_pin.sym} 580 -150 0 0 {name=l42 lab=gnd}
