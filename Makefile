@@ -9,9 +9,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES   := driver_stage power_stage bias_mirror envelope_detector
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
-BENCHES  := sparam stage tone compress idle powerup detector
+BENCHES  := sparam stage driver tone compress idle powerup detector
 
-.PHONY: all netlist sim test tool-test signoff clean
+.PHONY: all netlist sim test tool-test signoff unstable clean
 
 all: netlist
 
@@ -34,10 +34,10 @@ build/netlist/%.spice: xschem/%.sch
 
 sim: netlist
 	@for bench in $(BENCHES); do \
-	    signoff sim signoff/booster.toml $$bench --corner tt > build/sim_$$bench.log 2>&1 \
+	    signoff sim signoff/booster.toml $$bench --corner tt --samples 0 > build/sim_$$bench.log 2>&1 \
 	        || { echo "bench $$bench failed, see build/sim_$$bench.log"; exit 1; }; \
+	    grep -E "^($$bench tt:|row )" build/sim_$$bench.log; \
 	done
-	@tclsh tools/results.tcl $(BENCHES:%=build/sim_%.log)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -57,6 +57,18 @@ signoff: netlist
 	exit $$status
 
 test: netlist tool-test signoff
+
+# ------------------------------------------------------------------------------
+# Recorded runs, too long or too special for CI
+# ------------------------------------------------------------------------------
+# unstable: both stages with doubled cross-coupling capacitors, in a copy of
+# the tree, to show that the powerup bench catches an oscillating amplifier.
+
+unstable:
+	rm -rf build/unstable && mkdir -p build/unstable
+	tar -c --exclude=./build --exclude=./.git . | tar -x -C build/unstable
+	cd build/unstable && patch -p1 < tests/cases/cross_doubled.patch && $(MAKE) netlist
+	cd build/unstable && signoff sim signoff/booster.toml powerup --corner tt --samples 0
 
 clean:
 	rm -rf build
