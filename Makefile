@@ -62,13 +62,17 @@ test: netlist tool-test signoff
 # Recorded runs, too long or too special for CI
 # ------------------------------------------------------------------------------
 # unstable: both stages with doubled cross-coupling capacitors, in a copy of
-# the tree, to show that the powerup bench catches an oscillating amplifier.
+# the tree. The powerup bench must miss its ringing row there, so the target
+# succeeds only when the oscillation is caught.
 
 unstable:
 	rm -rf build/unstable && mkdir -p build/unstable
 	tar -c --exclude=./build --exclude=./.git . | tar -x -C build/unstable
 	cd build/unstable && patch -p1 < tests/cases/cross_doubled.patch && $(MAKE) netlist
-	cd build/unstable && signoff sim signoff/booster.toml powerup --corner tt --samples 0
+	-cd build/unstable && signoff sim signoff/booster.toml powerup --corner tt --samples 0 \
+	    > ../unstable_powerup.log 2>&1
+	@grep -E "^(powerup tt:|row )" build/unstable_powerup.log
+	@grep -q "^row ringing_differential, missed" build/unstable_powerup.log
 
 clean:
 	rm -rf build

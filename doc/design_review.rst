@@ -220,3 +220,128 @@ that, and the device itself a factor of 1.9. The corner closure must add a
 bias that raises gm at ss_hot and lowers it at ff_cold, or accept a lower K
 window with more margin taken from the ff_cold gain. This is the input to the
 next step of the work, and every corner row that it touches stays pending.
+
+3 Bias at every corner
+----------------------
+
+The table below was made with ``signoff sim signoff/booster.toml idle
+--corner C``. Currents are per side, from the drop across each collector feed,
+averaged from 35 to 40 ns of a transient after a 1 ns supply and reference
+ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Driver (mA)
+     - Power stage (mA)
+     - v(iref) (V)
+     - Supply power (mW)
+   * - tt
+     - 5.03
+     - 5.96
+     - 1.125
+     - 27.6
+   * - ss_hot
+     - 5.00
+     - 5.96
+     - 1.217
+     - 26.3
+   * - ss_cold
+     - 5.03
+     - 5.96
+     - 1.180
+     - 26.3
+   * - ff_cold
+     - 4.95
+     - 5.87
+     - 1.069
+     - 28.4
+
+Every stage current is within 2 percent of its target (5 and 6 mA). The
+reference pin needs 1.22 V of compliance at ss_hot and 1.18 V at ss_cold,
+above the 1.14 V supply of those corners, because a power stage base sits at
+a Vbe of 0.95 V plus the 0.19 V tail drop, and the base-current balance adds
+its own drop. The plan expected 1.0 to 1.06 V. The reference source must
+therefore come from a rail at least 0.1 V above vcc, or the tail drop must
+fall in the corner closure. This is open.
+
+4 Large signal and load
+-----------------------
+
+The compress bench (``signoff sim signoff/booster.toml compress --corner C``)
+gave the figures below. The 1 dB points are output powers, and the driver's is
+the power delivered into the power stage input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output 1 dB point (dBm)
+     - Driver 1 dB point (dBm)
+     - Peak Vce (V)
+     - Saturated output (dBm)
+   * - tt
+     - +1.20
+     - +0.90
+     - 1.42
+     - +3.67
+   * - ss_hot
+     - -4.45
+     - -2.70
+     - 1.08
+     - +0.28
+   * - ss_cold
+     - -0.31
+     - -0.46
+     - 1.31
+     - +2.11
+   * - ff_cold
+     - +3.73
+     - +2.05
+     - 1.67
+     - +5.81
+
+The driver compresses at about the same drive as the power stage, not 3 dB
+later as the plan asked (DR4). Peak Vce at ff_cold is 1.67 V, above the 1.5 V
+limit (DR5), because the ff_cold gain drives the power stage further into
+compression before the 1 dB point. Both stay open for the corner closure.
+
+The load sweep (``signoff sim signoff/booster.toml loadsweep --corner tt``)
+varies the differential load of the whole amplifier. Small-signal gain is
+highest near the 100 ohm load that the networks were designed for, and the
+output power at +2 dBm of drive rises with the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load (ohm)
+     - Small-signal gain (dB)
+     - Output at +2 dBm drive (dBm)
+   * - 50
+     - 11.40
+     - 2.52
+   * - 70
+     - 11.82
+     - 3.17
+   * - 100
+     - 11.99
+     - 3.63
+   * - 140
+     - 11.90
+     - 3.81
+
+5 Stability in the time domain
+------------------------------
+
+The powerup bench held ringing below 1e-7 mV (differential) and 1e-6 mV
+(common mode) at every corner in ``signoff run signoff/booster.toml``, after
+kicks that moved the output by 88 to 176 mV. ``make unstable`` doubles every
+cross-coupled capacitor in a copy of the tree and runs the same bench at tt.
+There the output rang at 970 mV differential and 77 mV common mode over the
+last 2 ns, so the bench catches an oscillating amplifier.
+
+The common-mode mu of 0.02 at ff_cold did not show as ringing with the
+floating 100 ohm loads of the powerup bench. A potentially unstable common
+mode only oscillates with some terminations, so the sparam row, not the
+powerup bench, is the gate for it.
