@@ -55,6 +55,24 @@ with the least margin.
 | Detector slope, -10 to 0 dBm (stretch) | at least 2 mV/dB | 2.81 mV/dB | 2.28 mV/dB (ss_hot) | met |
 | Model S21 against transistors | within 1 dB | | | not built |
 
+The benches also print figures that no row judges. Their values at the
+typical corner, on the schematic, are below (`signoff sim
+signoff/booster.toml BENCH --corner tt`).
+
+| Bench | Figure | tt |
+|---|---|---|
+| stage | U of one bare npn13G2 (Nx=4), Gma of the embedded power stage | 6.60 dB, 8.71 dB |
+| stage | phase of A, K predicted by the gain tool against simulated | 178.3 deg, 1.385 against 1.400 |
+| stage | least K of the embedded power stage, 1 to 400 GHz | 0.69 at 27 GHz |
+| driver | boost, K and phase of A of the embedded driver stage | 1.19 dB, 1.26, 147.3 deg |
+| sparam | S22 and S12 worst in band, band edges | -10.5 dB, -31.4 dB, 160.8 to 203.8 GHz |
+| tone | output power at -20 dBm available | -7.99 dBm |
+| compress | driver 1 dB point, supply power at the 1 dB point | +0.90 dBm, 27.8 mW |
+| idle | collector current per side, driver and power stage | 5.03 mA, 5.96 mA |
+| idle | v(iref), supply current | 1.125 V, 22.0 mA |
+| powerup | kick, output excursion after it | 1 mA for 2 ps at 10 ns, 128 mV |
+| detector | det_p - det_n at -10 and 0 dBm output | 12.3 mV, 77.6 mV |
+
 Open rows and parts are listed in `signoff/pending`, which `make test` prints.
 The reasons behind the corner spread are in the Design review, section 2, and
 each design failure met on the way is in Design failures.
