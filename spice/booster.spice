@@ -4,6 +4,11 @@
 * Each half of the differential path is drawn out separately below, the p side
 * first. Lines are lumped_line sections at Q = 20 (190 GHz). Lines marked lead
 * stand for drawn wire inside the future core, 0.5 pH per um of RF wire.
+*
+* The stage capacitors, base lines, feeds and every network value below were
+* solved together for gain, input match, bandwidth and mu over the four
+* corners, with the stage K and boost as constraints (Design failures,
+* section 2), so none of them is a match for one stage alone.
 
 * ------------------------------------------------------------------------------
 * Driver stage with its leads and feeds

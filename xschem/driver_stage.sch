@@ -36,7 +36,7 @@ C {lab_pin.sym} 220 -610 0 1 {name=l5 lab=coll_n}
 C {lab_pin.sym} 180 -580 0 0 {name=l6 lab=base_n}
 C {lab_pin.sym} 220 -550 0 1 {name=l7 lab=emit_n}
 C {lab_pin.sym} 220 -580 0 1 {name=l8 lab=gnd}
-T {parallel element, 6.1 fF cross-coupled, K 1.30 at tt and 1.10 at ff_cold} 0 -480 0 0 0.25 0.25 {}
+T {parallel element, 6.1 fF cross-coupled, K 1.26 at tt in the driver bench, solved with the networks over four corners} 0 -480 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -420 0 0 {name=C1 model=cap_cmim w=1.96e-6 l=1.96e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -450 0 0 {name=l9 lab=in_p}
 C {lab_pin.sym} 0 -390 0 0 {name=l10 lab=cross_n}
@@ -61,7 +61,7 @@ T {tail, 19.7 ohm, 0.2 V at 10 mA. Kept compact because the substrate capacitanc
 C {sg13g2_pr/rsil.sym} 400 -580 0 0 {name=R1 w=6e-6 l=15.6e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -610 0 0 {name=l21 lab=tail}
 C {lab_pin.sym} 400 -550 0 0 {name=l22 lab=gnd}
-T {base feeds, 2.2 kohm against a 30 ohm base, about 0.3 dB of loss} 400 -480 0 0 0.25 0.25 {}
+T {base feeds, 2.2 kohm against a 30 ohm base, about 0.06 dB of loss} 400 -480 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 400 -420 0 0 {name=R2 w=0.5e-6 l=4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -450 0 0 {name=l23 lab=bias}
 C {lab_pin.sym} 400 -390 0 0 {name=l24 lab=base_p}
