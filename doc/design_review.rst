@@ -74,7 +74,7 @@ are from the schematic.
      - The capacitor spans the outer nodes, and every lead inside the loop
        is a lumped line at the SPICE level.
      - stage bench: predicted and simulated K within 0.025 and the phase of A
-       within 0.6 degrees at all four corners, with X_in of +15 ohm in the
+       within 0.6 degrees at all four corners, with X_in of +13 ohm in the
        driver
    * - DR8
      - A symmetric power-up never excites a differential oscillation.

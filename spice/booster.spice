@@ -30,7 +30,8 @@ xcoll_n   coll_n    cout_n    lumped_line l=3.25p
 * emitter leads
 xemit_p   emit_p    tail      lumped_line l=2p
 xemit_n   emit_n    tail      lumped_line l=2p
-* collector feeds, part of the output resonance
+* collector feeds, part of the output resonance. idle.sp takes the collector
+* current from the drop across their series R, so it repeats this L.
 xfeed_p   vcc       coll_p    lumped_line l=71.4p
 xfeed_n   vcc       coll_n    lumped_line l=71.4p
 .ends driver_core
@@ -53,7 +54,7 @@ xcoll_n   coll_n    cout_n    lumped_line l=3.57p
 * emitter leads
 xemit_p   emit_p    tail      lumped_line l=2p
 xemit_n   emit_n    tail      lumped_line l=2p
-* collector feeds
+* collector feeds, L repeated in idle.sp
 xfeed_p   vcc       coll_p    lumped_line l=145.5p
 xfeed_n   vcc       coll_n    lumped_line l=145.5p
 .ends power_core
@@ -97,6 +98,8 @@ xrmid_p   dout_p    tmid_p    gnd  rppd w=4e-6 l=0.78e-6 m=1 b=0
 xltmid_p  tmid_p    gnd       lumped_line l=262p
 xctmid_p  tmid_p    gnd       cap_cmim w=1.28e-6 l=1.28e-6 m=1
 xlpmid_p  dout_p    gnd       lumped_line l=317p
+* compress.sp reads the interstage current across this line's R and
+* repeats its L.
 xlsmid_p  dout_p    pin_p     lumped_line l=76.4p
 
 xrmid_n   dout_n    tmid_n    gnd  rppd w=4e-6 l=0.78e-6 m=1 b=0

@@ -43,7 +43,7 @@ C {lab_pin.sym} 0 -390 0 0 {name=l10 lab=cross_n}
 C {sg13g2_pr/cap_cmim.sym} 200 -420 0 0 {name=C2 model=cap_cmim w=1.96e-6 l=1.96e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -450 0 0 {name=l11 lab=in_n}
 C {lab_pin.sym} 200 -390 0 0 {name=l12 lab=cross_p}
-T {series input element, 26.5 fF, with the 37 pH base line a net X_in of +15 ohm} 0 -340 0 0 0.25 0.25 {}
+T {series input element, 26.5 fF, with the 37 pH base line a net X_in of +13 ohm} 0 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -280 0 0 {name=C3 model=cap_cmim w=4.15e-6 l=4.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -310 0 0 {name=l13 lab=in_p}
 C {lab_pin.sym} 0 -250 0 0 {name=l14 lab=cin_p}
