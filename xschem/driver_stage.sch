@@ -29,12 +29,12 @@ T {pair, Nx=4 at 5 mA each, sized for a 1 dB point 3 dB above the power stage dr
 C {sg13g2_pr/npn13G2.sym} 0 -580 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 20 -610 0 1 {name=l1 lab=coll_p}
 C {lab_pin.sym} -20 -580 0 0 {name=l2 lab=base_p}
-C {lab_pin.sym} 20 -550 0 1 {name=l3 lab=emit_p}
+C {lab_pin.sym} 20 -550 0 1 {name=l3 lab=e_p}
 C {lab_pin.sym} 20 -580 0 1 {name=l4 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 200 -580 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 220 -610 0 1 {name=l5 lab=coll_n}
 C {lab_pin.sym} 180 -580 0 0 {name=l6 lab=base_n}
-C {lab_pin.sym} 220 -550 0 1 {name=l7 lab=emit_n}
+C {lab_pin.sym} 220 -550 0 1 {name=l7 lab=e_n}
 C {lab_pin.sym} 220 -580 0 1 {name=l8 lab=gnd}
 T {parallel element, 6.1 fF cross-coupled, K 1.26 at tt in the driver bench, solved with the networks over four corners} 0 -480 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -420 0 0 {name=C1 model=cap_cmim w=1.96e-6 l=1.96e-6 m=1 spiceprefix=X}
@@ -93,3 +93,10 @@ C {lab_pin.sym} 520 -150 0 0 {name=l40 lab=gnd}
 C {capa.sym} 580 -180 0 0 {name=C14 m=1 value=2f}
 C {lab_pin.sym} 580 -210 0 0 {name=l41 lab=out_n}
 C {lab_pin.sym} 580 -150 0 0 {name=l42 lab=gnd}
+T {emitter degeneration, one rsil per emitter, placeholder value until the corner law is chosen} 700 -660 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 700 -580 0 0 {name=R4 w=10e-6 l=1e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -610 0 0 {name=l43 lab=e_p}
+C {lab_pin.sym} 700 -550 0 0 {name=l44 lab=emit_p}
+C {sg13g2_pr/rsil.sym} 800 -580 0 0 {name=R5 w=10e-6 l=1e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -610 0 0 {name=l45 lab=e_n}
+C {lab_pin.sym} 800 -550 0 0 {name=l46 lab=emit_n}
