@@ -22,18 +22,18 @@ xstage in_p in_n cin_p cin_n base_p base_n coll_p coll_n cout_p cout_n
 + out_p out_n cross_p cross_n emit_p emit_n tail bias gnd driver_stage
 
 * 37 pH base line sets X_in with the 26.5 fF series capacitor
-xbase_p   cin_p     base_p    lumped_line l=37.4p
-xbase_n   cin_n     base_n    lumped_line l=37.4p
+xdbase_p   cin_p     base_p    lumped_line l=37.4p
+xdbase_n   cin_n     base_n    lumped_line l=37.4p
 * collector leads
-xcoll_p   coll_p    cout_p    lumped_line l=3.25p
-xcoll_n   coll_n    cout_n    lumped_line l=3.25p
+xdcoll_p   coll_p    cout_p    lumped_line l=3.25p
+xdcoll_n   coll_n    cout_n    lumped_line l=3.25p
 * emitter leads
-xemit_p   emit_p    tail      lumped_line l=2p
-xemit_n   emit_n    tail      lumped_line l=2p
+xdemit_p   emit_p    tail      lumped_line l=2p
+xdemit_n   emit_n    tail      lumped_line l=2p
 * collector feeds, part of the output resonance. idle.sp takes the collector
 * current from the drop across their series R, so it repeats this L.
-xfeed_p   vcc       coll_p    lumped_line l=71.4p
-xfeed_n   vcc       coll_n    lumped_line l=71.4p
+xdfeed_p   vcc       coll_p    lumped_line l=71.4p
+xdfeed_n   vcc       coll_n    lumped_line l=71.4p
 .ends driver_core
 
 * ------------------------------------------------------------------------------
@@ -46,17 +46,17 @@ xstage in_p in_n cin_p cin_n base_p base_n coll_p coll_n cout_p cout_n
 + out_p out_n cross_p cross_n emit_p emit_n tail bias gnd power_stage
 
 * base leads
-xbase_p   cin_p     base_p    lumped_line l=5p
-xbase_n   cin_n     base_n    lumped_line l=5p
+xpbase_p   cin_p     base_p    lumped_line l=5p
+xpbase_n   cin_n     base_n    lumped_line l=5p
 * collector leads
-xcoll_p   coll_p    cout_p    lumped_line l=3.57p
-xcoll_n   coll_n    cout_n    lumped_line l=3.57p
+xpcoll_p   coll_p    cout_p    lumped_line l=3.57p
+xpcoll_n   coll_n    cout_n    lumped_line l=3.57p
 * emitter leads
-xemit_p   emit_p    tail      lumped_line l=2p
-xemit_n   emit_n    tail      lumped_line l=2p
+xpemit_p   emit_p    tail      lumped_line l=2p
+xpemit_n   emit_n    tail      lumped_line l=2p
 * collector feeds, L repeated in idle.sp
-xfeed_p   vcc       coll_p    lumped_line l=145.5p
-xfeed_n   vcc       coll_n    lumped_line l=145.5p
+xpfeed_p   vcc       coll_p    lumped_line l=145.5p
+xpfeed_n   vcc       coll_n    lumped_line l=145.5p
 .ends power_core
 
 .subckt booster in_p in_n out_p out_n det_p det_n iref vcc gnd

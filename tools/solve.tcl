@@ -1,0 +1,467 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# solve.tcl   embedding and networks solved over the four corners
+# ==============================================================================
+# Usage: tclsh tools/solve.tcl ?-rounds N? ?-write? ?-start FILE?
+#
+# Run from the project root after `make netlist`. Every round walks the design
+# values one at a time, tries each a step up and down, and keeps a move that
+# raises the merit. The merit is the least S21 at 190 GHz over the corners,
+# less penalties for every row that the run can see (mu in both modes, S11,
+# bandwidth, the K of both stages). Steps halve when a round keeps nothing.
+# -write puts the values back into the schematics and booster.spice, which is
+# how booster.spice is re-derived.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+proc fail {message} {
+    puts stderr "solve: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# ------------------------------------------------------------------------------
+# Design values
+# ------------------------------------------------------------------------------
+# name  file  instances  kind  low  high
+# kind line: l in pH. kind cap: square cap_cmim side in um. kind rppd: l in um
+# at the instance's own width. Each p and n pair moves together.
+
+set variables {
+    driver_cross   driver_stage  {C1 C2}             cap   1.0   6.0
+    driver_in      driver_stage  {C3 C4}             cap   2.0  14.0
+    driver_out     driver_stage  {C5 C6}             cap   1.5  10.0
+    driver_base    booster       {xdbase_p xdbase_n}   line  3     80
+    driver_feed    booster       {xdfeed_p xdfeed_n}   line  20   300
+    power_cross    power_stage   {C1 C2}             cap   1.0   6.0
+    power_in       power_stage   {C3 C4}             cap   2.0  14.0
+    power_out      power_stage   {C5 C6}             cap   1.5  10.0
+    power_feed     booster       {xpfeed_p xpfeed_n} line  20   400
+    input_shunt    booster       {xlpin_p xlpin_n}   line  60  1500
+    input_series   booster       {xlsin_p xlsin_n}   line  1    120
+    input_cap      booster       {xcpin_p xcpin_n}   cap   0.5   6.0
+    input_loss     booster       {xrin_p xrin_n}     rppd  0.3   6.0
+    middle_shunt   booster       {xlpmid_p xlpmid_n} line  40  1000
+    middle_series  booster       {xlsmid_p xlsmid_n} line  5    200
+    middle_loss    booster       {xrmid_p xrmid_n}   rppd  0.3   6.0
+    output_shunt   booster       {xlpout_p xlpout_n} line  20   600
+    output_series  booster       {xlsout_p xlsout_n} line  5    250
+    output_loss    booster       {xrout_p xrout_n}   rppd  0.3   8.0
+}
+
+set sources {
+    driver_stage  xschem/driver_stage.sch
+    power_stage   xschem/power_stage.sch
+    booster       spice/booster.spice
+}
+
+# ------------------------------------------------------------------------------
+# Corners from the locked limits
+# ------------------------------------------------------------------------------
+
+proc corners {} {
+    set text [read_text signoff/booster.limits.toml]
+    set result {}
+    foreach block [lrange [regexp -all -inline -indices {\[\[corner\]\]} $text] 0 end] {
+        set start [lindex $block 1]
+        set rest [string range $text [expr {$start + 1}] end]
+        regexp {^(.*?)(?:\n\[|$)} $rest -> body
+        set corner [dict create res typ cap typ hbt typ]
+        foreach line [split $body \n] {
+            if {[regexp {^\s*(\w+)\s*=\s*"?([^"#]*?)"?\s*(#.*)?$} $line -> key value]} {
+                dict set corner $key [string trim $value]
+            }
+        }
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                fail "a corner in signoff/booster.limits.toml has no $key"
+            }
+        }
+        lappend result $corner
+    }
+    if {[llength $result] == 0} {
+        fail "no corner in signoff/booster.limits.toml"
+    }
+    return $result
+}
+
+proc header {corner} {
+    global env
+    set models $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+    set process [dict get $corner process]
+    set text "* [dict get $corner name]\n"
+    append text ".lib $models/cornerMOSlv.lib mos_$process\n"
+    append text ".lib $models/cornerMOShv.lib mos_$process\n"
+    append text ".lib $models/cornerRES.lib res_[dict get $corner res]\n"
+    append text ".lib $models/cornerCAP.lib cap_[dict get $corner cap]\n"
+    append text ".lib $models/cornerHBT.lib hbt_[dict get $corner hbt]\n"
+    append text ".lib $models/cornerDIO.lib dio_tt\n"
+    append text ".option reltol=1e-4\n"
+    append text ".temp [dict get $corner temp]\n"
+    append text ".param vdd=[dict get $corner vdd]\n"
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+# Reading and writing values
+# ------------------------------------------------------------------------------
+# A line is found by its instance name: the first word in SPICE, name=NAME in
+# a schematic, where the netlist calls the same device XNAME.
+
+proc instance_pattern {kind file instance} {
+    if {$file eq "booster"} {
+        return "(?i)^$instance\\s"
+    }
+    if {$kind eq "netlist"} {
+        return "(?i)^X$instance\\s"
+    }
+    return "\\[format %c 123]name=$instance\\s"
+}
+
+proc get_value {text pattern kind} {
+    foreach line [split $text \n] {
+        if {![regexp $pattern $line]} {
+            continue
+        }
+        switch -- $kind {
+            line {
+                if {[regexp {\sl=([0-9.eE+-]+)p(\s|$)} $line -> value]} { return $value }
+            }
+            cap {
+                if {[regexp {\sw=([0-9.eE+-]+)\s} $line -> value]} { return [expr {$value * 1e6}] }
+            }
+            rppd {
+                if {[regexp {\sl=([0-9.eE+-]+)\s} $line -> value]} { return [expr {$value * 1e6}] }
+            }
+        }
+        fail "no $kind value on '$line'"
+    }
+    fail "no line matches $pattern"
+}
+
+proc set_value {text pattern kind value} {
+    set lines {}
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp $pattern $line]} {
+            incr found
+            switch -- $kind {
+                line {
+                    regsub {(\sl=)[0-9.eE+-]+p(\s|$)} $line [format {\1%.4gp\2} $value] line
+                }
+                cap {
+                    set side [format %.4ge-6 $value]
+                    regsub {(\sw=)[0-9.eE+-]+(\s)} $line "\\1$side\\2" line
+                    regsub {(\sl=)[0-9.eE+-]+(\s)} $line "\\1$side\\2" line
+                }
+                rppd {
+                    regsub {(\sl=)[0-9.eE+-]+(\s)} $line [format {\1%.4ge-6\2} $value] line
+                }
+            }
+        }
+        lappend lines $line
+    }
+    if {$found != 1} {
+        fail "$found lines match $pattern, not one"
+    }
+    join $lines \n
+}
+
+# ------------------------------------------------------------------------------
+# Work tree
+# ------------------------------------------------------------------------------
+# build/solve holds copies of booster.spice, the netlists, the benches it runs
+# and the gain tool, laid out as in the project so that the benches' relative
+# includes hold.
+
+set work [file join $root build solve]
+file delete -force $work
+foreach folder {spice benches tools netlist runs} {
+    file mkdir [file join $work $folder]
+}
+file copy spice/lumped_line.spice [file join $work spice]
+file copy benches/sparam.sp benches/stage.tcl [file join $work benches]
+file copy tools/gainboost.tcl [file join $work tools]
+foreach cell {driver_stage power_stage bias_mirror envelope_detector} {
+    set path build/netlist/$cell.spice
+    if {![file exists $path]} {
+        fail "$path is missing, run make netlist first"
+    }
+}
+set spiceinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+set env(PDK) ihp-sg13g2
+
+proc current_values {} {
+    global variables
+    set values {}
+    foreach {name file instances kind low high} $variables {
+        if {$file eq "booster"} {
+            set text [read_text spice/booster.spice]
+            set pattern [instance_pattern source $file [lindex $instances 0]]
+        } else {
+            set text [read_text build/netlist/$file.spice]
+            set pattern [instance_pattern netlist $file [lindex $instances 0]]
+        }
+        dict set values $name [get_value $text $pattern $kind]
+    }
+    return $values
+}
+
+# xschem writes a top-level netlist with its .subckt line commented out.
+proc subcircuit {cell text} {
+    set header ""
+    set body ""
+    foreach line [split $text \n] {
+        if {[regexp {^\*\*\.subckt\s+(.*)$} $line -> rest]} {
+            set header ".subckt $rest"
+        } elseif {$header ne "" && $body eq "" && [regexp {^\*\+(.*)$} $line -> rest]} {
+            append header " $rest"
+        } elseif {[regexp {^[^*.]} $line]} {
+            append body $line \n
+        }
+    }
+    if {$header eq ""} {
+        fail "the netlist of $cell has no .subckt line"
+    }
+    return "$header\n$body.ends $cell\n"
+}
+
+proc write_work {values} {
+    global variables work
+    set texts [dict create booster [read_text spice/booster.spice]]
+    foreach cell {driver_stage power_stage bias_mirror envelope_detector} {
+        dict set texts $cell [read_text build/netlist/$cell.spice]
+    }
+    foreach {name file instances kind low high} $variables {
+        set text [dict get $texts $file]
+        set mode [expr {$file eq "booster" ? "source" : "netlist"}]
+        foreach instance $instances {
+            set text [set_value $text [instance_pattern $mode $file $instance] $kind \
+                [dict get $values $name]]
+        }
+        dict set texts $file $text
+    }
+    write_text [file join $work spice booster.spice] [dict get $texts booster]
+    set cells ""
+    foreach cell {driver_stage power_stage bias_mirror envelope_detector} {
+        append cells [subcircuit $cell [dict get $texts $cell]] \n
+    }
+    write_text [file join $work netlist cells.spice] $cells
+}
+
+# ------------------------------------------------------------------------------
+# One evaluation: sparam and both stage benches at every corner
+# ------------------------------------------------------------------------------
+
+proc figures_of {text} {
+    set figures {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)(\s|$)} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc evaluate {values} {
+    global work corner_list spiceinit
+    write_work $values
+    set jobs {}
+    foreach corner $corner_list {
+        set name [dict get $corner name]
+        set folder [file join $work runs $name]
+        file delete -force $folder
+        file mkdir $folder/sparam $folder/power $folder/driver
+        set head [header $corner]
+        write_text $folder/header.spice $head
+        foreach sub {sparam power driver} {
+            file copy -force $spiceinit $folder/$sub/.spiceinit
+        }
+        set deck [read_text [file join $work benches sparam.sp]]
+        set deck [string map [list ../spice/ [file join $work spice]/] $deck]
+        set first [string first \n $deck]
+        set deck "[string range $deck 0 $first]$head.include [file join $work netlist cells.spice]\n[string range $deck [expr {$first + 1}] end]"
+        write_text $folder/sparam/sparam.sp $deck
+        lappend jobs [list $name sparam [list sh -c "cd $folder/sparam && ngspice -b sparam.sp > run.log 2>&1"]]
+        set cap [dict get $corner cap]
+        foreach stage {power driver} {
+            lappend jobs [list $name $stage [list sh -c "cd $folder/$stage && SIGNOFF_HEADER=$folder/header.spice SIGNOFF_NETLIST=[file join $work netlist cells.spice] SIGNOFF_DIR=$folder/$stage SIGNOFF_CAP=$cap tclsh [file join $work benches stage.tcl] $stage > run.log 2>&1"]]
+        }
+    }
+
+    # all runs at once, one thread each
+    set pids {}
+    foreach job $jobs {
+        lappend pids [exec {*}[lindex $job 2] &]
+    }
+    foreach pid $pids {
+        while {![catch {exec kill -0 $pid}]} {
+            after 100
+        }
+    }
+
+    set result {}
+    foreach job $jobs {
+        lassign $job name sub
+        set log [file join $work runs $name $sub run.log]
+        set text [expr {[file exists $log] ? [read_text $log] : ""}]
+        dict set result $name $sub [figures_of $text]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Merit
+# ------------------------------------------------------------------------------
+# Margins above the limits: mu 1.10, S11 -8.5 dB, bandwidth 24 GHz, K 1.08.
+
+proc merit {result} {
+    set worst 1e9
+    set penalty 0.0
+    set missing 0
+    dict for {name corner} $result {
+        set sparam [dict get $corner sparam]
+        foreach key {s21_190_db mu_min mu_cm_min s11_max_db bandwidth_3db_ghz} {
+            if {![dict exists $sparam $key]} {
+                incr missing
+            }
+        }
+        foreach stage {power driver} {
+            if {![dict exists [dict get $corner $stage] k_190]} {
+                incr missing
+            }
+        }
+        if {$missing} {
+            continue
+        }
+        set worst [expr {min($worst, [dict get $sparam s21_190_db])}]
+        set penalty [expr {$penalty + 20.0 * max(0.0, 1.10 - [dict get $sparam mu_min])
+            + 20.0 * max(0.0, 1.10 - [dict get $sparam mu_cm_min])
+            + 2.0 * max(0.0, [dict get $sparam s11_max_db] + 8.5)
+            + 0.5 * max(0.0, 24.0 - [dict get $sparam bandwidth_3db_ghz])}]
+        foreach stage {power driver} {
+            set k [dict get $corner $stage k_190]
+            set penalty [expr {$penalty + 40.0 * max(0.0, 1.08 - $k)}]
+        }
+    }
+    if {$missing} {
+        return -1e9
+    }
+    expr {$worst - $penalty}
+}
+
+proc report {result} {
+    dict for {name corner} $result {
+        set sparam [dict get $corner sparam]
+        set line [format "%-8s" $name]
+        foreach key {s21_190_db bandwidth_3db_ghz mu_min mu_cm_min s11_max_db} {
+            if {[dict exists $sparam $key]} {
+                append line [format " %s %.3f" $key [dict get $sparam $key]]
+            }
+        }
+        foreach stage {power driver} {
+            set figures [dict get $corner $stage]
+            foreach key {k_190 boost_db} {
+                if {[dict exists $figures $key]} {
+                    append line [format " %s_%s %.3f" $stage $key [dict get $figures $key]]
+                }
+            }
+        }
+        puts $line
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+set rounds 6
+set write 0
+set start ""
+for {set index 0} {$index < [llength $argv]} {incr index} {
+    switch -- [lindex $argv $index] {
+        -rounds { set rounds [lindex $argv [incr index]] }
+        -write  { set write 1 }
+        -start  { set start [lindex $argv [incr index]] }
+        default { fail "unknown option [lindex $argv $index]" }
+    }
+}
+
+set corner_list [corners]
+set values [current_values]
+if {$start ne ""} {
+    set values [dict merge $values [read_text $start]]
+}
+set result [evaluate $values]
+set best [merit $result]
+puts [format "start: merit %.3f" $best]
+report $result
+
+set step 0.16
+for {set round 1} {$round <= $rounds} {incr round} {
+    set kept 0
+    foreach {name file instances kind low high} $variables {
+        foreach direction {1 -1} {
+            set trial $values
+            set value [expr {[dict get $values $name] * (1.0 + $direction * $step)}]
+            set value [expr {min($high, max($low, $value))}]
+            if {$value == [dict get $values $name]} {
+                continue
+            }
+            dict set trial $name $value
+            set trial_result [evaluate $trial]
+            set trial_merit [merit $trial_result]
+            if {$trial_merit > $best + 0.005} {
+                set values $trial
+                set best $trial_merit
+                set result $trial_result
+                incr kept
+                puts [format "round %d step %.3f: %s %.4g, merit %.3f" $round $step $name $value $best]
+                flush stdout
+                break
+            }
+        }
+    }
+    if {$kept == 0} {
+        set step [expr {$step / 2.0}]
+    }
+}
+
+puts [format "final: merit %.3f" $best]
+report $result
+write_text [file join $work values.tcl] "$values\n"
+puts "values: $values"
+
+# ------------------------------------------------------------------------------
+# Writing back
+# ------------------------------------------------------------------------------
+
+if {$write} {
+    foreach {file path} $sources {
+        set text [read_text $path]
+        foreach {name vfile instances kind low high} $variables {
+            if {$vfile ne $file} {
+                continue
+            }
+            foreach instance $instances {
+                set text [set_value $text [instance_pattern source $file $instance] $kind \
+                    [dict get $values $name]]
+            }
+        }
+        write_text $path $text
+    }
+    puts "written: [dict values $sources]"
+}
