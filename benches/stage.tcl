@@ -204,11 +204,15 @@ set bare      [tool bare.s2p -freq 190]
 set embedded  [tool embedded.s2p -freq 190 -band 1 400]
 set predicted [tool series.s2p -freq 190 -xpar $x_par]
 
+set k_error [expr {[dict get $predicted k_embedded] - [dict get $embedded k]}]
+
+# Near 180 degrees the phase of A can wrap, so the difference is wrapped to
+# -180..180 before its magnitude is taken.
+set phase_error [expr {[dict get $predicted phase_a_embedded_deg] - [dict get $embedded phase_a_deg]}]
+set phase_error [expr {$phase_error - 360.0 * floor(($phase_error + 180.0) / 360.0)}]
+
 # Where K is below 1 the stage has no Gma, so boost_db is left out and its
 # row fails on the missing figure while k_190 still shows why.
-set k_error     [expr {[dict get $predicted k_embedded] - [dict get $embedded k]}]
-set phase_error [expr {abs([dict get $predicted phase_a_embedded_deg]) - abs([dict get $embedded phase_a_deg])}]
-
 set figures {}
 if {[dict exists $embedded gma_db]} {
     lappend figures boost_db [expr {[dict get $embedded gma_db] - [dict get $bare u_db]}] \
