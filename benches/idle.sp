@@ -27,28 +27,50 @@ rload    out_p  out_n  100
 
 .control
 set num_threads=1
-save supply vcc iref xdut.dcoll_p xdut.dcoll_n xdut.pcoll_p xdut.pcoll_n
+save supply vcc iref
++ xdut.dcoll_p xdut.dcoll_n xdut.xdriver.xstage.e_p xdut.xdriver.xstage.e_n
++ xdut.pcoll_p xdut.pcoll_n xdut.xpower.xstage.e_p xdut.xpower.xstage.e_n
++ @q.xdut.xdriver.xstage.xq1.qnpn13g2[ic] @q.xdut.xdriver.xstage.xq2.qnpn13g2[ic]
++ @q.xdut.xpower.xstage.xq1.qnpn13g2[ic] @q.xdut.xpower.xstage.xq2.qnpn13g2[ic]
 
 * The HBT self-heating settles with rth*cth of about 5 ns, so the averages
 * are taken over 35 to 40 ns.
 tran 1p 40n 35n 1p
 linearize
 
-* collector currents from the drop across the series resistor of each feed
-let r_driver  = 2*pi*190e9*71.4e-12/20
-let r_power   = 2*pi*190e9*145.5e-12/20
+* ------------------------------------------------------------------------------
+* Supply
+* ------------------------------------------------------------------------------
 let isupply   = (v(supply) - v(vcc))/0.2
-
 let supply_ma = 1e3*mean(isupply)
 let iref_v    = mean(v(iref))
 let pdc_mw    = 1e3*(mean(v(supply)*isupply) + iref_v*1e-3)
-let driver_ma = 1e3*mean(v(vcc) - (v(xdut.dcoll_p) + v(xdut.dcoll_n))/2)/r_driver
-let power_ma  = 1e3*mean(v(vcc) - (v(xdut.pcoll_p) + v(xdut.pcoll_n))/2)/r_power
+
+* ------------------------------------------------------------------------------
+* Collector current and Vce of each device
+* ------------------------------------------------------------------------------
+let driver_p_ma = 1e3*mean(@q.xdut.xdriver.xstage.xq1.qnpn13g2[ic])
+let driver_n_ma = 1e3*mean(@q.xdut.xdriver.xstage.xq2.qnpn13g2[ic])
+let power_p_ma  = 1e3*mean(@q.xdut.xpower.xstage.xq1.qnpn13g2[ic])
+let power_n_ma  = 1e3*mean(@q.xdut.xpower.xstage.xq2.qnpn13g2[ic])
+let driver_ma   = (driver_p_ma + driver_n_ma)/2
+let power_ma    = (power_p_ma + power_n_ma)/2
+
+let driver_vce_v = mean(v(xdut.dcoll_p) - v(xdut.xdriver.xstage.e_p)
++                     + v(xdut.dcoll_n) - v(xdut.xdriver.xstage.e_n))/2
+let power_vce_v  = mean(v(xdut.pcoll_p) - v(xdut.xpower.xstage.e_p)
++                     + v(xdut.pcoll_n) - v(xdut.xpower.xstage.e_n))/2
 
 print pdc_mw
 print iref_v
-print driver_ma
-print power_ma
 print supply_ma
+print driver_ma
+print driver_p_ma
+print driver_n_ma
+print power_ma
+print power_p_ma
+print power_n_ma
+print driver_vce_v
+print power_vce_v
 .endc
 .end
