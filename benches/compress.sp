@@ -47,7 +47,8 @@ bsourcen sourcen 0 v = -v(sourcep)
 
 .control
 set num_threads=1
-save out_p out_n supply vcc iref xdut.pin_p xdut.pin_n xdut.xlsmid_p.mid xdut.xlsmid_n.mid
+save out_p out_n supply vcc iref xdut.pin_p xdut.pin_n
++ l.xdut.xlsmid_p.lseries#branch l.xdut.xlsmid_n.lseries#branch
 + xdut.dcoll_p xdut.dcoll_n xdut.demit_p xdut.demit_n xdut.pcoll_p xdut.pcoll_n xdut.pemit_p xdut.pemit_n
 
 * Fourier coefficients by the trapezoidal rule on the raw time points
@@ -63,13 +64,12 @@ tran 0.13157894737p $&sweep_stop 0 0.13157894737p
 * Waveforms
 * ------------------------------------------------------------------------------
 * Supply power counts the reference, v(iref) times 1 mA, as idle.sp does.
-* The interstage current is read across the series resistor of xlsmid, from
-* its inner node mid to pin.
-let r_mid    = 2*pi*190e9*76.4e-12/20
+* The interstage current into the power stage is the branch current of the
+* series inductor of xlsmid, positive from dout to pin.
 let vout     = v(out_p) - v(out_n)
 let psupply  = v(supply)*(v(supply) - v(vcc))/0.2 + v(iref)*1e-3
-let imid_p   = (v(xdut.xlsmid_p.mid) - v(xdut.pin_p))/r_mid
-let imid_n   = (v(xdut.xlsmid_n.mid) - v(xdut.pin_n))/r_mid
+let imid_p   = l.xdut.xlsmid_p.lseries#branch
+let imid_n   = l.xdut.xlsmid_n.lseries#branch
 let vce_dp   = v(xdut.dcoll_p) - v(xdut.demit_p)
 let vce_dn   = v(xdut.dcoll_n) - v(xdut.demit_n)
 let vce_pp   = v(xdut.pcoll_p) - v(xdut.pemit_p)
@@ -113,11 +113,16 @@ while step lt sweep_steps
   let imid_n_w[0] = imid_n_w[0] + blend*(imid_n_w[1] - imid_n_w[0])
   let supply_w[0] = supply_w[0] + blend*(supply_w[1] - supply_w[0])
 
+  let pmid_w = 0.5*(in_phase(pin_p_w, span)*in_phase(imid_p_w, span)
++                  + quadrature(pin_p_w, span)*quadrature(imid_p_w, span)
++                  + in_phase(pin_n_w, span)*in_phase(imid_n_w, span)
++                  + quadrature(pin_n_w, span)*quadrature(imid_n_w, span))
+  if pmid_w le 0
+    echo Error: no power flows into the power stage at step $&step
+    quit 1
+  end
   let pout[step] = 10*log10((in_phase(out_w, span)^2 + quadrature(out_w, span)^2)/200/1e-3)
-  let pmid[step] = 10*log10(0.5*(in_phase(pin_p_w, span)*in_phase(imid_p_w, span)
-+                                + quadrature(pin_p_w, span)*quadrature(imid_p_w, span)
-+                                + in_phase(pin_n_w, span)*in_phase(imid_n_w, span)
-+                                + quadrature(pin_n_w, span)*quadrature(imid_n_w, span))/1e-3)
+  let pmid[step] = 10*log10(pmid_w/1e-3)
   let pdc[step]  = 1e3*average(supply_w, span)
 
   let begin = nint(mean(time lt step*sweep_step_time)*length(time))
@@ -134,13 +139,14 @@ end
 * interpolated to it from the two steps around it.
 let gain        = pout - drive
 let driver_gain = pmid - drive
+let power_gain  = pout - pmid
 
-let found = 0
-let step  = 1
+let output_found = 0
+let step = 1
 while step lt sweep_steps
-  if found = 0
+  if output_found = 0
     if gain[step] le gain[0] - 1
-      let found    = 1
+      let output_found = 1
       let fraction = (gain[step - 1] - gain[0] + 1)/(gain[step - 1] - gain[step])
       let op1db_dbm      = pout[step - 1] + fraction*(pout[step] - pout[step - 1])
       let pdc_at_p1db_mw = pdc[step - 1] + fraction*(pdc[step] - pdc[step - 1])
@@ -159,18 +165,51 @@ while step lt sweep_steps
 end
 
 * driver output 1 dB point, from the power delivered into pin_p and pin_n
-let found = 0
-let step  = 1
+let driver_found = 0
+let step = 1
 while step lt sweep_steps
-  if found = 0
+  if driver_found = 0
     if driver_gain[step] le driver_gain[0] - 1
-      let found    = 1
+      let driver_found = 1
       let fraction = (driver_gain[step - 1] - driver_gain[0] + 1)/(driver_gain[step - 1] - driver_gain[step])
       let driver_op1db_dbm = pmid[step - 1] + fraction*(pmid[step] - pmid[step - 1])
       print driver_op1db_dbm
     end
   end
   let step = step + 1
+end
+
+* power stage input 1 dB point, from its own gain pout - pmid
+let power_found = 0
+let step = 1
+while step lt sweep_steps
+  if power_found = 0
+    if power_gain[step] le power_gain[0] - 1
+      let power_found = 1
+      let fraction = (power_gain[step - 1] - power_gain[0] + 1)/(power_gain[step - 1] - power_gain[step])
+      let power_ip1db_dbm = pmid[step - 1] + fraction*(pmid[step] - pmid[step - 1])
+      print power_ip1db_dbm
+    end
+  end
+  let step = step + 1
+end
+
+* A point that is not reached within the sweep is left out, so that its
+* figure and the margin are missing rather than stale.
+if output_found = 0
+  echo note: the output does not reach its 1 dB point within the sweep
+end
+if driver_found = 0
+  echo note: the driver does not reach its 1 dB point within the sweep
+end
+if power_found = 0
+  echo note: the power stage does not reach its input 1 dB point within the sweep
+end
+if driver_found = 1
+  if power_found = 1
+    let driver_margin_db = driver_op1db_dbm - power_ip1db_dbm
+    print driver_margin_db
+  end
 end
 
 let psat_dbm = vecmax(pout)
