@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------------------
 vsupply  supply 0     {vdd}
 rsupply  supply vcc   0.2
-iref     0      iref  1m
+iref     iref   0     1m
 rref     iref   0     100k
 
 * ------------------------------------------------------------------------------

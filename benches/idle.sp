@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------------------
 vsupply  supply 0     pwl(0 0 1n {vdd})
 rsupply  supply vcc   0.2
-iref     0      iref  pwl(0 0 1n 1m)
+iref     iref   0     pwl(0 0 1n 1m)
 rref     iref   0     100k
 
 * ------------------------------------------------------------------------------
@@ -41,12 +41,14 @@ let isupply   = (v(supply) - v(vcc))/0.2
 
 let supply_ma = 1e3*mean(isupply)
 let iref_v    = mean(v(iref))
+let iref_headroom_v = iref_v
 let pdc_mw    = 1e3*(mean(v(supply)*isupply) + iref_v*1e-3)
 let driver_ma = 1e3*mean(v(vcc) - (v(xdut.dcoll_p) + v(xdut.dcoll_n))/2)/r_driver
 let power_ma  = 1e3*mean(v(vcc) - (v(xdut.pcoll_p) + v(xdut.pcoll_n))/2)/r_power
 
 print pdc_mw
 print iref_v
+print iref_headroom_v
 print driver_ma
 print power_ma
 print supply_ma

@@ -13,7 +13,7 @@
 * ------------------------------------------------------------------------------
 vsupply  supply 0     pwl(0 0 1n {vdd})
 rsupply  supply vcc   0.2
-iref     0      iref  pwl(0 0 1n 1m)
+iref     iref   0     pwl(0 0 1n 1m)
 rref     iref   0     100k
 
 * ------------------------------------------------------------------------------

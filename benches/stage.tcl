@@ -94,7 +94,7 @@ set common [format {* %s stage
 .include %s
 vsupply supply 0 {vdd}
 rsupply supply vcc 0.2
-iref 0 iref 1m
+iref iref 0 1m
 rref iref 0 100k
 xbias iref bias_driver bias_power bias_detector vcc 0 bias_mirror
 xcore in_p in_n cross_p cross_n out_p out_n base_p base_n coll_p coll_n emit_p emit_n %s vcc 0 %s

@@ -4,50 +4,72 @@ K {}
 V {}
 S {}
 E {}
-T {bias_mirror   resistor-ratio mirror for driver, power and detector bias} 0 -560 0 0 0.4 0.4 {}
-T {ports} -460 -480 0 0 0.3 0.3 {}
-C {iopin.sym} -440 -440 0 0 {name=p1 lab=iref}
-C {iopin.sym} -440 -420 0 0 {name=p2 lab=bias_driver}
-C {iopin.sym} -440 -400 0 0 {name=p3 lab=bias_power}
-C {iopin.sym} -440 -380 0 0 {name=p4 lab=bias_detector}
-C {iopin.sym} -440 -360 0 0 {name=p5 lab=vcc}
-C {iopin.sym} -440 -340 0 0 {name=p6 lab=gnd}
-T {reference, Nx=1 at 1 mA, close to the 1.25 and 1.5 mA per Nx unit of the stages} 0 -480 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 -400 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=iref}
-C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=ref_base}
-C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=ref_emit}
-C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=gnd}
-T {emitter resistor, 223 ohm, 25 ohm above the tail ratio for the denser stage devices} 500 -480 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 500 -400 0 0 {name=R1 w=1e-6 l=30.6e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 -430 0 0 {name=l5 lab=ref_emit}
-C {lab_pin.sym} 500 -370 0 0 {name=l6 lab=gnd}
-T {base-current balance, 33 kohm, its Ib drop tracks the 2.2 kohm feeds of the stages} 0 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 -240 0 0 {name=R2 w=0.5e-6 l=63.1e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -270 0 0 {name=l7 lab=iref}
-C {lab_pin.sym} 0 -210 0 0 {name=l8 lab=ref_base}
-T {power feed, 100 ohm and 0.5 pF keep stage RF off the reference} 500 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 500 -240 0 0 {name=R3 w=2e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 -270 0 0 {name=l9 lab=iref}
-C {lab_pin.sym} 500 -210 0 0 {name=l10 lab=bias_power}
+T {bias_mirror   PMOS-fed HBT reference mirrors for driver, power and detector bias} 0 -720 0 0 0.4 0.4 {}
+T {ports} -460 -640 0 0 0.3 0.3 {}
+C {iopin.sym} -440 -600 0 0 {name=p1 lab=iref}
+C {iopin.sym} -440 -580 0 0 {name=p2 lab=bias_driver}
+C {iopin.sym} -440 -560 0 0 {name=p3 lab=bias_power}
+C {iopin.sym} -440 -540 0 0 {name=p4 lab=bias_detector}
+C {iopin.sym} -440 -520 0 0 {name=p5 lab=vcc}
+C {iopin.sym} -440 -500 0 0 {name=p6 lab=gnd}
+T {PMOS mirror, 200 um units of 20 um fingers at L 0.5 um, 5 units take iref, 3 feed each reference. Vgt near 0.1 V keeps Vdsat low enough for the 0.1 to 0.15 V left at ss_cold} 0 -640 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=M1 l=0.5u w=1000u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -590 0 1 {name=l1 lab=vcc}
+C {lab_pin.sym} -20 -560 0 0 {name=l2 lab=iref}
+C {lab_pin.sym} 20 -530 0 1 {name=l3 lab=iref}
+C {lab_pin.sym} 20 -560 0 1 {name=l4 lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -560 0 0 {name=M2 l=0.5u w=600u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -590 0 1 {name=l5 lab=vcc}
+C {lab_pin.sym} 180 -560 0 0 {name=l6 lab=iref}
+C {lab_pin.sym} 220 -530 0 1 {name=l7 lab=ref_driver}
+C {lab_pin.sym} 220 -560 0 1 {name=l8 lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -560 0 0 {name=M3 l=0.5u w=600u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -590 0 1 {name=l9 lab=vcc}
+C {lab_pin.sym} 380 -560 0 0 {name=l10 lab=iref}
+C {lab_pin.sym} 420 -530 0 1 {name=l11 lab=ref_power}
+C {lab_pin.sym} 420 -560 0 1 {name=l12 lab=vcc}
+T {references, Nx=1 at 0.6 mA each, a ratio of 8.3 and 10 per stage device, 16.7 and 20 per output} 0 -460 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 0 -380 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 -410 0 1 {name=l13 lab=ref_driver}
+C {lab_pin.sym} -20 -380 0 0 {name=l14 lab=base_driver}
+C {lab_pin.sym} 20 -350 0 1 {name=l15 lab=emit_driver}
+C {lab_pin.sym} 20 -380 0 1 {name=l16 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 200 -380 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 -410 0 1 {name=l17 lab=ref_power}
+C {lab_pin.sym} 180 -380 0 0 {name=l18 lab=base_power}
+C {lab_pin.sym} 220 -350 0 1 {name=l19 lab=emit_power}
+C {lab_pin.sym} 220 -380 0 1 {name=l20 lab=gnd}
+T {reference emitters, 168 and 200 ohm rsil, sized for a 50 mV stage emitter drop plus the density step from 1.25 or 1.5 mA to 0.6 mA per unit} 500 -460 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 500 -380 0 0 {name=R1 w=1e-6 l=23.2e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 -410 0 0 {name=l21 lab=emit_driver}
+C {lab_pin.sym} 500 -350 0 0 {name=l22 lab=gnd}
+C {sg13g2_pr/rsil.sym} 600 -380 0 0 {name=R2 w=1e-6 l=27.8e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -410 0 0 {name=l23 lab=emit_power}
+C {lab_pin.sym} 600 -350 0 0 {name=l24 lab=gnd}
+T {base-current balance, 21 and 25.4 kohm, the ratio times the 2.2 kohm stage feed and the 100 ohm output feed} 0 -300 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 -240 0 0 {name=R3 w=0.5e-6 l=40.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -270 0 0 {name=l25 lab=ref_driver}
+C {lab_pin.sym} 0 -210 0 0 {name=l26 lab=base_driver}
+C {sg13g2_pr/rppd.sym} 100 -240 0 0 {name=R4 w=0.5e-6 l=48.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 -270 0 0 {name=l27 lab=ref_power}
+C {lab_pin.sym} 100 -210 0 0 {name=l28 lab=base_power}
+T {output feeds, 100 ohm and 0.5 pF keep stage RF off the references} 500 -300 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 500 -240 0 0 {name=R5 w=2e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 -270 0 0 {name=l29 lab=ref_driver}
+C {lab_pin.sym} 500 -210 0 0 {name=l30 lab=bias_driver}
 C {sg13g2_pr/cap_cmim.sym} 600 -240 0 0 {name=C1 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 -270 0 0 {name=l11 lab=bias_power}
-C {lab_pin.sym} 600 -210 0 0 {name=l12 lab=gnd}
-T {driver feed, 580 ohm also sheds the base-current balance the driver does not need} 0 -160 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R4 w=2e-6 l=4.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -130 0 0 {name=l13 lab=iref}
-C {lab_pin.sym} 0 -70 0 0 {name=l14 lab=bias_driver}
-C {sg13g2_pr/cap_cmim.sym} 100 -100 0 0 {name=C2 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 100 -130 0 0 {name=l15 lab=bias_driver}
-C {lab_pin.sym} 100 -70 0 0 {name=l16 lab=gnd}
-T {driver trim, 15 uA through the driver feed for its lower current density} 500 -160 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 500 -100 0 0 {name=R5 w=0.5e-6 l=143.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 -130 0 0 {name=l17 lab=bias_driver}
-C {lab_pin.sym} 500 -70 0 0 {name=l18 lab=gnd}
-T {detector feed, 2.2 kohm, the detector draws under 1 uA of base current} 0 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 40 0 0 {name=R6 w=0.5e-6 l=4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 10 0 0 {name=l19 lab=iref}
-C {lab_pin.sym} 0 70 0 0 {name=l20 lab=bias_detector}
-C {sg13g2_pr/cap_cmim.sym} 100 40 0 0 {name=C3 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 100 10 0 0 {name=l21 lab=bias_detector}
-C {lab_pin.sym} 100 70 0 0 {name=l22 lab=gnd}
+C {lab_pin.sym} 600 -270 0 0 {name=l31 lab=bias_driver}
+C {lab_pin.sym} 600 -210 0 0 {name=l32 lab=gnd}
+C {sg13g2_pr/rppd.sym} 700 -240 0 0 {name=R6 w=2e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -270 0 0 {name=l33 lab=ref_power}
+C {lab_pin.sym} 700 -210 0 0 {name=l34 lab=bias_power}
+C {sg13g2_pr/cap_cmim.sym} 800 -240 0 0 {name=C2 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -270 0 0 {name=l35 lab=bias_power}
+C {lab_pin.sym} 800 -210 0 0 {name=l36 lab=gnd}
+T {detector feed, 2.2 kohm from the power reference, the detector draws under 1 uA of base current} 0 -160 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R7 w=0.5e-6 l=4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -130 0 0 {name=l37 lab=ref_power}
+C {lab_pin.sym} 0 -70 0 0 {name=l38 lab=bias_detector}
+C {sg13g2_pr/cap_cmim.sym} 100 -100 0 0 {name=C3 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 -130 0 0 {name=l39 lab=bias_detector}
+C {lab_pin.sym} 100 -70 0 0 {name=l40 lab=gnd}

@@ -1,0 +1,30 @@
+# ==============================================================================
+# bias_mirror_pcells.py   one IHP PCell to GDS for the mirror layout
+# ==============================================================================
+# klayout -zz -n sg13g2 -r layout/bias_mirror_pcells.py
+#     -rd pcell=NAME -rd params="w=2u l=0.5u" -rd cell=CELL -rd out=FILE
+
+import pya
+
+library = pya.Library.library_by_name("SG13_dev", "sg13g2")
+if library is None:
+    raise SystemExit("library SG13_dev not found, set KLAYOUT_PATH to the kit's klayout folder")
+
+values = dict(item.split("=", 1) for item in params.split())
+
+layout = pya.Layout()
+layout.dbu = 0.001
+variant = layout.create_cell(pcell, "SG13_dev", values)
+if variant is None:
+    raise SystemExit("no PCell " + pcell)
+
+# Flatten into a cell of the requested name, so each variant reads into Magic
+# under its own name.
+top = layout.create_cell(cell)
+top.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
+top.flatten(True)
+layout.cell(top.cell_index()).prune_subcells()
+for index in [c.cell_index() for c in layout.each_cell() if c.cell_index() != top.cell_index()]:
+    if layout.is_valid_cell_index(index):
+        layout.delete_cell(index)
+layout.write(out)
