@@ -29,6 +29,18 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Layout of the bias mirror
+# ------------------------------------------------------------------------------
+# The script reads its device sizes from the netlist and draws the kit's
+# PCells through its helper.
+
+build/layout/bias_mirror.gds: build/netlist/bias_mirror.spice layout/bias_mirror_pcells.py
+
+doc/plots/bias_mirror.png: build/layout/bias_mirror.gds layout/bias_mirror_plot.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2 \
+	    -r layout/bias_mirror_plot.py -rd gds=$< -rd png=$@
+
+# ------------------------------------------------------------------------------
 # Main benches at the typical corner
 # ------------------------------------------------------------------------------
 
@@ -46,7 +58,7 @@ sim: netlist
 tool-test:
 	tclsh tests/gainboost.test
 
-signoff: netlist
+signoff: netlist build/layout/bias_mirror.gds
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \

@@ -263,17 +263,16 @@ via via2 $drop(M3) $track(M3)
 # ------------------------------------------------------------------------------
 # HBT references and their resistors
 # ------------------------------------------------------------------------------
-# Each reference sits above its emitter resistor (right) and its base-current
-# balance (left). The references' own leads stay on metal1 and metal2, the
-# long runs to the mirror drains on metal3.
+# Each reference sits above its emitter resistor, with its base-current
+# balance to the left. Local leads stay on metal1 and metal2, and the long
+# runs to the mirror drains are on metal3.
 
 set qy      -10.6
 set qx(Q1)  [expr {$row_right - 24.0}]
 set qx(Q2)  [expr {$row_right - 8.0}]
 set res_top -16.0
 
-proc resistor {cell x top length kind} {
-    # origin below the body, so the body spans top - length to top
+proc resistor {cell x top length} {
     place $cell $x [expr {$top - $length}]
 }
 
@@ -301,7 +300,7 @@ foreach q {Q1 Q2} {
     set rl [microns [size $r l]]
     set rw [microns [size $r w]]
     set rx [expr {$cx - $rw / 2.0}]
-    resistor rsil_$r $rx $res_top $rl rsil
+    resistor rsil_$r $rx $res_top $rl
     rect metal2 [expr {$cx - 0.4}] [expr {$qy - 0.5}] [expr {$cx + 0.4}] [expr {$res_top + 1.0}]
     rect metal1 [expr {$rx + 0.02}] [expr {$res_top + 0.07}] [expr {$rx + $rw - 0.02}] [expr {$res_top + 1.0}]
     via via1 $cx [expr {$res_top + 0.6}]
@@ -312,7 +311,7 @@ foreach q {Q1 Q2} {
     set rl [microns [size $r l]]
     set rw [microns [size $r w]]
     set bx [expr {$cx - 3.0}]
-    resistor rppd_$r $bx $res_top $rl rppd
+    resistor rppd_$r $bx $res_top $rl
     rect metal1 $bx [expr {$qy - 1.3}] [expr {$cx - 0.9}] [expr {$qy - 1.0}]
     rect metal1 [expr {$bx + 0.02}] [expr {$qy - 1.3}] [expr {$bx + $rw - 0.02}] [expr {$res_top + 0.13}]
     set balance_foot($q) [list [expr {$bx + $rw / 2.0}] [expr {$res_top - $rl - 0.13}]]

@@ -23,8 +23,4 @@ if variant is None:
 top = layout.create_cell(cell)
 top.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
 top.flatten(True)
-layout.cell(top.cell_index()).prune_subcells()
-for index in [c.cell_index() for c in layout.each_cell() if c.cell_index() != top.cell_index()]:
-    if layout.is_valid_cell_index(index):
-        layout.delete_cell(index)
 layout.write(out)
