@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------------------
 vsupply  supply 0     {vdd}
 rsupply  supply vcc   0.2
-iref     0      iref  1m
+iref     iref   0     1m
 rref     iref   0     100k
 
 * ------------------------------------------------------------------------------
@@ -49,7 +49,8 @@ bsourcen sourcen 0 v = -v(sourcep)
 set num_threads=1
 save out_p out_n supply vcc iref xdut.pin_p xdut.pin_n
 + l.xdut.xlsmid_p.lseries#branch l.xdut.xlsmid_n.lseries#branch
-+ xdut.dcoll_p xdut.dcoll_n xdut.demit_p xdut.demit_n xdut.pcoll_p xdut.pcoll_n xdut.pemit_p xdut.pemit_n
++ xdut.dcoll_p xdut.dcoll_n xdut.xdriver.xstage.e_p xdut.xdriver.xstage.e_n
++ xdut.pcoll_p xdut.pcoll_n xdut.xpower.xstage.e_p xdut.xpower.xstage.e_n
 
 * Fourier coefficients by the trapezoidal rule on the raw time points
 define in_phase(x, t) 2*mean((x[1,length(x)-1]*cos(2*pi*190e9*t[1,length(t)-1]) + x[0,length(x)-2]*cos(2*pi*190e9*t[0,length(t)-2]))*(t[1,length(t)-1] - t[0,length(t)-2]))*(length(x) - 1)/(2*(t[length(t)-1] - t[0]))
@@ -63,17 +64,18 @@ tran 0.13157894737p $&sweep_stop 0 0.13157894737p
 * ------------------------------------------------------------------------------
 * Waveforms
 * ------------------------------------------------------------------------------
-* Supply power counts the reference, v(iref) times 1 mA, as idle.sp does.
+* The reference current is drawn from vcc, so the supply alone carries all
+* the power.
 * The interstage current into the power stage is the branch current of the
 * series inductor of xlsmid, positive from dout to pin.
 let vout     = v(out_p) - v(out_n)
-let psupply  = v(supply)*(v(supply) - v(vcc))/0.2 + v(iref)*1e-3
+let psupply  = v(supply)*(v(supply) - v(vcc))/0.2
 let imid_p   = l.xdut.xlsmid_p.lseries#branch
 let imid_n   = l.xdut.xlsmid_n.lseries#branch
-let vce_dp   = v(xdut.dcoll_p) - v(xdut.demit_p)
-let vce_dn   = v(xdut.dcoll_n) - v(xdut.demit_n)
-let vce_pp   = v(xdut.pcoll_p) - v(xdut.pemit_p)
-let vce_pn   = v(xdut.pcoll_n) - v(xdut.pemit_n)
+let vce_dp   = v(xdut.dcoll_p) - v(xdut.xdriver.xstage.e_p)
+let vce_dn   = v(xdut.dcoll_n) - v(xdut.xdriver.xstage.e_n)
+let vce_pp   = v(xdut.pcoll_p) - v(xdut.xpower.xstage.e_p)
+let vce_pn   = v(xdut.pcoll_n) - v(xdut.xpower.xstage.e_n)
 
 if time[length(time) - 1] lt sweep_steps*sweep_step_time*(1 - 1e-9)
   echo Error: the transient is shorter than the sweep

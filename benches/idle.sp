@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------------------
 vsupply  supply 0     pwl(0 0 1n {vdd})
 rsupply  supply vcc   0.2
-iref     0      iref  pwl(0 0 1n 1m)
+iref     iref   0     pwl(0 0 1n 1m)
 rref     iref   0     100k
 
 * ------------------------------------------------------------------------------
@@ -44,7 +44,8 @@ linearize
 let isupply   = (v(supply) - v(vcc))/0.2
 let supply_ma = 1e3*mean(isupply)
 let iref_v    = mean(v(iref))
-let pdc_mw    = 1e3*(mean(v(supply)*isupply) + iref_v*1e-3)
+let iref_headroom_v = iref_v
+let pdc_mw    = 1e3*mean(v(supply)*isupply)
 
 * ------------------------------------------------------------------------------
 * Collector current and Vce of each device
@@ -63,6 +64,7 @@ let power_vce_v  = mean(v(xdut.pcoll_p) - v(xdut.xpower.xstage.e_p)
 
 print pdc_mw
 print iref_v
+print iref_headroom_v
 print supply_ma
 print driver_ma
 print driver_p_ma
