@@ -6,12 +6,16 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES   := driver_stage power_stage bias_mirror envelope_detector
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := sparam stage driver tone compress idle powerup detector
+DRAWN    := power_stage
+LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
+PLOTS    := $(DRAWN:%=doc/plots/%.png)
 
-.PHONY: all netlist sim test tool-test signoff unstable clean
+.PHONY: all netlist layout plots sim test tool-test signoff unstable clean
 
 all: netlist
 
@@ -27,6 +31,27 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Layouts and their pictures
+# ------------------------------------------------------------------------------
+# Each layout/NAME.tcl draws cell NAME from the sizes in its netlist. Magic
+# exits 0 after a script error, so the GDS is removed first and must exist
+# afterwards.
+
+layout: netlist $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl build/netlist/%.spice layout/kit_devices.tcl layout/kit_devices.py
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+plots: $(PLOTS)
+
+doc/plots/%.png: build/layout/%.gds layout/plot_layout.py
+	@mkdir -p $(@D)
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/plot_layout.py
 
 # ------------------------------------------------------------------------------
 # Main benches at the typical corner
@@ -46,7 +71,7 @@ sim: netlist
 tool-test:
 	tclsh tests/gainboost.test
 
-signoff: netlist
+signoff: netlist layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \

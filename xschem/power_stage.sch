@@ -68,31 +68,6 @@ C {lab_pin.sym} 400 -390 0 0 {name=l24 lab=base_p}
 C {sg13g2_pr/rppd.sym} 500 -420 0 0 {name=R3 w=0.5e-6 l=4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -450 0 0 {name=l25 lab=bias}
 C {lab_pin.sym} 500 -390 0 0 {name=l26 lab=base_n}
-T {estimated wire load, 2 fF for about 20 um of top metal on each RF node} 400 -340 0 0 0.25 0.25 {}
-C {capa.sym} 400 -280 0 0 {name=C7 m=1 value=2f}
-C {lab_pin.sym} 400 -310 0 0 {name=l27 lab=in_p}
-C {lab_pin.sym} 400 -250 0 0 {name=l28 lab=gnd}
-C {capa.sym} 460 -280 0 0 {name=C8 m=1 value=2f}
-C {lab_pin.sym} 460 -310 0 0 {name=l29 lab=in_n}
-C {lab_pin.sym} 460 -250 0 0 {name=l30 lab=gnd}
-C {capa.sym} 520 -280 0 0 {name=C9 m=1 value=2f}
-C {lab_pin.sym} 520 -310 0 0 {name=l31 lab=base_p}
-C {lab_pin.sym} 520 -250 0 0 {name=l32 lab=gnd}
-C {capa.sym} 580 -280 0 0 {name=C10 m=1 value=2f}
-C {lab_pin.sym} 580 -310 0 0 {name=l33 lab=base_n}
-C {lab_pin.sym} 580 -250 0 0 {name=l34 lab=gnd}
-C {capa.sym} 400 -180 0 0 {name=C11 m=1 value=2f}
-C {lab_pin.sym} 400 -210 0 0 {name=l35 lab=coll_p}
-C {lab_pin.sym} 400 -150 0 0 {name=l36 lab=gnd}
-C {capa.sym} 460 -180 0 0 {name=C12 m=1 value=2f}
-C {lab_pin.sym} 460 -210 0 0 {name=l37 lab=coll_n}
-C {lab_pin.sym} 460 -150 0 0 {name=l38 lab=gnd}
-C {capa.sym} 520 -180 0 0 {name=C13 m=1 value=2f}
-C {lab_pin.sym} 520 -210 0 0 {name=l39 lab=out_p}
-C {lab_pin.sym} 520 -150 0 0 {name=l40 lab=gnd}
-C {capa.sym} 580 -180 0 0 {name=C14 m=1 value=2f}
-C {lab_pin.sym} 580 -210 0 0 {name=l41 lab=out_n}
-C {lab_pin.sym} 580 -150 0 0 {name=l42 lab=gnd}
 T {emitter degeneration, one rsil per emitter, placeholder value until the corner law is chosen} 700 -660 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 700 -580 0 0 {name=R4 w=10e-6 l=1e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -610 0 0 {name=l43 lab=e_p}

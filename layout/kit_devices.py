@@ -1,0 +1,80 @@
+# ==============================================================================
+# kit_devices.py   IHP PCells as flat GDS cells with terminal boxes
+# ==============================================================================
+# klayout -zz -rd devices="NAME:PCELL:KEY=VALUE,...;..." -rd out=FILE.gds -r kit_devices.py
+# FILE.tcl beside the GDS gets one line per terminal box, in um:
+#   set terminal(NAME,TERMINAL) {x1 y1 x2 y2}
+
+import pya
+
+library = pya.Library.library_by_name("SG13_dev", "sg13g2")
+if library is None:
+    raise RuntimeError("SG13_dev not found, set KLAYOUT_PATH to the kit's klayout folder")
+
+target = pya.Layout()
+target.dbu = 0.001
+
+
+def boxes(cell, layer, datatype):
+    index = target.find_layer(layer, datatype)
+    if index is None:
+        return []
+    region = pya.Region(cell.begin_shapes_rec(index)).merged()
+    return sorted((polygon.bbox() for polygon in region.each()), key=lambda box: (box.bottom, box.left))
+
+
+# ------------------------------------------------------------------------------
+# Terminals of each kind of device
+# ------------------------------------------------------------------------------
+# npn13G2: collector and base are the Metal1 pins above and below the emitters,
+# which are joined on Metal2. Resistors: a is the lower Metal1 pin. cmim: top is
+# the TopMetal1 plate, bottom the Metal5 plate.
+
+def terminals(pcell, cell):
+    found = {"bbox": cell.bbox()}
+    if pcell.startswith("npn13G2"):
+        metal1 = boxes(cell, 8, 2)
+        found["B"], found["C"] = metal1[0], metal1[-1]
+        found["E"] = boxes(cell, 10, 2)[0]
+    elif pcell in ("rsil", "rppd"):
+        metal1 = boxes(cell, 8, 2)
+        found["a"], found["b"] = metal1[0], metal1[-1]
+    elif pcell == "cmim":
+        found["top"] = boxes(cell, 126, 0)[0]
+        found["bottom"] = boxes(cell, 67, 0)[0]
+        found["mim"] = boxes(cell, 36, 0)[0]
+    elif pcell == "ptap1":
+        found["tap"] = boxes(cell, 8, 0)[0]
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+lines = []
+for entry in devices.split(";"):
+    name, pcell, settings = entry.split(":")
+    params = {}
+    for pair in settings.split(","):
+        key, value = pair.split("=")
+        params[key] = int(value) if value.isdigit() else value
+
+    declaration = library.layout().pcell_declaration(pcell)
+    if declaration is None:
+        raise RuntimeError("no PCell " + pcell + " in SG13_dev")
+    variant = target.add_pcell_variant(library, declaration.id(), params)
+    cell = target.create_cell(name)
+    cell.copy_tree(target.cell(variant))
+    target.delete_cell(variant)
+
+    # The texts stay: the kit's DRC deck tells an npn13G2 by them.
+    cell.flatten(True)
+
+    for terminal, box in terminals(pcell, cell).items():
+        coordinates = " ".join("%.3f" % (value * target.dbu) for value in (box.left, box.bottom, box.right, box.top))
+        lines.append("set terminal(%s,%s) {%s}" % (name, terminal, coordinates))
+
+target.write(out)
+with open(out[:-4] + ".tcl", "w") as handle:
+    handle.write("\n".join(lines) + "\n")
