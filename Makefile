@@ -6,12 +6,16 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES   := driver_stage power_stage bias_mirror envelope_detector
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := sparam stage driver tone compress idle powerup detector
+DRAWN    := power_stage bias_mirror
+LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
+PLOTS    := $(DRAWN:%=doc/plots/%.png)
 
-.PHONY: all netlist sim test tool-test signoff unstable clean
+.PHONY: all netlist layout plots sim test tool-test signoff unstable clean
 
 all: netlist
 
@@ -29,16 +33,28 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # ------------------------------------------------------------------------------
-# Layout of the bias mirror
+# Layouts and their pictures
 # ------------------------------------------------------------------------------
-# The script reads its device sizes from the netlist and draws the kit's
-# PCells through its helper.
+# Each layout/NAME.tcl draws cell NAME from the sizes in its netlist. Magic
+# exits 0 after a script error, so the GDS is removed first and must exist
+# afterwards.
 
-build/layout/bias_mirror.gds: build/netlist/bias_mirror.spice layout/bias_mirror_pcells.py
+layout: netlist $(LAYOUTS)
 
-doc/plots/bias_mirror.png: build/layout/bias_mirror.gds layout/bias_mirror_plot.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2 \
-	    -r layout/bias_mirror_plot.py -rd gds=$< -rd png=$@
+build/layout/%.gds: layout/%.tcl build/netlist/%.spice layout/kit_devices.tcl layout/kit_devices.py
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+plots: $(PLOTS)
+
+doc/plots/%.png: build/layout/%.gds layout/plot_layout.py
+	@mkdir -p $(@D)
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/plot_layout.py
+
+# The mirror draws its PMOS row through a PCell helper of its own.
+build/layout/bias_mirror.gds: layout/bias_mirror_pcells.py
 
 # ------------------------------------------------------------------------------
 # Main benches at the typical corner
@@ -58,7 +74,7 @@ sim: netlist
 tool-test:
 	tclsh tests/gainboost.test
 
-signoff: netlist build/layout/bias_mirror.gds
+signoff: netlist layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
