@@ -63,11 +63,14 @@ set pattern "(?iw)^\\.subckt\\s+$cell\\s.*?^\\.ends"
 if {![regexp $pattern $netlist body]} {
     fail "no .subckt $cell in $env(SIGNOFF_NETLIST)"
 }
-if {![regexp -line -nocase {^x\S+\s+in_p\s+cross_n\s+cap_cmim\s+w=(\S+)\s+l=(\S+)} $body -> width length]} {
+# An extracted netlist writes l before w, in um with a u suffix.
+if {![regexp -line -nocase {^x\S*\s+in_p\s+cross_n\s+cap_cmim\s.*$} $body line]
+        || ![regexp -nocase {\sw=([0-9.eE+-]+)(u?)} $line -> width wunit]
+        || ![regexp -nocase {\sl=([0-9.eE+-]+)(u?)} $line -> length lunit]} {
     fail "no cross-coupled cap_cmim from in_p to cross_n in $cell"
 }
-set width  [expr {$width * 1e6}]
-set length [expr {$length * 1e6}]
+set width  [expr {$wunit eq "" ? $width * 1e6 : $width}]
+set length [expr {$lunit eq "" ? $length * 1e6 : $length}]
 set area_density [dict get {typ 1.5e-15 wcs 1.65e-15 bcs 1.35e-15} $env(SIGNOFF_CAP)]
 set capacitance [expr {$area_density * $width * $length + 40e-18 * 2.0 * ($width + $length)}]
 

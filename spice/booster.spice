@@ -30,8 +30,7 @@ xdcoll_n   coll_n    cout_n    lumped_line l=3.25p
 * emitter leads
 xdemit_p   emit_p    tail      lumped_line l=2p
 xdemit_n   emit_n    tail      lumped_line l=2p
-* collector feeds, part of the output resonance. idle.sp takes the collector
-* current from the drop across their series R, so it repeats this L.
+* collector feeds, part of the output resonance
 xdfeed_p   vcc       coll_p    lumped_line l=71.4p
 xdfeed_n   vcc       coll_n    lumped_line l=71.4p
 .ends driver_core
@@ -45,16 +44,20 @@ xdfeed_n   vcc       coll_n    lumped_line l=71.4p
 xstage in_p in_n cin_p cin_n base_p base_n coll_p coll_n cout_p cout_n
 + out_p out_n cross_p cross_n emit_p emit_n tail bias gnd power_stage
 
-* base leads
-xpbase_p   cin_p     base_p    lumped_line l=5p
-xpbase_n   cin_n     base_n    lumped_line l=5p
-* collector leads
-xpcoll_p   coll_p    cout_p    lumped_line l=3.57p
-xpcoll_n   coll_n    cout_n    lumped_line l=3.57p
-* emitter leads
-xpemit_p   emit_p    tail      lumped_line l=2p
-xpemit_n   emit_n    tail      lumped_line l=2p
-* collector feeds, L repeated in idle.sp
+* Drawn wire at 0.5 pH/um, from the lengths that layout/power_stage.tcl
+* prints. The base lead also carries the 19.2 um in_p wire between the cross
+* and series capacitors, which lies in series with X_in, and each lead the
+* 2 um gap between facing pins.
+* base leads, 3.4 + 1.0 + 2 + 19.2 um
+xpbase_p   cin_p     base_p    lumped_line l=12.8p
+xpbase_n   cin_n     base_n    lumped_line l=12.8p
+* collector leads, 3.3 + 1.0 + 2 um
+xpcoll_p   coll_p    cout_p    lumped_line l=3.15p
+xpcoll_n   coll_n    cout_n    lumped_line l=3.15p
+* emitter leads, 3.9 + 3.3 um
+xpemit_p   emit_p    tail      lumped_line l=3.6p
+xpemit_n   emit_n    tail      lumped_line l=3.6p
+* collector feeds
 xpfeed_p   vcc       coll_p    lumped_line l=145.5p
 xpfeed_n   vcc       coll_n    lumped_line l=145.5p
 .ends power_core
@@ -69,16 +72,22 @@ xpfeed_n   vcc       coll_n    lumped_line l=145.5p
 xrin_p    in_p      tin_p     gnd  rppd w=2e-6 l=0.92e-6 m=1 b=0
 xltin_p   tin_p     gnd       lumped_line l=227p
 xctin_p   tin_p     gnd       cap_cmim w=1.38e-6 l=1.38e-6 m=1
-xlpin_p   in_p      gnd       lumped_line l=538p
+xlpin_p   in_p      sin_p     lumped_line l=538p
+xrsin_p   sin_p     cin       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
+xcsin_p   sin_p     cin       cap_cmim w=20e-6 l=20e-6 m=1
 xlsin_p   in_p      din_p     lumped_line l=3p
 xcpin_p   din_p     gnd       cap_cmim w=1.21e-6 l=1.21e-6 m=1
 
 xrin_n    in_n      tin_n     gnd  rppd w=2e-6 l=0.92e-6 m=1 b=0
 xltin_n   tin_n     gnd       lumped_line l=227p
 xctin_n   tin_n     gnd       cap_cmim w=1.38e-6 l=1.38e-6 m=1
-xlpin_n   in_n      gnd       lumped_line l=538p
+xlpin_n   in_n      sin_n     lumped_line l=538p
+xrsin_n   sin_n     cin       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
+xcsin_n   sin_n     cin       cap_cmim w=20e-6 l=20e-6 m=1
 xlsin_n   in_n      din_n     lumped_line l=3p
 xcpin_n   din_n     gnd       cap_cmim w=1.21e-6 l=1.21e-6 m=1
+
+xrcin     cin       gnd       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 
 * ------------------------------------------------------------------------------
 * Driver stage
@@ -97,16 +106,21 @@ xldx_n    dcross_n  dout_n    lumped_line l=5p
 xrmid_p   dout_p    tmid_p    gnd  rppd w=4e-6 l=0.78e-6 m=1 b=0
 xltmid_p  tmid_p    gnd       lumped_line l=262p
 xctmid_p  tmid_p    gnd       cap_cmim w=1.28e-6 l=1.28e-6 m=1
-xlpmid_p  dout_p    gnd       lumped_line l=317p
-* compress.sp reads the interstage current across this line's R and
-* repeats its L.
+xlpmid_p  dout_p    smid_p    lumped_line l=317p
+xrsmid_p  smid_p    cmid      gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
+xcsmid_p  smid_p    cmid      cap_cmim w=20e-6 l=20e-6 m=1
+* compress.sp reads the interstage current in this line's inductor.
 xlsmid_p  dout_p    pin_p     lumped_line l=76.4p
 
 xrmid_n   dout_n    tmid_n    gnd  rppd w=4e-6 l=0.78e-6 m=1 b=0
 xltmid_n  tmid_n    gnd       lumped_line l=262p
 xctmid_n  tmid_n    gnd       cap_cmim w=1.28e-6 l=1.28e-6 m=1
-xlpmid_n  dout_n    gnd       lumped_line l=317p
+xlpmid_n  dout_n    smid_n    lumped_line l=317p
+xrsmid_n  smid_n    cmid      gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
+xcsmid_n  smid_n    cmid      cap_cmim w=20e-6 l=20e-6 m=1
 xlsmid_n  dout_n    pin_n     lumped_line l=76.4p
+
+xrcmid    cmid      gnd       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 
 * ------------------------------------------------------------------------------
 * Power stage
@@ -114,24 +128,30 @@ xlsmid_n  dout_n    pin_n     lumped_line l=76.4p
 xpower pin_p pin_n pcross_p pcross_n pout_p pout_n pbase_p pbase_n
 + pcoll_p pcoll_n pemit_p pemit_n bias_power vcc gnd power_core
 
-* cross-coupling leads
-xlpx_p    pcross_p  pout_p    lumped_line l=5p
-xlpx_n    pcross_n  pout_n    lumped_line l=5p
+* cross-coupling leads, 15.7 um each as drawn
+xlpx_p    pcross_p  pout_p    lumped_line l=7.85p
+xlpx_n    pcross_n  pout_n    lumped_line l=7.85p
 
 * ------------------------------------------------------------------------------
 * Output network
 * ------------------------------------------------------------------------------
-xlpout_p  pout_p    gnd       lumped_line l=78.5p
+xlpout_p  pout_p    sout_p    lumped_line l=78.5p
+xrsout_p  sout_p    cout      gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
+xcsout_p  sout_p    cout      cap_cmim w=20e-6 l=20e-6 m=1
 xlsout_p  pout_p    out_p     lumped_line l=80.4p
 xrout_p   out_p     tout_p    gnd  rppd w=2e-6 l=1.71e-6 m=1 b=0
 xltout_p  tout_p    gnd       lumped_line l=291p
 xctout_p  tout_p    gnd       cap_cmim w=1.21e-6 l=1.21e-6 m=1
 
-xlpout_n  pout_n    gnd       lumped_line l=78.5p
+xlpout_n  pout_n    sout_n    lumped_line l=78.5p
+xrsout_n  sout_n    cout      gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
+xcsout_n  sout_n    cout      cap_cmim w=20e-6 l=20e-6 m=1
 xlsout_n  pout_n    out_n     lumped_line l=80.4p
 xrout_n   out_n     tout_n    gnd  rppd w=2e-6 l=1.71e-6 m=1 b=0
 xltout_n  tout_n    gnd       lumped_line l=291p
 xctout_n  tout_n    gnd       cap_cmim w=1.21e-6 l=1.21e-6 m=1
+
+xrcout    cout      gnd       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 
 * ------------------------------------------------------------------------------
 * Bias, detector and supply

@@ -2,7 +2,7 @@
 # ==============================================================================
 # solve.tcl   embedding and networks solved over the four corners
 # ==============================================================================
-# Usage: tclsh tools/solve.tcl ?-rounds N? ?-write? ?-start FILE?
+# Usage: tclsh tools/solve.tcl ?-rounds N? ?-write? ?-start FILE? ?-extracted CELL?
 #
 # Run from the project root after `make netlist`. Every round walks the design
 # values one at a time, tries each a step up and down, and keeps a move that
@@ -41,25 +41,39 @@ proc write_text {path text} {
 # at the instance's own width. Each p and n pair moves together.
 
 set variables {
-    driver_cross   driver_stage  {C1 C2}             cap   1.0   6.0
-    driver_in      driver_stage  {C3 C4}             cap   2.0  14.0
-    driver_out     driver_stage  {C5 C6}             cap   1.5  10.0
+    driver_cross   driver_stage  {C1 C2}               cap   1.2   6.0
+    driver_in      driver_stage  {C3 C4}               cap   2.0  14.0
+    driver_out     driver_stage  {C5 C6}               cap   1.5  10.0
     driver_base    booster       {xdbase_p xdbase_n}   line  3     80
     driver_feed    booster       {xdfeed_p xdfeed_n}   line  20   300
-    power_cross    power_stage   {C1 C2}             cap   1.0   6.0
-    power_in       power_stage   {C3 C4}             cap   2.0  14.0
-    power_out      power_stage   {C5 C6}             cap   1.5  10.0
-    power_feed     booster       {xpfeed_p xpfeed_n} line  20   400
-    input_shunt    booster       {xlpin_p xlpin_n}   line  60  1500
-    input_series   booster       {xlsin_p xlsin_n}   line  1    120
-    input_cap      booster       {xcpin_p xcpin_n}   cap   0.5   6.0
-    input_loss     booster       {xrin_p xrin_n}     rppd  0.3   6.0
-    middle_shunt   booster       {xlpmid_p xlpmid_n} line  40  1000
-    middle_series  booster       {xlsmid_p xlsmid_n} line  5    200
-    middle_loss    booster       {xrmid_p xrmid_n}   rppd  0.3   6.0
-    output_shunt   booster       {xlpout_p xlpout_n} line  20   600
-    output_series  booster       {xlsout_p xlsout_n} line  5    250
-    output_loss    booster       {xrout_p xrout_n}   rppd  0.3   8.0
+    power_cross    power_stage   {C1 C2}               cap   1.2   6.0
+    power_in       power_stage   {C3 C4}               cap   2.0  14.0
+    power_out      power_stage   {C5 C6}               cap   1.5  10.0
+    power_feed     booster       {xpfeed_p xpfeed_n}   line  20   400
+    input_shunt    booster       {xlpin_p xlpin_n}     line  60  1500
+    input_series   booster       {xlsin_p xlsin_n}     line  1    120
+    input_cap      booster       {xcpin_p xcpin_n}     cap   1.2   6.0
+    input_loss     booster       {xrin_p xrin_n}       rppd  0.3   6.0
+    input_damping  booster       {xrsin_p xrsin_n}     rppd  0.2   4.0
+    input_common   booster       {xrcin}               rppd  0.2   4.0
+    middle_shunt   booster       {xlpmid_p xlpmid_n}   line  40  1000
+    middle_series  booster       {xlsmid_p xlsmid_n}   line  5    200
+    middle_loss    booster       {xrmid_p xrmid_n}     rppd  0.3   6.0
+    middle_damping booster       {xrsmid_p xrsmid_n}   rppd  0.2   4.0
+    middle_common  booster       {xrcmid}              rppd  0.2   4.0
+    output_shunt   booster       {xlpout_p xlpout_n}   line  20   600
+    output_series  booster       {xlsout_p xlsout_n}   line  5    250
+    output_loss    booster       {xrout_p xrout_n}     rppd  0.3   8.0
+    output_damping booster       {xrsout_p xrsout_n}   rppd  0.2   4.0
+    output_common  booster       {xrcout}              rppd  0.2   4.0
+}
+
+# The same capacitors in a netlist, found by their nets, since an extracted
+# netlist numbers its devices afresh.
+set nets {
+    C1 {in_p cross_n}  C2 {in_n cross_p}
+    C3 {in_p cin_p}    C4 {in_n cin_n}
+    C5 {cout_p out_p}  C6 {cout_n out_n}
 }
 
 set sources {
@@ -122,11 +136,13 @@ proc header {corner} {
 # a schematic, where the netlist calls the same device XNAME.
 
 proc instance_pattern {kind file instance} {
+    global nets
     if {$file eq "booster"} {
         return "(?i)^$instance\\s"
     }
     if {$kind eq "netlist"} {
-        return "(?i)^X$instance\\s"
+        lassign [dict get $nets $instance] first second
+        return "(?i)^X\\S*\\s+$first\\s+$second\\s+cap_cmim\\s"
     }
     return "\\[format %c 123]name=$instance\\s"
 }
@@ -141,7 +157,9 @@ proc get_value {text pattern kind} {
                 if {[regexp {\sl=([0-9.eE+-]+)p(\s|$)} $line -> value]} { return $value }
             }
             cap {
-                if {[regexp {\sw=([0-9.eE+-]+)\s} $line -> value]} { return [expr {$value * 1e6}] }
+                if {[regexp {\sw=([0-9.eE+-]+)(u?)(\s|$)} $line -> value micro]} {
+                    return [expr {$micro eq "u" ? $value : $value * 1e6}]
+                }
             }
             rppd {
                 if {[regexp {\sl=([0-9.eE+-]+)\s} $line -> value]} { return [expr {$value * 1e6}] }
@@ -164,8 +182,8 @@ proc set_value {text pattern kind value} {
                 }
                 cap {
                     set side [format %.4ge-6 $value]
-                    regsub {(\sw=)[0-9.eE+-]+(\s)} $line "\\1$side\\2" line
-                    regsub {(\sl=)[0-9.eE+-]+(\s)} $line "\\1$side\\2" line
+                    regsub {(\sw=)[0-9.eE+-]+u?(\s|$)} $line "\\1$side\\2" line
+                    regsub {(\sl=)[0-9.eE+-]+u?(\s|$)} $line "\\1$side\\2" line
                 }
                 rppd {
                     regsub {(\sl=)[0-9.eE+-]+(\s)} $line [format {\1%.4ge-6\2} $value] line
@@ -178,6 +196,16 @@ proc set_value {text pattern kind value} {
         fail "$found lines match $pattern, not one"
     }
     join $lines \n
+}
+
+# A drawn cell is simulated from its extracted netlist, whose capacitors keep
+# the drawn parasitics when their sizes move.
+proc netlist_path {cell} {
+    global extracted
+    if {$cell in $extracted} {
+        return build/extracted/$cell.spice
+    }
+    return build/netlist/$cell.spice
 }
 
 # ------------------------------------------------------------------------------
@@ -195,10 +223,23 @@ foreach folder {spice benches tools netlist runs} {
 file copy spice/lumped_line.spice [file join $work spice]
 file copy benches/sparam.sp benches/stage.tcl [file join $work benches]
 file copy tools/gainboost.tcl [file join $work tools]
+set rounds 6
+set write 0
+set start ""
+set extracted {}
+for {set index 0} {$index < [llength $argv]} {incr index} {
+    switch -- [lindex $argv $index] {
+        -rounds    { set rounds [lindex $argv [incr index]] }
+        -write     { set write 1 }
+        -start     { set start [lindex $argv [incr index]] }
+        -extracted { lappend extracted [lindex $argv [incr index]] }
+        default    { fail "unknown option [lindex $argv $index]" }
+    }
+}
 foreach cell {driver_stage power_stage bias_mirror envelope_detector} {
-    set path build/netlist/$cell.spice
+    set path [netlist_path $cell]
     if {![file exists $path]} {
-        fail "$path is missing, run make netlist first"
+        fail "$path is missing, run make netlist (and signoff extract for a drawn cell) first"
     }
 }
 set spiceinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
@@ -212,7 +253,7 @@ proc current_values {} {
             set text [read_text spice/booster.spice]
             set pattern [instance_pattern source $file [lindex $instances 0]]
         } else {
-            set text [read_text build/netlist/$file.spice]
+            set text [read_text [netlist_path $file]]
             set pattern [instance_pattern netlist $file [lindex $instances 0]]
         }
         dict set values $name [get_value $text $pattern $kind]
@@ -222,6 +263,9 @@ proc current_values {} {
 
 # xschem writes a top-level netlist with its .subckt line commented out.
 proc subcircuit {cell text} {
+    if {[regexp -line {^\.subckt\s} $text]} {
+        return $text
+    }
     set header ""
     set body ""
     foreach line [split $text \n] {
@@ -243,7 +287,7 @@ proc write_work {values} {
     global variables work
     set texts [dict create booster [read_text spice/booster.spice]]
     foreach cell {driver_stage power_stage bias_mirror envelope_detector} {
-        dict set texts $cell [read_text build/netlist/$cell.spice]
+        dict set texts $cell [read_text [netlist_path $cell]]
     }
     foreach {name file instances kind low high} $variables {
         set text [dict get $texts $file]
@@ -387,18 +431,6 @@ proc report {result} {
 # ------------------------------------------------------------------------------
 # Search
 # ------------------------------------------------------------------------------
-
-set rounds 6
-set write 0
-set start ""
-for {set index 0} {$index < [llength $argv]} {incr index} {
-    switch -- [lindex $argv $index] {
-        -rounds { set rounds [lindex $argv [incr index]] }
-        -write  { set write 1 }
-        -start  { set start [lindex $argv [incr index]] }
-        default { fail "unknown option [lindex $argv $index]" }
-    }
-}
 
 set corner_list [corners]
 set values [current_values]
