@@ -30,6 +30,9 @@ xdcoll_n   coll_n    cout_n    lumped_line l=3.25p
 * emitter leads
 xdemit_p   emit_p    tail      lumped_line l=2p
 xdemit_n   emit_n    tail      lumped_line l=2p
+* DC path around the tail resistor, so that it degenerates the common mode at
+* RF and costs no Vce headroom
+xdbypass   tail      gnd       lumped_line l=300p
 * collector feeds, part of the output resonance
 xdfeed_p   vcc       coll_p    lumped_line l=71.4p
 xdfeed_n   vcc       coll_n    lumped_line l=71.4p
@@ -57,6 +60,8 @@ xpcoll_n   coll_n    cout_n    lumped_line l=3.15p
 * emitter leads, 3.9 + 3.3 um
 xpemit_p   emit_p    tail      lumped_line l=3.6p
 xpemit_n   emit_n    tail      lumped_line l=3.6p
+* DC path around the tail resistor
+xpbypass   tail      gnd       lumped_line l=300p
 * collector feeds
 xpfeed_p   vcc       coll_p    lumped_line l=145.5p
 xpfeed_n   vcc       coll_n    lumped_line l=145.5p

@@ -40,17 +40,17 @@ C {lab_pin.sym} 180 -380 0 0 {name=l18 lab=base_power}
 C {lab_pin.sym} 220 -350 0 1 {name=l19 lab=emit_power}
 C {lab_pin.sym} 220 -380 0 1 {name=l20 lab=gnd}
 T {reference emitters, 168 and 200 ohm rsil, sized for a 50 mV stage emitter drop plus the density step from 1.25 or 1.5 mA to 0.6 mA per unit} 500 -460 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 500 -380 0 0 {name=R1 w=1e-6 l=23.2e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 500 -380 0 0 {name=R1 w=1e-6 l=12.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -410 0 0 {name=l21 lab=emit_driver}
 C {lab_pin.sym} 500 -350 0 0 {name=l22 lab=gnd}
-C {sg13g2_pr/rsil.sym} 600 -380 0 0 {name=R2 w=1e-6 l=27.8e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 600 -380 0 0 {name=R2 w=1e-6 l=16.9e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -410 0 0 {name=l23 lab=emit_power}
 C {lab_pin.sym} 600 -350 0 0 {name=l24 lab=gnd}
-T {base-current balance, 21 and 25.4 kohm, the ratio times the 2.2 kohm stage feed and the 100 ohm output feed} 0 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 -240 0 0 {name=R3 w=0.5e-6 l=40.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {base-current balance, 10.5 and 12.7 kohm, the ratio times the 1.1 kohm stage feed and the 100 ohm output feed} 0 -300 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 -240 0 0 {name=R3 w=1e-6 l=40.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -270 0 0 {name=l25 lab=ref_driver}
 C {lab_pin.sym} 0 -210 0 0 {name=l26 lab=base_driver}
-C {sg13g2_pr/rppd.sym} 100 -240 0 0 {name=R4 w=0.5e-6 l=48.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -240 0 0 {name=R4 w=1e-6 l=48.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -270 0 0 {name=l27 lab=ref_power}
 C {lab_pin.sym} 100 -210 0 0 {name=l28 lab=base_power}
 T {output feeds, 100 ohm and 0.5 pF keep stage RF off the references} 500 -300 0 0 0.25 0.25 {}

@@ -61,17 +61,17 @@ T {tail, 16.7 ohm, 0.2 V at 12 mA. Kept compact because the substrate capacitanc
 C {sg13g2_pr/rsil.sym} 400 -580 0 0 {name=R1 w=6e-6 l=13e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -610 0 0 {name=l21 lab=tail}
 C {lab_pin.sym} 400 -550 0 0 {name=l22 lab=gnd}
-T {base feeds, 2.2 kohm against a 30 ohm base, about 0.06 dB of loss} 400 -480 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 400 -420 0 0 {name=R2 w=0.5e-6 l=4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {base feeds, 1.1 kohm against a 30 ohm base, about 0.12 dB of loss, low to spare the reference its base-current drop} 400 -480 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 400 -420 0 0 {name=R2 w=0.5e-6 l=2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -450 0 0 {name=l23 lab=bias}
 C {lab_pin.sym} 400 -390 0 0 {name=l24 lab=base_p}
-C {sg13g2_pr/rppd.sym} 500 -420 0 0 {name=R3 w=0.5e-6 l=4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 -420 0 0 {name=R3 w=0.5e-6 l=2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -450 0 0 {name=l25 lab=bias}
 C {lab_pin.sym} 500 -390 0 0 {name=l26 lab=base_n}
-T {emitter degeneration, one rsil per emitter, placeholder value until the corner law is chosen} 700 -660 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 700 -580 0 0 {name=R4 w=10e-6 l=1e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {emitter degeneration, 0.7 ohm rsil per emitter, kept small because each ohm costs about 0.2 dB of boost at ss_hot} 700 -660 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 700 -580 0 0 {name=R4 w=20e-6 l=0.8e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -610 0 0 {name=l43 lab=e_p}
 C {lab_pin.sym} 700 -550 0 0 {name=l44 lab=emit_p}
-C {sg13g2_pr/rsil.sym} 800 -580 0 0 {name=R5 w=10e-6 l=1e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 800 -580 0 0 {name=R5 w=20e-6 l=0.8e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -610 0 0 {name=l45 lab=e_n}
 C {lab_pin.sym} 800 -550 0 0 {name=l46 lab=emit_n}
