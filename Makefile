@@ -15,7 +15,7 @@ DRAWN    := power_stage bias_mirror
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PLOTS    := $(DRAWN:%=doc/plots/%.png)
 
-.PHONY: all netlist layout plots sim test tool-test signoff unstable clean
+.PHONY: all netlist layout plots sim test tool-test signoff unstable solve corner-law crossed clean
 
 all: netlist
 
@@ -96,11 +96,37 @@ test: netlist tool-test signoff
 unstable:
 	rm -rf build/unstable && mkdir -p build/unstable
 	tar -c --exclude=./build --exclude=./.git . | tar -x -C build/unstable
-	cd build/unstable && patch -p1 < tests/cases/cross_doubled.patch && $(MAKE) netlist
+	cd build/unstable && patch -p1 < tests/cases/cross_doubled.patch && $(MAKE) netlist layout
 	-cd build/unstable && signoff sim signoff/booster.toml powerup --corner tt --samples 0 \
 	    > ../unstable_powerup.log 2>&1
 	@grep -E "^(powerup tt:|row )" build/unstable_powerup.log
 	@grep -q "^row ringing_differential, missed" build/unstable_powerup.log
+
+# solve: the embedding and the networks over the four corners, written back
+# into the schematics and booster.spice, with the drawn cells extracted.
+# corner-law: the lossless bound of each candidate bias law.
+
+solve: netlist layout
+	signoff extract signoff/power_stage.toml power_stage
+	signoff extract signoff/bias_mirror.toml bias_mirror
+	tclsh tools/solve.tcl -extracted power_stage -extracted bias_mirror -write
+
+corner-law:
+	tclsh tools/corner_law.tcl
+
+# crossed: each block's shortest bench at the crossed corners of
+# tests/cases/crossed.toml, for the record in the design review.
+CROSSED := ff_hot_low ss_cold_high fast_passives slow_passives
+
+crossed: netlist layout
+	@for corner in $(CROSSED); do \
+	    for bench in sparam stage driver idle detector; do \
+	        signoff sim tests/cases/crossed.toml $$bench --corner $$corner --samples 0 \
+	            --out build/crossed/$$bench.$$corner > build/crossed_$$bench.$$corner.log 2>&1; \
+	        grep -E "^$$bench $$corner:" build/crossed_$$bench.$$corner.log \
+	            || echo "$$bench $$corner: no figures, see build/crossed_$$bench.$$corner.log"; \
+	    done; \
+	done
 
 clean:
 	rm -rf build

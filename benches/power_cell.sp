@@ -6,8 +6,9 @@
 .include ../spice/lumped_line.spice
 .include ../spice/booster.spice
 
-* 1.12 V gives 5.7 mA per side at tt, near the 6 mA the mirror sets
-.param vbias = 1.12
+* 0.93 V gives 6.2 mA per side at tt, near the 6 mA the mirror sets. A fixed
+* voltage moves the current more over the corners than the mirror does.
+.param vbias = 0.93
 
 * ------------------------------------------------------------------------------
 * Supply and bias reference, each with a 2 pF feed capacitor
@@ -26,8 +27,8 @@ xcbias   bias   0     cap_cmim w=36u l=36u m=1
 * ------------------------------------------------------------------------------
 xcore in_p in_n cross_p cross_n out_p out_n base_p base_n coll_p coll_n
 + emit_p emit_n bias vcc 0 power_core
-xlead_p  cross_p out_p lumped_line l=5p
-xlead_n  cross_n out_n lumped_line l=5p
+xlead_p  cross_p out_p lumped_line l=7.7p
+xlead_n  cross_n out_n lumped_line l=7.7p
 
 vport1   in_p   in_n  dc 0 ac 1 portnum 1 z0 100
 vport2   out_p  out_n dc 0 ac 0 portnum 2 z0 100

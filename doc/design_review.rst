@@ -11,8 +11,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification, the plan and the locked limits. A second review of the plan
 added cases R1 to R4. The table below gives each failing case, its severity,
-the fix or the reason for none, and the test or run that covers it. Figures
-are from the schematic.
+the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -29,44 +28,47 @@ are from the schematic.
        as much.
      - blocking
      - Embedding, stage networks and feeds solved together over the four
-       corners, with the cap_cmim corner shift. The measured spread is still
-       too wide (section 2), so the corner closure remains open.
-     - stage and driver benches at all four corners (section 2)
+       corners by tools/solve.tcl. The spread of U is too wide for any fixed
+       embedding and bias law (sections 3 and 4), so stage_boost stays
+       pending.
+     - stage and driver benches at all four corners (section 5)
    * - DR2
      - The slow-corner budget ignored 85 C. S21 at ss_hot was about 7 to 8 dB.
      - blocking
-     - ss_hot is measured first. S21 at ss_hot is 3.1 dB, below the 10 dB
-       limit, and stays pending.
-     - sparam at ss_hot (section 2)
+     - ss_hot is measured first. S21 there stays below the 10 dB limit
+       after three attempts and is pending with its best figure.
+     - sparam at ss_hot (section 5)
    * - DR3
      - An emitter-follower helper needs the iref pin above the supply, and a
        280:1 ratio loses half the current to base current at ss_hot.
      - blocking
-     - No helper, a diode-connected Nx=1 reference at 1 mA, ratios 12 and 10,
-       and a base-current balance resistor in the reference's base path.
-       Without a helper v(iref) still reaches 1.22 V at ss_hot (section 3).
-     - idle bench at all four corners (section 3)
+     - No helper. A PMOS mirror takes iref as a sink and feeds two
+       diode-connected Nx=1 references at 0.6 mA each, ratios 8.3 and 10 per
+       stage device, with base-current balance resistors.
+     - idle bench at all four corners (section 6)
    * - DR4
      - The driver was asked for a 1 dB point equal to the power stage's
        input 1 dB point, with no interstage loss or margin.
      - blocking
      - The driver runs at 5 mA per side with the same devices as the power
-       stage. Its 1 dB point is measured with the interstage probed.
-     - compress at tt, ss_cold and ff_cold, driver_op1db_dbm (section 4)
+       stage. Its 1 dB point is measured with the interstage probed, and the
+       own row driver_margin holds it 3 dB above the power stage's input 1 dB
+       point.
+     - compress at every corner, driver_margin_db (section 7)
    * - DR5
      - At 10 mA per side into 35 ohm the peak Vce at ff_cold is 1.55 to
        1.60 V.
      - blocking
      - Power stage at 6 mA per side. Peak Vce is measured up to the 1 dB
        point.
-     - compress at ff_cold and ss_cold, vce_peak_v (section 4)
+     - compress at every corner, vce_peak_v (section 7)
    * - DR6
      - The Gma load at K = 1.05 has a port Q of about 16, which Q = 15 lines
        cannot match.
      - blocking
      - The networks are solved with the stages, and the stage port Q stays
        below 3. Line Q is 20.
-     - load sweep of the power stage (section 4), tone at tt
+     - load sweep of the first cut (recorded in its own review), tone at tt
    * - DR7
      - The cross-coupled capacitor landed on the base, so X_in lay outside
        the parallel loop.
@@ -81,8 +83,8 @@ are from the schematic.
      - major
      - A 2 ps current kick into one base of each stage and into the
        interstage.
-     - powerup bench, and a recorded run with the cross-coupled capacitors
-       doubled (section 5)
+     - powerup bench, and a recorded run of the first cut with the
+       cross-coupled capacitors doubled (section 8)
    * - DR9
      - Port mu cannot see a loop inside the amplifier, and an unbounded step
        damps a 150 GHz oscillation.
@@ -93,9 +95,12 @@ are from the schematic.
    * - DR10
      - Rows marked extracted pass on the schematic before anything is drawn.
      - major
-     - Own pending keys power_stage_layout and bias_mirror_layout, and every
-       figure labelled schematic.
-     - signoff/pending, README results table
+     - The power stage and the bias mirror are drawn, pass DRC and LVS in
+       their own configurations of kind analog, and the amplifier's benches
+       simulate their extracted netlists. Every figure in the README is
+       labelled schematic or extracted.
+     - ``signoff run signoff/power_stage.toml`` and ``... bias_mirror.toml``,
+       README results table
    * - R1
      - Series elements do not change A0 = Y21/Y12, so partial
        neutralisation cannot reach the phase of A at pi, and Cbc tracking
@@ -104,18 +109,20 @@ are from the schematic.
      - The partial-neutralisation rule was dropped. The stages use series
        capacitors, and the embedding was solved over all four corners.
        Holding K from 1.05 at ff_cold to the boost bound at ss_hot is not
-       reached yet (section 2).
+       reached yet (sections 3 and 5).
      - stage and driver benches at all four corners
    * - R2
      - A differential antenna feed leaves the common mode open, and
        common-mode stability was never required.
      - blocking
      - Own row mu_common_mode (sparam.mu_cm_min at least 1.05 at every
-       corner). Every loss path runs from line to ground. A large tail
-       resistor gave a common-mode mu of 0.17 and was replaced. The row is
-       met at tt (1.44) and fails at ff_cold (0.02).
-     - sparam at every corner, powerup with the output left open in common
-       mode
+       corner). Every network's shunt lines meet at a centre node grounded
+       through rppd, so the common mode sees loss. The first cut's powerup
+       bench left both common modes open, which is the one termination with
+       no loop, so it covered nothing here. It now also runs with
+       grounded-tap baluns at both ports.
+     - sparam at every corner, powerup with grounded-tap baluns at every
+       corner
    * - R3
      - Lead inductance of the cross-coupling capacitors and emitters was
        missing from the drawn core.
@@ -132,216 +139,487 @@ are from the schematic.
        the run, with trapezoidal integration.
      - powerup bench
 
-2 Corner table of the embedded stages
--------------------------------------
+2 Review of the first cut
+-------------------------
 
-The table below was made with ``signoff sim signoff/booster.toml stage
---corner C``, ``... driver --corner C`` and ``... sparam --corner C`` for each
-corner C, on the schematic. U is that of one bare npn13G2 (Nx=4) at the
-operating point of the embedded stage, and boost is Gma of the embedded stage
-less that U, both at 190 GHz.
+The first cut (whole amplifier on the schematic, every bench at every corner)
+was read and re-simulated by one reviewer who had no part in it. The table
+below carries each finding with the fix taken here and the run that covers
+it. T1 to T4 concern the gain tool and are left for the work on the model,
+the tool and the datasheet, so no run covers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - C1
+     - A fixed embedding cannot hold the K window. S21 was 3.1 dB at ss_hot,
+       power-stage K 1.015 at ff_cold and boost 0.62 dB at ss_hot.
+     - blocking
+     - Corner laws analysed with the gain tool (section 3) and reviewed
+       (section 4). No law reaches 2 dB of boost at ss_hot with K of at
+       least 1.05 at ff_cold, so stage_boost and s21_190 stay pending with
+       their best figures after three attempts (Design failures, sections 5
+       to 7).
+     - ``tclsh tools/corner_law.tcl``; stage, driver and sparam at every
+       corner (section 5)
+   * - C2
+     - The 0.2 V tail drop and the feed drop cost about 0.8 dB of U at
+       ss_hot.
+     - major
+     - Tail resistors bypassed at DC by 300 pH lines and 1.0 ohm emitter
+       rsil, so the emitter drop is about 15 mV. Power-stage Vce at ss_hot
+       rose from 0.99 to 1.12 V.
+     - idle bench, driver_vce_v and power_vce_v at every corner (section 6)
+   * - C3
+     - With grounded-tap baluns the common mode oscillated at ff_cold, and
+       the input common mode was nearly lossless.
+     - blocking
+     - Each network's shunt lines meet at a centre node that goes to ground
+       through an rppd resistor, so the common mode sees loss at every
+       frequency and the differential mode does not. powerup runs with
+       floating ports and with centre-tapped baluns (taps grounded through
+       8 pH) and adds a common-mode kick.
+     - mu_common_mode row and powerup at every corner
+   * - C4
+     - v(iref) was 1.22 V at ss_hot on a 1.14 V supply.
+     - blocking
+     - The pin is now a sink interface: an external sink draws 1 mA from
+       the diode of a PMOS mirror on vcc. Own row iref_headroom
+       (idle.iref_headroom_v at least 0.25 V at every corner), and the same
+       row on the drawn mirror alone.
+     - idle at every corner; ``signoff run signoff/bias_mirror.toml``
+   * - C5
+     - The constant series R of lumped_line gave about 30 ohm at DC on a
+       538 pH line and hid low-frequency instability.
+     - major
+     - lumped_line has a skin-effect loss (DC resistance r0/20, two R-L
+       sections). With it mu fell to 1.02 at 1 GHz, and the rppd damping
+       resistors of the network centres brought it back.
+     - sparam mu rows at every corner
+   * - C6
+     - The driver's K was 0.975 at ff_cold with no row.
+     - major
+     - Own row driver_k (driver.k_190 at least 1.05 at every corner).
+     - driver bench at every corner
+   * - C7
+     - The phase error of the stage bench could not see a sign flip.
+     - major
+     - Wrapped signed difference. Own rows on the prediction error (K within
+       0.02, phase within 5 degrees) for both stages.
+     - stage and driver benches
+   * - C8
+     - idle.sp and compress.sp repeated line inductances of booster.spice.
+     - minor
+     - idle.sp reads the collector currents from the devices, and compress.sp
+       reads the interstage current in the line's inductor.
+     - idle and compress benches
+   * - C9
+     - Mismatch ran at tt only and judged the differential mu alone.
+     - minor
+     - A recorded 10-sample sparam run at ss_hot with the common-mode mu
+       printed (section 9).
+     - ``signoff sim signoff/booster.toml sparam --corner ss_hot --samples 10``
+   * - T1 to T4
+     - The gain tool refuses a two-port whose U is not positive, refuses a
+       reciprocal thru as swapped, interpolates without a note, and takes a
+       second option line silently.
+     - minor
+     - Not done in this step of the work.
+     - none yet
+
+3 Corner law
+------------
+
+A fixed embedding at a fixed current cannot follow the spread of U from
+ss_hot to ff_cold. The candidates for a corner law were compared with
+``tclsh tools/corner_law.tcl``, which simulates one bare npn13G2 (Nx=4) at
+each corner at the current and Vce that a law gives there, takes its
+Y-parameters at 190 GHz through the gain tool's own procedures, and searches a
+fixed lossless embedding (cross-coupled capacitor, series input and output
+capacitors behind 5 pH leads, all capacitors shifted by the cap_cmim corner)
+for the largest least boost with K of at least 1.05 at every corner. Boost is
+taken against the bare device without its degeneration. The embedding is
+lossless, so each figure is an upper bound for the stage with its networks.
+
+The table below gives the best embedding of each law at every corner. The
+rising and falling laws set the stage current by the ratio of the reference
+and stage emitter resistors (rppd against rsil, or the reverse), and the
+drop is the emitter drop at tt.
 
 .. list-table::
    :header-rows: 1
 
-   * - Stage
+   * - Law
      - Corner
+     - I (mA)
+     - Vce (V)
      - U (dB)
      - K
      - Phase of A (deg)
      - Gma (dB)
      - Boost (dB)
-   * - power
+   * - flat, 0.2 V
      - tt
-     - 6.60
-     - 1.400
-     - 178.3
-     - 8.71
-     - 2.12
-   * - power
+     - 6.00
+     - 0.980
+     - 6.64
+     - 1.362
+     - 160.2
+     - 9.27
+     - 2.63
+   * - 
      - ss_hot
-     - 2.98
-     - 2.151
-     - 161.8
-     - 3.60
-     - 0.62
-   * - power
+     - 6.00
+     - 0.851
+     - 3.13
+     - 1.928
+     - 148.3
+     - 4.30
+     - 1.17
+   * - 
      - ss_cold
-     - 5.24
-     - 1.506
-     - 171.7
-     - 6.96
-     - 1.72
-   * - power
+     - 6.00
+     - 0.925
+     - 5.29
+     - 1.465
+     - 155.5
+     - 7.47
+     - 2.18
+   * - 
      - ff_cold
-     - 9.94
-     - 1.015
-     - -167.0
-     - 14.41
-     - 4.47
-   * - driver
+     - 6.00
+     - 1.093
+     - 9.99
+     - 1.053
+     - 170.1
+     - 14.47
+     - 4.48
+   * - rising, 0.2 V
      - tt
-     - 6.48
-     - 1.259
-     - 147.3
-     - 7.67
-     - 1.19
-   * - driver
+     - 6.00
+     - 0.980
+     - 6.64
+     - 1.364
+     - 174.4
+     - 9.35
+     - 2.71
+   * - 
      - ss_hot
-     - 3.01
-     - 1.891
-     - 134.1
-     - 2.67
-     - -0.34
-   * - driver
+     - 4.96
+     - 0.898
+     - 3.10
+     - 1.848
+     - 161.4
+     - 4.43
+     - 1.32
+   * - 
      - ss_cold
-     - 5.15
-     - 1.278
-     - 139.3
-     - 6.05
-     - 0.89
-   * - driver
+     - 6.72
+     - 0.902
+     - 5.32
+     - 1.504
+     - 165.9
+     - 7.52
+     - 2.20
+   * - 
      - ff_cold
-     - 9.79
-     - 0.975
-     - 160.3
-     - none (K below 1)
-     - none
-
-S21 at 190 GHz is 12.1 dB at tt, 3.1 dB at ss_hot, 9.0 dB at ss_cold and
-18.5 dB at ff_cold. The common-mode mu falls to 0.02 at ff_cold.
-
-U moves by 7 dB between ss_hot and ff_cold, where the plan expected about
-5.4 dB. A fixed embedding therefore cannot hold both ends. With the phase of A
-at pi, K + 1 = (\|A\| + 1)^2 / (2 \|A\| U), so \|A\| would have to follow U by
-a factor of about 4.8 from ss_hot to ff_cold. The cap_cmim corner shift
-(plus or minus 10 percent against an almost constant Cbc) supplies part of
-that, and the device itself a factor of 1.9. The corner closure must add a
-bias that raises gm at ss_hot and lowers it at ff_cold, or accept a lower K
-window with more margin taken from the ff_cold gain. This is the input to the
-next step of the work, and every corner row that it touches stays pending.
-
-3 Bias at every corner
-----------------------
-
-The table below was made with ``signoff sim signoff/booster.toml idle
---corner C``. Currents are per side, from the drop across each collector feed,
-averaged from 35 to 40 ns of a transient after a 1 ns supply and reference
-ramp.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Driver (mA)
-     - Power stage (mA)
-     - v(iref) (V)
-     - Supply power (mW)
-   * - tt
-     - 5.03
-     - 5.96
-     - 1.125
-     - 27.6
-   * - ss_hot
-     - 5.00
-     - 5.96
-     - 1.217
-     - 26.3
-   * - ss_cold
-     - 5.03
-     - 5.96
-     - 1.180
-     - 26.3
-   * - ff_cold
-     - 4.95
-     - 5.87
-     - 1.069
-     - 28.4
-
-Every stage current is within 2 percent of its target (5 and 6 mA). The
-reference pin needs 1.22 V of compliance at ss_hot and 1.18 V at ss_cold,
-above the 1.14 V supply of those corners, because a power stage base sits at
-a Vbe of 0.95 V plus the 0.19 V tail drop, and the base-current balance adds
-its own drop. The plan expected 1.0 to 1.06 V. The reference source must
-therefore come from a rail at least 0.1 V above vcc, or the tail drop must
-fall in the corner closure. This is open.
-
-4 Large signal and load
------------------------
-
-The compress bench (``signoff sim signoff/booster.toml compress --corner C``)
-gave the figures below. The 1 dB points are output powers, and the driver's is
-the power delivered into the power stage input.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Output 1 dB point (dBm)
-     - Driver 1 dB point (dBm)
-     - Peak Vce (V)
-     - Saturated output (dBm)
-   * - tt
-     - +1.20
-     - +0.90
-     - 1.42
-     - +3.67
-   * - ss_hot
-     - -4.45
-     - -2.70
-     - 1.08
-     - +0.28
-   * - ss_cold
-     - -0.31
-     - -0.46
-     - 1.31
-     - +2.11
-   * - ff_cold
-     - +3.73
-     - +2.05
-     - 1.67
-     - +5.81
-
-The driver compresses at about the same drive as the power stage, not 3 dB
-later as the plan asked (DR4). Peak Vce at ff_cold is 1.67 V, above the 1.5 V
-limit (DR5), because the ff_cold gain drives the power stage further into
-compression before the 1 dB point. Both stay open for the corner closure.
-
-The load sweep (``signoff sim signoff/booster.toml loadsweep --corner tt``)
-varies the differential load of the whole amplifier. Small-signal gain is
-highest near the 100 ohm load that the networks were designed for, and the
-output power at +2 dBm of drive rises with the load.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Load (ohm)
-     - Small-signal gain (dB)
-     - Output at +2 dBm drive (dBm)
-   * - 50
-     - 11.40
-     - 2.52
-   * - 70
-     - 11.82
+     - 7.29
+     - 1.061
+     - 10.13
+     - 1.086
+     - -171.0
+     - 14.31
+     - 4.18
+   * - falling, 0.2 V
+     - tt
+     - 6.00
+     - 0.980
+     - 6.64
+     - 1.320
+     - 149.8
+     - 9.25
+     - 2.61
+   * - 
+     - ss_hot
+     - 7.26
+     - 0.851
      - 3.17
-   * - 100
-     - 11.99
-     - 3.63
-   * - 140
-     - 11.90
-     - 3.81
+     - 1.872
+     - 137.2
+     - 4.27
+     - 1.10
+   * - 
+     - ss_cold
+     - 5.35
+     - 0.925
+     - 5.19
+     - 1.386
+     - 146.9
+     - 7.42
+     - 2.23
+   * - 
+     - ff_cold
+     - 4.94
+     - 1.093
+     - 9.78
+     - 1.069
+     - 158.3
+     - 13.97
+     - 4.19
+   * - flat, 0.2 V, 3 ohm rsil
+     - tt
+     - 6.00
+     - 0.980
+     - 6.27
+     - 1.405
+     - 173.3
+     - 8.82
+     - 2.56
+   * - 
+     - ss_hot
+     - 6.00
+     - 0.851
+     - 2.77
+     - 2.060
+     - 155.3
+     - 3.65
+     - 0.89
+   * - 
+     - ss_cold
+     - 6.00
+     - 0.925
+     - 4.98
+     - 1.508
+     - 166.2
+     - 7.04
+     - 2.06
+   * - 
+     - ff_cold
+     - 6.00
+     - 1.093
+     - 9.59
+     - 1.059
+     - -169.8
+     - 14.07
+     - 4.47
+   * - falling, 0.06 V
+     - tt
+     - 6.00
+     - 1.120
+     - 6.81
+     - 1.332
+     - 168.4
+     - 9.60
+     - 2.79
+   * - 
+     - ss_hot
+     - 7.26
+     - 1.039
+     - 3.68
+     - 1.772
+     - 156.0
+     - 5.16
+     - 1.48
+   * - 
+     - ss_cold
+     - 5.35
+     - 1.062
+     - 5.36
+     - 1.405
+     - 162.3
+     - 7.75
+     - 2.38
+   * - 
+     - ff_cold
+     - 4.94
+     - 1.196
+     - 9.86
+     - 1.080
+     - -178.3
+     - 14.10
+     - 4.24
+   * - flat, 0.015 V, 1.0 ohm rsil (power stage)
+     - tt
+     - 6.00
+     - 1.165
+     - 6.72
+     - 1.314
+     - 169.0
+     - 9.57
+     - 2.84
+   * - 
+     - ss_hot
+     - 6.00
+     - 1.100
+     - 3.53
+     - 1.711
+     - 157.8
+     - 5.02
+     - 1.49
+   * - 
+     - ss_cold
+     - 6.00
+     - 1.105
+     - 5.40
+     - 1.393
+     - 162.6
+     - 7.80
+     - 2.40
+   * - 
+     - ff_cold
+     - 6.00
+     - 1.229
+     - 9.96
+     - 1.078
+     - -178.3
+     - 14.26
+     - 4.30
+   * - same, driver at 5 mA
+     - tt
+     - 5.00
+     - 1.165
+     - 6.53
+     - 1.306
+     - 169.6
+     - 9.38
+     - 2.85
+   * - 
+     - ss_hot
+     - 5.00
+     - 1.100
+     - 3.34
+     - 1.706
+     - 158.4
+     - 4.81
+     - 1.46
+   * - 
+     - ss_cold
+     - 5.00
+     - 1.105
+     - 5.24
+     - 1.387
+     - 163.2
+     - 7.64
+     - 2.40
+   * - 
+     - ff_cold
+     - 5.00
+     - 1.229
+     - 9.77
+     - 1.068
+     - -177.8
+     - 14.14
+     - 4.38
 
-5 Stability in the time domain
-------------------------------
+The least boost over the corners is 1.17 dB for the flat law, 1.32 dB rising,
+1.10 dB falling, 0.89 dB with 3 ohm of emitter rsil, 1.48 dB falling with a
+0.06 V drop, and 1.49 dB (power stage) and 1.46 dB (driver) for the chosen
+law. A lossy rsil in series with the cross-coupled capacitor (5 to 40 ohm)
+and rsil loading at either port (150 ohm and up) were tried in the same
+search and never raised the least boost.
 
-The powerup bench held ringing below 1e-7 mV (differential) and 1e-6 mV
-(common mode) at every corner in ``signoff run signoff/booster.toml``, after
-kicks that moved the output by 88 to 176 mV. ``make unstable`` doubles every
-cross-coupled capacitor in a copy of the tree and runs the same bench at tt.
-There the output rang at 970 mV differential and 77 mV common mode over the
-last 2 ns, so the bench catches an oscillating amplifier.
+Three facts decide the law. No law reaches the 2 dB boost at ss_hot with K of
+at least 1.05 at ff_cold, because U spreads by 6.2 to 6.9 dB between those
+corners under every law while the cap_cmim shift (1.22 from wcs to bcs)
+against a nearly constant Cbc moves \|A\| far less. The bias law moves the
+least boost by at most 0.3 dB, and a closed-loop mirror dilutes even that
+(section 4, L2). Vce at ss_hot is worth the most, about 0.3 dB of U for every
+0.1 V. The chosen law is therefore a flat bias with the DC emitter drop cut to
+about 15 mV: each stage's tail rsil stays for common-mode degeneration at RF,
+a 300 pH line carries the DC around it, and each emitter has 1.0 ohm of rsil.
+With both stages at their lossless best at ss_hot (about 5.0 and 4.8 dB of
+Gma), S21 there cannot reach 10 dB once 3 to 4 dB of network loss is paid, so
+s21_190, tone_gain and stage_boost stay pending with their best figures.
 
-The common-mode mu of 0.02 at ff_cold did not show as ringing with the
-floating 100 ohm loads of the powerup bench. A potentially unstable common
-mode only oscillates with some terminations, so the sparam row, not the
-powerup bench, is the gate for it.
+The cost on the large-signal rows is the higher DC Vce at ff_cold (1.24 V in
+the idle bench against 1.10 V in the first cut), which raises the peak Vce at
+the 1 dB point there. The 1 dB point at ss_hot gains from the higher gain
+there. Both are measured, not estimated, in section 7.
+
+4 Review of the corner law
+--------------------------
+
+The corner analysis and the law proposed from it (a stage current rising
+toward ss_hot from rsil in the reference emitters against rppd in the stage
+tails, a 0.06 V emitter drop, 1 ohm emitter rsil, a PMOS sink interface and
+networks solved over the four corners) were given with the specification and
+the plan to one reviewer who had no part in them. The reviewer built the
+mirror from kit devices in ngspice and reproduced the bare-device U of the
+analysis within 0.01 dB and its least boost within 0.03 dB. The findings and
+what was done with them are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - L1
+     - Cutting the emitter drop raises DC Vce at ff_cold to about 1.19 V. With
+       the first cut's 0.57 V swing at the 1 dB point, peak Vce is 1.73 to
+       1.76 V, and the 1 dB point at ss_hot stays near -4 to -6 dBm. Neither
+       row can be assumed to hold.
+     - blocking
+     - Both rows are judged by the compress bench after the networks were
+       solved, and are listed with their figures where they miss
+       (section 7).
+     - compress at every corner
+   * - L2
+     - A closed-loop mirror does not produce the assumed law (5.8 to 6.2 mA
+       at ss_hot and 5.6 to 5.8 mA at ff_cold instead of 7.3 and 4.9 mA),
+       because base current, feed drops and self-heating dilute the
+       resistor ratio.
+     - major
+     - The rising law was dropped. The mirror keeps rsil in the references and
+       in the stage tails (a flat law), and the laws are no longer credited
+       with a cost or benefit on the large-signal rows.
+     - idle at every corner (section 6)
+   * - L3
+     - The PMOS output runs short of Vsd at ss_cold, and the reference and
+       stage currents fall 12 to 24 percent there.
+     - major
+     - Base feeds halved to 1.1 kohm and the base-current balance resistors
+       with them, and the emitter drop cut to about 15 mV. Stage currents at
+       ss_cold are still 13 to 14 percent low, which is recorded.
+     - idle at ss_cold (section 6)
+   * - L4
+     - The degenerated row booked boost against the degenerated device's U.
+       Against the bare device's U each ohm costs about 0.15 dB at tt and
+       0.22 dB at ss_hot.
+     - major
+     - Boost is taken against the bare device, as the stage bench and the
+       analysis script now do. The emitter rsil is 1.0 ohm (12 by 0.5 um),
+       which the specification's rsil degeneration needs, and narrow enough
+       to keep the drawn base lead short.
+     - stage bench
+   * - L5
+     - The network solver maximises small-signal S21 with no large-signal
+       bound, so it can raise the power stage's load and its swing.
+     - major
+     - Not built into the solver. The compress bench is run after each solve
+       and its figures are recorded with the solved values.
+     - compress at every corner (section 7)
+   * - L6
+     - Cutting the tail drop also cuts the common-mode degeneration, and the
+       common-mode U of the stage rises by about 1.5 dB at ff_cold.
+     - major
+     - The tail rsil stays at its first-cut value for the common mode, and a
+       300 pH line carries the DC around it. The network centres add
+       common-mode loss.
+     - mu_common_mode row, powerup with grounded-tap baluns at every corner
+   * - L7
+     - The PMOS is not simulated at its slow and fast process corners.
+     - minor
+     - Not a fault here. The corners carry process ss and ff, which load
+       mos_ss and mos_ff (the run deck of the idle bench at ss_hot holds
+       cornerMOSlv.lib mos_ss).
+     - idle at every corner

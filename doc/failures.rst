@@ -74,3 +74,72 @@ parallel element was passed to the gain tool at its half-circuit value.
 
 Fix: the bench doubles the reactance. The prediction now agrees within 0.025
 in K and 0.6 degrees in the phase of A at all four corners.
+
+5. The bias law could not follow U
+----------------------------------
+
+The corner analysis (Design review, section 3) searched a fixed lossless
+embedding for every candidate law. None reached 2 dB of boost at ss_hot with
+K of at least 1.05 at ff_cold. The best, a flat law with headroom, gave
+1.49 dB for the power stage and 1.46 dB for the driver. The rising law that
+the plan proposed gave 1.32 dB on forced currents, and a closed-loop mirror
+built by the reviewer did not produce it at all.
+
+Cause: U of the npn13G2 spreads by 6.2 to 6.9 dB from ss_hot to ff_cold, and
+the embedding's \|A\| follows only the cap_cmim shift and the device's own
+change. The bias law moves the least boost by at most 0.3 dB.
+
+Fix: none for the boost. The law was chosen for headroom (section 3 of the
+review), and stage_boost, s21_190 and tone_gain stay pending with their best
+figures. This is the second recorded attempt on those rows. The first cut
+(an embedding solved with the networks over the four corners, entry 2) was
+the first.
+
+6. The PMOS sink mirror ran out of Vsd at ss_cold
+-------------------------------------------------
+
+With the reference pin turned into a sink (a PMOS diode on vcc feeding the
+HBT references through PMOS outputs), the idle bench at ss_cold gave 4.36 and
+5.16 mA per side in the driver and the power stage against 5.0 and 6.0 mA at
+tt (``signoff sim signoff/booster.toml idle --corner ss_cold``).
+
+Cause: each PMOS output drain sits at the HBT reference's collector, which is
+one Vbe plus the emitter drop plus the base-current balance drop above
+ground, so at 1.14 V and -20 C only 0.13 to 0.15 V of Vsd is left, at the
+edge of saturation.
+
+Fix, in part: the emitter drop was cut to about 15 mV and the base feeds and
+balance resistors were halved. The currents at ss_cold moved by less than
+0.01 mA, so the shortfall comes from the PMOS and stays recorded. A wider
+PMOS needs a new row pattern in the layout script.
+
+7. The drawn power stage lost its K
+-----------------------------------
+
+The first extraction of the power stage gave K = 1.075 at tt and 0.707 at
+ff_cold in its own bench, against 1.40 and 1.075 on the schematic with its
+2 fF wire estimates (``signoff run signoff/power_stage.toml``). In the
+amplifier the extracted stage had K = 0.835 at tt and 0.434 at ff_cold.
+
+Cause: the crossing leads of the cross-coupled capacitors and the in_p wire
+between the cross and series capacitors carry more capacitance than the
+estimate, and it adds to the parallel element.
+
+Fix: the embedding and the networks are solved on the extracted netlist
+(``tools/solve.tcl -extracted power_stage``), where the capacitor sizes are
+moved in the extracted netlist and the drawn parasitics stay.
+
+8. Shorter balance resistors shorted the mirror layout
+------------------------------------------------------
+
+Halving the length of the base-current balance resistors made the extraction
+of the bias mirror fail with bias_driver, bias_power and bias_detector
+shorted.
+
+Cause: layout/bias_mirror.tcl places the output capacitors at a fixed offset
+below the resistor row and routes the reference rails below the balance
+resistors, so a resistor shorter than that offset puts a rail across the
+capacitor plates.
+
+Fix: the balance resistors keep their length and double their width, which
+halves their resistance as well.

@@ -3,12 +3,13 @@
 * ==============================================================================
 * Each half of the differential path is drawn out separately below, the p side
 * first. Lines are lumped_line sections at Q = 20 (190 GHz). Lines marked lead
-* stand for drawn wire inside the future core, 0.5 pH per um of RF wire.
+* stand for drawn wire of the power stage, 0.5 pH per um of RF wire.
 *
-* The stage capacitors, base lines, feeds and every network value below were
-* solved together for gain, input match, bandwidth and mu over the four
-* corners, with the stage K and boost as constraints (Design failures,
-* section 2), so none of them is a match for one stage alone.
+* The stage capacitors, the driver's base line, the feeds and the network
+* values below are written by tools/solve.tcl (make solve), which solves them
+* together over the four corners on the extracted power stage, so none of them
+* is a match for one stage alone. The leads follow the drawn lengths and are
+* not solved.
 
 * ------------------------------------------------------------------------------
 * Driver stage with its leads and feeds
@@ -34,8 +35,8 @@ xdemit_n   emit_n    tail      lumped_line l=2p
 * RF and costs no Vce headroom
 xdbypass   tail      gnd       lumped_line l=300p
 * collector feeds, part of the output resonance
-xdfeed_p   vcc       coll_p    lumped_line l=71.4p
-xdfeed_n   vcc       coll_n    lumped_line l=71.4p
+xdfeed_p   vcc       coll_p    lumped_line l=64.26p
+xdfeed_n   vcc       coll_n    lumped_line l=64.26p
 .ends driver_core
 
 * ------------------------------------------------------------------------------
@@ -51,20 +52,20 @@ xstage in_p in_n cin_p cin_n base_p base_n coll_p coll_n cout_p cout_n
 * prints. The base lead also carries the 19.2 um in_p wire between the cross
 * and series capacitors, which lies in series with X_in, and each lead the
 * 2 um gap between facing pins.
-* base leads, 3.4 + 1.0 + 2 + 19.2 um
-xpbase_p   cin_p     base_p    lumped_line l=12.8p
-xpbase_n   cin_n     base_n    lumped_line l=12.8p
+* base leads, 3.4 + 2.4 + 2 + 20.7 um
+xpbase_p   cin_p     base_p    lumped_line l=14.25p
+xpbase_n   cin_n     base_n    lumped_line l=14.25p
 * collector leads, 3.3 + 1.0 + 2 um
 xpcoll_p   coll_p    cout_p    lumped_line l=3.15p
 xpcoll_n   coll_n    cout_n    lumped_line l=3.15p
-* emitter leads, 3.9 + 3.3 um
-xpemit_p   emit_p    tail      lumped_line l=3.6p
-xpemit_n   emit_n    tail      lumped_line l=3.6p
+* emitter leads, 3.9 + 3.2 um
+xpemit_p   emit_p    tail      lumped_line l=3.55p
+xpemit_n   emit_n    tail      lumped_line l=3.55p
 * DC path around the tail resistor
 xpbypass   tail      gnd       lumped_line l=300p
 * collector feeds
-xpfeed_p   vcc       coll_p    lumped_line l=145.5p
-xpfeed_n   vcc       coll_n    lumped_line l=145.5p
+xpfeed_p   vcc       coll_p    lumped_line l=164.2p
+xpfeed_n   vcc       coll_n    lumped_line l=164.2p
 .ends power_core
 
 .subckt booster in_p in_n out_p out_n det_p det_n iref vcc gnd
@@ -74,23 +75,23 @@ xpfeed_n   vcc       coll_n    lumped_line l=145.5p
 * ------------------------------------------------------------------------------
 * Shunt loss path: 154 ohm behind a tank that is open at 190 GHz, so the port
 * sees a resistor away from the band and mu holds down to 1 GHz.
-xrin_p    in_p      tin_p     gnd  rppd w=2e-6 l=0.92e-6 m=1 b=0
+xrin_p    in_p      tin_p     gnd  rppd w=2e-6 l=0.828e-6 m=1 b=0
 xltin_p   tin_p     gnd       lumped_line l=227p
 xctin_p   tin_p     gnd       cap_cmim w=1.38e-6 l=1.38e-6 m=1
-xlpin_p   in_p      sin_p     lumped_line l=538p
+xlpin_p   in_p      sin_p     lumped_line l=900.5p
 xrsin_p   sin_p     cin       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 xcsin_p   sin_p     cin       cap_cmim w=20e-6 l=20e-6 m=1
-xlsin_p   in_p      din_p     lumped_line l=3p
-xcpin_p   din_p     gnd       cap_cmim w=1.21e-6 l=1.21e-6 m=1
+xlsin_p   in_p      din_p     lumped_line l=1.365p
+xcpin_p   din_p     gnd       cap_cmim w=1.864e-6 l=1.864e-6 m=1
 
-xrin_n    in_n      tin_n     gnd  rppd w=2e-6 l=0.92e-6 m=1 b=0
+xrin_n    in_n      tin_n     gnd  rppd w=2e-6 l=0.828e-6 m=1 b=0
 xltin_n   tin_n     gnd       lumped_line l=227p
 xctin_n   tin_n     gnd       cap_cmim w=1.38e-6 l=1.38e-6 m=1
-xlpin_n   in_n      sin_n     lumped_line l=538p
+xlpin_n   in_n      sin_n     lumped_line l=900.5p
 xrsin_n   sin_n     cin       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 xcsin_n   sin_n     cin       cap_cmim w=20e-6 l=20e-6 m=1
-xlsin_n   in_n      din_n     lumped_line l=3p
-xcpin_n   din_n     gnd       cap_cmim w=1.21e-6 l=1.21e-6 m=1
+xlsin_n   in_n      din_n     lumped_line l=1.365p
+xcpin_n   din_n     gnd       cap_cmim w=1.864e-6 l=1.864e-6 m=1
 
 xrcin     cin       gnd       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 
@@ -108,22 +109,22 @@ xldx_n    dcross_n  dout_n    lumped_line l=5p
 * Interstage network
 * ------------------------------------------------------------------------------
 * The loss path here also keeps any loop through the two stages lossy.
-xrmid_p   dout_p    tmid_p    gnd  rppd w=4e-6 l=0.78e-6 m=1 b=0
+xrmid_p   dout_p    tmid_p    gnd  rppd w=4e-6 l=0.5e-6 m=1 b=0
 xltmid_p  tmid_p    gnd       lumped_line l=262p
 xctmid_p  tmid_p    gnd       cap_cmim w=1.28e-6 l=1.28e-6 m=1
-xlpmid_p  dout_p    smid_p    lumped_line l=317p
+xlpmid_p  dout_p    smid_p    lumped_line l=289.8p
 xrsmid_p  smid_p    cmid      gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 xcsmid_p  smid_p    cmid      cap_cmim w=20e-6 l=20e-6 m=1
 * compress.sp reads the interstage current in this line's inductor.
-xlsmid_p  dout_p    pin_p     lumped_line l=76.4p
+xlsmid_p  dout_p    pin_p     lumped_line l=85.05p
 
-xrmid_n   dout_n    tmid_n    gnd  rppd w=4e-6 l=0.78e-6 m=1 b=0
+xrmid_n   dout_n    tmid_n    gnd  rppd w=4e-6 l=0.5e-6 m=1 b=0
 xltmid_n  tmid_n    gnd       lumped_line l=262p
 xctmid_n  tmid_n    gnd       cap_cmim w=1.28e-6 l=1.28e-6 m=1
-xlpmid_n  dout_n    smid_n    lumped_line l=317p
+xlpmid_n  dout_n    smid_n    lumped_line l=289.8p
 xrsmid_n  smid_n    cmid      gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 xcsmid_n  smid_n    cmid      cap_cmim w=20e-6 l=20e-6 m=1
-xlsmid_n  dout_n    pin_n     lumped_line l=76.4p
+xlsmid_n  dout_n    pin_n     lumped_line l=85.05p
 
 xrcmid    cmid      gnd       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 
@@ -133,26 +134,26 @@ xrcmid    cmid      gnd       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 xpower pin_p pin_n pcross_p pcross_n pout_p pout_n pbase_p pbase_n
 + pcoll_p pcoll_n pemit_p pemit_n bias_power vcc gnd power_core
 
-* cross-coupling leads, 15.7 um each as drawn
-xlpx_p    pcross_p  pout_p    lumped_line l=7.85p
-xlpx_n    pcross_n  pout_n    lumped_line l=7.85p
+* cross-coupling leads, 15.4 um each as drawn
+xlpx_p    pcross_p  pout_p    lumped_line l=7.7p
+xlpx_n    pcross_n  pout_n    lumped_line l=7.7p
 
 * ------------------------------------------------------------------------------
 * Output network
 * ------------------------------------------------------------------------------
-xlpout_p  pout_p    sout_p    lumped_line l=78.5p
+xlpout_p  pout_p    sout_p    lumped_line l=77.22p
 xrsout_p  sout_p    cout      gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 xcsout_p  sout_p    cout      cap_cmim w=20e-6 l=20e-6 m=1
-xlsout_p  pout_p    out_p     lumped_line l=80.4p
-xrout_p   out_p     tout_p    gnd  rppd w=2e-6 l=1.71e-6 m=1 b=0
+xlsout_p  pout_p    out_p     lumped_line l=82.34p
+xrout_p   out_p     tout_p    gnd  rppd w=2e-6 l=0.8363e-6 m=1 b=0
 xltout_p  tout_p    gnd       lumped_line l=291p
 xctout_p  tout_p    gnd       cap_cmim w=1.21e-6 l=1.21e-6 m=1
 
-xlpout_n  pout_n    sout_n    lumped_line l=78.5p
+xlpout_n  pout_n    sout_n    lumped_line l=77.22p
 xrsout_n  sout_n    cout      gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 xcsout_n  sout_n    cout      cap_cmim w=20e-6 l=20e-6 m=1
-xlsout_n  pout_n    out_n     lumped_line l=80.4p
-xrout_n   out_n     tout_n    gnd  rppd w=2e-6 l=1.71e-6 m=1 b=0
+xlsout_n  pout_n    out_n     lumped_line l=82.34p
+xrout_n   out_n     tout_n    gnd  rppd w=2e-6 l=0.8363e-6 m=1 b=0
 xltout_n  tout_n    gnd       lumped_line l=291p
 xctout_n  tout_n    gnd       cap_cmim w=1.21e-6 l=1.21e-6 m=1
 

@@ -50,7 +50,8 @@ proc resistor_scale {type corner} {
 # name: stage current at tt (mA), emitter drop at tt (V), reference and stage
 # resistor types, per-emitter degeneration at tt (ohm, rsil). A law with
 # types sets the current by the resistor ratio, which holds where the
-# degeneration drop dominates the Vbe difference.
+# degeneration drop dominates the Vbe difference. A closed-loop mirror
+# dilutes it (Design review, section 4).
 
 set laws {
     flat        {current 6 drop 0.20 reference rsil stage rsil degeneration 0}
@@ -59,6 +60,8 @@ set laws {
     degenerated {current 6 drop 0.20 reference rsil stage rsil degeneration 3}
     headroom    {current 6 drop 0.06 reference rsil stage rppd degeneration 0}
     driver      {current 5 drop 0.06 reference rsil stage rppd degeneration 0}
+    chosen      {current 6 drop 0.015 reference rsil stage rsil degeneration 1.0}
+    chosen_driver {current 5 drop 0.015 reference rsil stage rsil degeneration 1.0}
 }
 
 proc law_current {law corner} {
@@ -210,7 +213,10 @@ foreach name $selected {
             puts stderr "corner_law: $name at $corner: $y"
             exit 1
         }
-        dict set devices $corner [list $y [gainboost::unilateral_gain $y]]
+        # boost is taken against the bare device, without its degeneration
+        set emitter [expr {[dict get $law degeneration] * [resistor_scale rsil $corner]}]
+        set bare [gainboost::degenerate $y [expr {-$emitter}]]
+        dict set devices $corner [list $y [gainboost::unilateral_gain $bare]]
     }
     set best [search $devices]
     if {$best eq ""} {

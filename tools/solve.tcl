@@ -3,12 +3,15 @@
 # solve.tcl   embedding and networks solved over the four corners
 # ==============================================================================
 # Usage: tclsh tools/solve.tcl ?-rounds N? ?-write? ?-start FILE? ?-extracted CELL?
+#                              ?-load OHM? ?-step FRACTION? ?-k FLOOR? ?-typical DB?
 #
 # Run from the project root after `make netlist`. Every round walks the design
 # values one at a time, tries each a step up and down, and keeps a move that
-# raises the merit. The merit is the least S21 at 190 GHz over the corners,
-# less penalties for every row that the run can see (mu in both modes, S11,
-# bandwidth, the K of both stages). Steps halve when a round keeps nothing.
+# raises the merit. The merit is the least S21 at 190 GHz over the corners
+# plus a quarter of the mean of the others, less penalties for every row that
+# the run can see (mu in both modes, S11, bandwidth, the K of both stages, S21
+# at tt, and with -load the power stage's collector load above OHM per side).
+# Steps halve when a round keeps nothing.
 # -write puts the values back into the schematics and booster.spice, which is
 # how booster.spice is re-derived.
 
@@ -38,7 +41,10 @@ proc write_text {path text} {
 # ------------------------------------------------------------------------------
 # name  file  instances  kind  low  high
 # kind line: l in pH. kind cap: square cap_cmim side in um. kind rppd: l in um
-# at the instance's own width. Each p and n pair moves together.
+# at the instance's own width. Each p and n pair moves together. The lower
+# bounds keep the kit's least cap_cmim side (1.15 um) and rppd length (0.5 um).
+# The power stage's series input capacitor is left out, because its size moves
+# the drawn base lead (layout/power_stage.tcl prints the lengths).
 
 set variables {
     driver_cross   driver_stage  {C1 C2}               cap   1.2   6.0
@@ -47,25 +53,18 @@ set variables {
     driver_base    booster       {xdbase_p xdbase_n}   line  3     80
     driver_feed    booster       {xdfeed_p xdfeed_n}   line  20   300
     power_cross    power_stage   {C1 C2}               cap   1.2   6.0
-    power_in       power_stage   {C3 C4}               cap   2.0  14.0
     power_out      power_stage   {C5 C6}               cap   1.5  10.0
     power_feed     booster       {xpfeed_p xpfeed_n}   line  20   400
     input_shunt    booster       {xlpin_p xlpin_n}     line  60  1500
     input_series   booster       {xlsin_p xlsin_n}     line  1    120
     input_cap      booster       {xcpin_p xcpin_n}     cap   1.2   6.0
-    input_loss     booster       {xrin_p xrin_n}       rppd  0.3   6.0
-    input_damping  booster       {xrsin_p xrsin_n}     rppd  0.2   4.0
-    input_common   booster       {xrcin}               rppd  0.2   4.0
+    input_loss     booster       {xrin_p xrin_n}       rppd  0.5   6.0
     middle_shunt   booster       {xlpmid_p xlpmid_n}   line  40  1000
     middle_series  booster       {xlsmid_p xlsmid_n}   line  5    200
-    middle_loss    booster       {xrmid_p xrmid_n}     rppd  0.3   6.0
-    middle_damping booster       {xrsmid_p xrsmid_n}   rppd  0.2   4.0
-    middle_common  booster       {xrcmid}              rppd  0.2   4.0
+    middle_loss    booster       {xrmid_p xrmid_n}     rppd  0.5   6.0
     output_shunt   booster       {xlpout_p xlpout_n}   line  20   600
     output_series  booster       {xlsout_p xlsout_n}   line  5    250
-    output_loss    booster       {xrout_p xrout_n}     rppd  0.3   8.0
-    output_damping booster       {xrsout_p xrsout_n}   rppd  0.2   4.0
-    output_common  booster       {xrcout}              rppd  0.2   4.0
+    output_loss    booster       {xrout_p xrout_n}     rppd  0.5   8.0
 }
 
 # The same capacitors in a netlist, found by their nets, since an extracted
@@ -227,12 +226,20 @@ set rounds 6
 set write 0
 set start ""
 set extracted {}
+set load_limit 0
+set first_step 0.10
+set k_floor 1.06
+set typical_floor 12.0
 for {set index 0} {$index < [llength $argv]} {incr index} {
     switch -- [lindex $argv $index] {
         -rounds    { set rounds [lindex $argv [incr index]] }
         -write     { set write 1 }
         -start     { set start [lindex $argv [incr index]] }
         -extracted { lappend extracted [lindex $argv [incr index]] }
+        -load      { set load_limit [lindex $argv [incr index]] }
+        -step      { set first_step [lindex $argv [incr index]] }
+        -k         { set k_floor [lindex $argv [incr index]] }
+        -typical   { set typical_floor [lindex $argv [incr index]] }
         default    { fail "unknown option [lindex $argv $index]" }
     }
 }
@@ -320,6 +327,24 @@ proc figures_of {text} {
     return $figures
 }
 
+# Collector load of the power stage: a differential 1 A at 190 GHz into its
+# collectors, with the amplifier biased and both ports in 100 ohm. The swing at
+# the 1 dB point is about 1.4 times the stage current into this impedance.
+proc load_deck {head sparam} {
+    set text "* power stage collector load\n$head"
+    foreach line [split $sparam \n] {
+        if {[regexp -nocase {^(\.include|vsupply|rsupply|iref|rref|xdut|rdet)} $line]} {
+            append text $line \n
+        }
+    }
+    append text "rsource in_p in_n 100\nrload out_p out_n 100\n"
+    append text "icollp 0 xdut.pcoll_p dc 0 ac 1\nicolln xdut.pcoll_n 0 dc 0 ac 1\n"
+    append text ".control\nset num_threads=1\nac lin 1 190e9 190e9\n"
+    append text "let power_load_ohm = mag(v(xdut.pcoll_p) - v(xdut.pcoll_n))/2\n"
+    append text "print power_load_ohm\n.endc\n.end\n"
+    return $text
+}
+
 proc evaluate {values} {
     global work corner_list spiceinit
     write_work $values
@@ -340,6 +365,10 @@ proc evaluate {values} {
         set deck "[string range $deck 0 $first]$head.include [file join $work netlist cells.spice]\n[string range $deck [expr {$first + 1}] end]"
         write_text $folder/sparam/sparam.sp $deck
         lappend jobs [list $name sparam [list sh -c "cd $folder/sparam && ngspice -b sparam.sp > run.log 2>&1"]]
+        file mkdir $folder/load
+        file copy -force $spiceinit $folder/load/.spiceinit
+        write_text $folder/load/load.sp [load_deck $head $deck]
+        lappend jobs [list $name load [list sh -c "cd $folder/load && ngspice -b load.sp > run.log 2>&1"]]
         set cap [dict get $corner cap]
         foreach stage {power driver} {
             lappend jobs [list $name $stage [list sh -c "cd $folder/$stage && SIGNOFF_HEADER=$folder/header.spice SIGNOFF_NETLIST=[file join $work netlist cells.spice] SIGNOFF_DIR=$folder/$stage SIGNOFF_CAP=$cap tclsh [file join $work benches stage.tcl] $stage > run.log 2>&1"]]
@@ -370,10 +399,14 @@ proc evaluate {values} {
 # ------------------------------------------------------------------------------
 # Merit
 # ------------------------------------------------------------------------------
-# Margins above the limits: mu 1.10, S11 -8.5 dB, bandwidth 24 GHz, K 1.08.
+# Margins above the limits: mu 1.10, S11 -8.5 dB, bandwidth 24 GHz. K and the
+# typical S21 have floors of their own (-k, -typical).
 
 proc merit {result} {
+    global load_limit k_floor typical_floor
     set worst 1e9
+    set total 0.0
+    set count 0
     set penalty 0.0
     set missing 0
     dict for {name corner} $result {
@@ -392,19 +425,34 @@ proc merit {result} {
             continue
         }
         set worst [expr {min($worst, [dict get $sparam s21_190_db])}]
+        set total [expr {$total + [dict get $sparam s21_190_db]}]
+        incr count
         set penalty [expr {$penalty + 20.0 * max(0.0, 1.10 - [dict get $sparam mu_min])
             + 20.0 * max(0.0, 1.10 - [dict get $sparam mu_cm_min])
             + 2.0 * max(0.0, [dict get $sparam s11_max_db] + 8.5)
             + 0.5 * max(0.0, 24.0 - [dict get $sparam bandwidth_3db_ghz])}]
         foreach stage {power driver} {
             set k [dict get $corner $stage k_190]
-            set penalty [expr {$penalty + 40.0 * max(0.0, 1.08 - $k)}]
+            set penalty [expr {$penalty + 10.0 * max(0.0, $k_floor - $k)}]
+        }
+        if {$load_limit > 0} {
+            if {![dict exists [dict get $corner load] power_load_ohm]} {
+                incr missing
+                continue
+            }
+            set load [dict get $corner load power_load_ohm]
+            set penalty [expr {$penalty + 0.3 * max(0.0, $load - $load_limit)}]
         }
     }
     if {$missing} {
         return -1e9
     }
-    expr {$worst - $penalty}
+
+    # The typical corner keeps a margin above the limit, since
+    # tone_gain_typical and the mismatch samples are held there.
+    set typical [dict get $result tt sparam s21_190_db]
+    set penalty [expr {$penalty + 5.0 * max(0.0, $typical_floor - $typical)}]
+    expr {$worst + 0.25 * ($total - $worst) / max(1, $count - 1) - $penalty}
 }
 
 proc report {result} {
@@ -424,6 +472,9 @@ proc report {result} {
                 }
             }
         }
+        if {[dict exists $corner load power_load_ohm]} {
+            append line [format " load %.1f" [dict get $corner load power_load_ohm]]
+        }
         puts $line
     }
 }
@@ -442,7 +493,7 @@ set best [merit $result]
 puts [format "start: merit %.3f" $best]
 report $result
 
-set step 0.16
+set step $first_step
 for {set round 1} {$round <= $rounds} {incr round} {
     set kept 0
     foreach {name file instances kind low high} $variables {

@@ -36,7 +36,7 @@ C {lab_pin.sym} 220 -610 0 1 {name=l5 lab=coll_n}
 C {lab_pin.sym} 180 -580 0 0 {name=l6 lab=base_n}
 C {lab_pin.sym} 220 -550 0 1 {name=l7 lab=e_n}
 C {lab_pin.sym} 220 -580 0 1 {name=l8 lab=gnd}
-T {parallel element, 6.1 fF cross-coupled, K 1.26 at tt in the driver bench, solved with the networks over four corners} 0 -480 0 0 0.25 0.25 {}
+T {parallel element, 6.1 fF cross-coupled, K 1.44 at tt and 1.22 at ff_cold in the driver bench, solved with the networks over four corners} 0 -480 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -420 0 0 {name=C1 model=cap_cmim w=1.96e-6 l=1.96e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -450 0 0 {name=l9 lab=in_p}
 C {lab_pin.sym} 0 -390 0 0 {name=l10 lab=cross_n}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 0 -110 0 0 {name=l18 lab=out_p}
 C {sg13g2_pr/cap_cmim.sym} 200 -140 0 0 {name=C6 model=cap_cmim w=3.25e-6 l=3.25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -170 0 0 {name=l19 lab=cout_n}
 C {lab_pin.sym} 200 -110 0 0 {name=l20 lab=out_n}
-T {tail, 19.7 ohm, 0.2 V at 10 mA. Kept compact because the substrate capacitance of a larger one made the common mode unstable near 156 GHz} 400 -660 0 0 0.25 0.25 {}
+T {tail, 19.7 ohm of common-mode degeneration at RF, bypassed at DC by a line outside the cell. Kept compact because the substrate capacitance of a larger one made the common mode unstable near 156 GHz} 400 -660 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 400 -580 0 0 {name=R1 w=6e-6 l=15.6e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -610 0 0 {name=l21 lab=tail}
 C {lab_pin.sym} 400 -550 0 0 {name=l22 lab=gnd}
@@ -93,10 +93,10 @@ C {lab_pin.sym} 520 -150 0 0 {name=l40 lab=gnd}
 C {capa.sym} 580 -180 0 0 {name=C14 m=1 value=2f}
 C {lab_pin.sym} 580 -210 0 0 {name=l41 lab=out_n}
 C {lab_pin.sym} 580 -150 0 0 {name=l42 lab=gnd}
-T {emitter degeneration, 0.7 ohm rsil per emitter, kept small because each ohm costs about 0.2 dB of boost at ss_hot} 700 -660 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 700 -580 0 0 {name=R4 w=20e-6 l=0.8e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {emitter degeneration, 1.0 ohm rsil per emitter, kept small because each ohm costs about 0.2 dB of boost at ss_hot, and narrow to keep the base lead short} 700 -660 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 700 -580 0 0 {name=R4 w=12e-6 l=0.5e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -610 0 0 {name=l43 lab=e_p}
 C {lab_pin.sym} 700 -550 0 0 {name=l44 lab=emit_p}
-C {sg13g2_pr/rsil.sym} 800 -580 0 0 {name=R5 w=20e-6 l=0.8e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 800 -580 0 0 {name=R5 w=12e-6 l=0.5e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -610 0 0 {name=l45 lab=e_n}
 C {lab_pin.sym} 800 -550 0 0 {name=l46 lab=emit_n}

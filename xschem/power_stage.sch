@@ -36,28 +36,28 @@ C {lab_pin.sym} 220 -610 0 1 {name=l5 lab=coll_n}
 C {lab_pin.sym} 180 -580 0 0 {name=l6 lab=base_n}
 C {lab_pin.sym} 220 -550 0 1 {name=l7 lab=e_n}
 C {lab_pin.sym} 220 -580 0 1 {name=l8 lab=gnd}
-T {parallel element, 6.8 fF cross-coupled, K 1.40 at tt in the stage bench, solved with the networks over four corners} 0 -480 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -420 0 0 {name=C1 model=cap_cmim w=2.08e-6 l=2.08e-6 m=1 spiceprefix=X}
+T {parallel element, 6.0 fF cross-coupled, K 1.52 at tt and 1.12 at ff_cold extracted, solved with the networks over four corners, K moves by 0.3 for each 0.05 um of side} 0 -480 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -420 0 0 {name=C1 model=cap_cmim w=1.95e-6 l=1.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -450 0 0 {name=l9 lab=in_p}
 C {lab_pin.sym} 0 -390 0 0 {name=l10 lab=cross_n}
-C {sg13g2_pr/cap_cmim.sym} 200 -420 0 0 {name=C2 model=cap_cmim w=2.08e-6 l=2.08e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -420 0 0 {name=C2 model=cap_cmim w=1.95e-6 l=1.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -450 0 0 {name=l11 lab=in_n}
 C {lab_pin.sym} 200 -390 0 0 {name=l12 lab=cross_p}
-T {series input element, 166 fF, a DC block that leaves the base lead as X_in} 0 -340 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -280 0 0 {name=C3 model=cap_cmim w=10.45e-6 l=10.45e-6 m=1 spiceprefix=X}
+T {series input element, 166 fF, a DC block that leaves the 14 pH drawn base lead as X_in} 0 -340 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -280 0 0 {name=C3 model=cap_cmim w=5.6e-6 l=5.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -310 0 0 {name=l13 lab=in_p}
 C {lab_pin.sym} 0 -250 0 0 {name=l14 lab=cin_p}
-C {sg13g2_pr/cap_cmim.sym} 200 -280 0 0 {name=C4 model=cap_cmim w=10.45e-6 l=10.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -280 0 0 {name=C4 model=cap_cmim w=5.6e-6 l=5.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -310 0 0 {name=l15 lab=in_n}
 C {lab_pin.sym} 200 -250 0 0 {name=l16 lab=cin_n}
-T {series output element, 46 fF with the collector lead, also the DC block} 0 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -140 0 0 {name=C5 model=cap_cmim w=5.49e-6 l=5.49e-6 m=1 spiceprefix=X}
+T {series output element, 61 fF with the collector lead, also the DC block} 0 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -140 0 0 {name=C5 model=cap_cmim w=6.338e-6 l=6.338e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -170 0 0 {name=l17 lab=cout_p}
 C {lab_pin.sym} 0 -110 0 0 {name=l18 lab=out_p}
-C {sg13g2_pr/cap_cmim.sym} 200 -140 0 0 {name=C6 model=cap_cmim w=5.49e-6 l=5.49e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -140 0 0 {name=C6 model=cap_cmim w=6.338e-6 l=6.338e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -170 0 0 {name=l19 lab=cout_n}
 C {lab_pin.sym} 200 -110 0 0 {name=l20 lab=out_n}
-T {tail, 16.7 ohm, 0.2 V at 12 mA. Kept compact because the substrate capacitance of a larger one made the common mode unstable near 156 GHz} 400 -660 0 0 0.25 0.25 {}
+T {tail, 16.7 ohm of common-mode degeneration at RF, bypassed at DC by a line outside the cell. Kept compact because the substrate capacitance of a larger one made the common mode unstable near 156 GHz} 400 -660 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 400 -580 0 0 {name=R1 w=6e-6 l=13e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -610 0 0 {name=l21 lab=tail}
 C {lab_pin.sym} 400 -550 0 0 {name=l22 lab=gnd}
@@ -68,10 +68,10 @@ C {lab_pin.sym} 400 -390 0 0 {name=l24 lab=base_p}
 C {sg13g2_pr/rppd.sym} 500 -420 0 0 {name=R3 w=0.5e-6 l=2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -450 0 0 {name=l25 lab=bias}
 C {lab_pin.sym} 500 -390 0 0 {name=l26 lab=base_n}
-T {emitter degeneration, 0.7 ohm rsil per emitter, kept small because each ohm costs about 0.2 dB of boost at ss_hot} 700 -660 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 700 -580 0 0 {name=R4 w=20e-6 l=0.8e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {emitter degeneration, 1.0 ohm rsil per emitter, kept small because each ohm costs about 0.2 dB of boost at ss_hot, and narrow to keep the base lead short} 700 -660 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 700 -580 0 0 {name=R4 w=12e-6 l=0.5e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -610 0 0 {name=l43 lab=e_p}
 C {lab_pin.sym} 700 -550 0 0 {name=l44 lab=emit_p}
-C {sg13g2_pr/rsil.sym} 800 -580 0 0 {name=R5 w=20e-6 l=0.8e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 800 -580 0 0 {name=R5 w=12e-6 l=0.5e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -610 0 0 {name=l45 lab=e_n}
 C {lab_pin.sym} 800 -550 0 0 {name=l46 lab=emit_n}
