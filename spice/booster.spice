@@ -31,9 +31,13 @@ xdcoll_n   coll_n    cout_n    lumped_line l=3.25p
 * emitter leads
 xdemit_p   emit_p    tail      lumped_line l=2p
 xdemit_n   emit_n    tail      lumped_line l=2p
-* DC path around the tail resistor, so that it degenerates the common mode at
-* RF and costs no Vce headroom
-xdbypass   tail      gnd       lumped_line l=300p
+* DC path around the tail resistor, one per side, so that the tail degenerates
+* the common mode at RF while each side keeps 5 ohm of DC degeneration of its
+* own against the pair's Vbe mismatch
+xdbypass_p emit_p    dbyp_p    lumped_line l=300p
+xdbypass_n emit_n    dbyp_n    lumped_line l=300p
+xrdbyp_p   dbyp_p    gnd       gnd  rppd w=40e-6 l=0.5e-6 m=1 b=0
+xrdbyp_n   dbyp_n    gnd       gnd  rppd w=40e-6 l=0.5e-6 m=1 b=0
 * collector feeds, part of the output resonance
 xdfeed_p   vcc       coll_p    lumped_line l=64.26p
 xdfeed_n   vcc       coll_n    lumped_line l=64.26p
@@ -61,8 +65,11 @@ xpcoll_n   coll_n    cout_n    lumped_line l=3.15p
 * emitter leads, 3.9 + 3.2 um
 xpemit_p   emit_p    tail      lumped_line l=3.55p
 xpemit_n   emit_n    tail      lumped_line l=3.55p
-* DC path around the tail resistor
-xpbypass   tail      gnd       lumped_line l=300p
+* DC path around the tail resistor, one per side
+xpbypass_p emit_p    pbyp_p    lumped_line l=300p
+xpbypass_n emit_n    pbyp_n    lumped_line l=300p
+xrpbyp_p   pbyp_p    gnd       gnd  rppd w=40e-6 l=0.5e-6 m=1 b=0
+xrpbyp_n   pbyp_n    gnd       gnd  rppd w=40e-6 l=0.5e-6 m=1 b=0
 * collector feeds
 xpfeed_p   vcc       coll_p    lumped_line l=164.2p
 xpfeed_n   vcc       coll_n    lumped_line l=164.2p

@@ -40,10 +40,10 @@ C {lab_pin.sym} 180 -380 0 0 {name=l18 lab=base_power}
 C {lab_pin.sym} 220 -350 0 1 {name=l19 lab=emit_power}
 C {lab_pin.sym} 220 -380 0 1 {name=l20 lab=gnd}
 T {reference emitters, 168 and 200 ohm rsil, sized for a 50 mV stage emitter drop plus the density step from 1.25 or 1.5 mA to 0.6 mA per unit} 500 -460 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 500 -380 0 0 {name=R1 w=1e-6 l=12.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 500 -380 0 0 {name=R1 w=1e-6 l=17.4e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -410 0 0 {name=l21 lab=emit_driver}
 C {lab_pin.sym} 500 -350 0 0 {name=l22 lab=gnd}
-C {sg13g2_pr/rsil.sym} 600 -380 0 0 {name=R2 w=1e-6 l=16.9e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 600 -380 0 0 {name=R2 w=1e-6 l=22.9e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -410 0 0 {name=l23 lab=emit_power}
 C {lab_pin.sym} 600 -350 0 0 {name=l24 lab=gnd}
 T {base-current balance, 10.5 and 12.7 kohm, the ratio times the 1.1 kohm stage feed and the 100 ohm output feed} 0 -300 0 0 0.25 0.25 {}

@@ -43,7 +43,7 @@ C {lab_pin.sym} 0 -390 0 0 {name=l10 lab=cross_n}
 C {sg13g2_pr/cap_cmim.sym} 200 -420 0 0 {name=C2 model=cap_cmim w=1.95e-6 l=1.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -450 0 0 {name=l11 lab=in_n}
 C {lab_pin.sym} 200 -390 0 0 {name=l12 lab=cross_p}
-T {series input element, 166 fF, a DC block that leaves the 14 pH drawn base lead as X_in} 0 -340 0 0 0.25 0.25 {}
+T {series input element, 48 fF, cancels the 14 pH drawn base lead to an X_in near zero, also the DC block} 0 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -280 0 0 {name=C3 model=cap_cmim w=5.6e-6 l=5.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -310 0 0 {name=l13 lab=in_p}
 C {lab_pin.sym} 0 -250 0 0 {name=l14 lab=cin_p}
