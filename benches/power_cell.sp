@@ -6,9 +6,9 @@
 .include ../spice/lumped_line.spice
 .include ../spice/booster.spice
 
-* 0.93 V gives 6.2 mA per side at tt, near the 6 mA the mirror sets. A fixed
+* 0.95 V gives about 6 mA per side at tt, as the mirror sets. A fixed
 * voltage moves the current more over the corners than the mirror does.
-.param vbias = 0.93
+.param vbias = 0.95
 
 * ------------------------------------------------------------------------------
 * Supply and bias reference, each with a 2 pF feed capacitor

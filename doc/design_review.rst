@@ -623,3 +623,238 @@ what was done with them are below.
        mos_ss and mos_ff (the run deck of the idle bench at ss_hot holds
        cornerMOSlv.lib mos_ss).
      - idle at every corner
+
+5 Corner table of the chosen design
+-----------------------------------
+
+The table below was made with ``signoff run signoff/booster.toml`` (stage,
+driver and sparam benches), where the power stage is the extracted cell, and
+with ``signoff sim signoff/booster.toml stage --corner C --schematic`` for the
+power stage's schematic without wire loads. U is that of one bare npn13G2
+(Nx=4) at the operating point of the embedded stage, and boost is Gma of the
+embedded stage less that U, both at 190 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Corner
+     - U (dB)
+     - K
+     - Phase of A (deg)
+     - Gma (dB)
+     - Boost (dB)
+   * - power (extracted)
+     - tt
+     - 6.94
+     - 1.537
+     - 176.4
+     - 8.17
+     - 1.22
+   * - 
+     - ss_hot
+     - 3.68
+     - 2.056
+     - 159.3
+     - 3.80
+     - 0.12
+   * - 
+     - ss_cold
+     - 5.44
+     - 1.657
+     - 164.0
+     - 6.31
+     - 0.87
+   * - 
+     - ff_cold
+     - 10.21
+     - 1.132
+     - -161.8
+     - 12.77
+     - 2.56
+   * - power (schematic, no wire loads)
+     - tt
+     - 6.95
+     - 2.407
+     - 161.9
+     - 7.25
+     - 0.30
+   * - 
+     - ss_hot
+     - 3.68
+     - 2.651
+     - 149.0
+     - 3.49
+     - -0.19
+   * - 
+     - ss_cold
+     - 5.45
+     - 2.267
+     - 151.0
+     - 5.70
+     - 0.25
+   * - 
+     - ff_cold
+     - 10.23
+     - 2.530
+     - -177.2
+     - 10.54
+     - 0.31
+   * - driver (schematic)
+     - tt
+     - 6.77
+     - 1.441
+     - 144.0
+     - 7.09
+     - 0.32
+   * - 
+     - ss_hot
+     - 3.52
+     - 1.973
+     - 133.4
+     - 2.75
+     - -0.77
+   * - 
+     - ss_cold
+     - 5.27
+     - 1.449
+     - 136.7
+     - 5.39
+     - 0.12
+   * - 
+     - ff_cold
+     - 10.02
+     - 1.231
+     - 153.7
+     - 11.08
+     - 1.06
+
+The power stage's schematic without its wire loads has K of 2.27 to 2.65 and
+boost of -0.19 to 0.31 dB over the corners with the same sizes, because the
+drawn cell adds shunt capacitance at in_p and cin_p and coupling from the
+collector and base to the emitter, which the embedding was solved with. S21
+at 190 GHz is 11.61 dB at tt, 2.52 dB at ss_hot, 7.44 dB at ss_cold and
+17.78 dB at ff_cold. The analysis of section 3 bounds the boost at
+ss_hot near 1.5 dB for a lossless embedding, so stage_boost, s21_190 and
+tone_gain stay pending.
+
+6 Bias at every corner
+----------------------
+
+The table below is from the idle bench in ``signoff run
+signoff/booster.toml``. Currents are per side, read from the devices and
+averaged from 35 to 40 ns of a transient after a 1 ns supply and reference
+ramp, and Vce is taken from collector to the device's own emitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Driver (mA)
+     - Power stage (mA)
+     - Driver Vce (V)
+     - Power stage Vce (V)
+     - v(iref) (V)
+     - Supply power (mW)
+   * - tt
+     - 5.02
+     - 6.03
+     - 1.163
+     - 1.156
+     - 0.705
+     - 29.1
+   * - ss_hot
+     - 4.80
+     - 5.62
+     - 1.102
+     - 1.095
+     - 0.627
+     - 26.2
+   * - ss_cold
+     - 4.34
+     - 5.12
+     - 1.108
+     - 1.102
+     - 0.581
+     - 24.0
+
+The ff_cold row had not been written when this table was made. The reference
+pin stays at least 0.58 V above gnd, so a sink has 0.33 V more than the
+0.25 V it needs. The stage currents fall 13 to 15 percent at ss_cold, where
+the PMOS outputs of the mirror run short of Vsd (section 4, L3).
+
+7 Large signal
+--------------
+
+The compress bench in ``signoff run signoff/booster.toml`` gave the figures
+below at the corners that had finished when this table was made (ff_cold had
+not).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output 1 dB point (dBm)
+     - Driver 1 dB point (dBm)
+     - Driver margin (dB)
+     - Peak Vce (V)
+     - Saturated output (dBm)
+   * - tt
+     - +2.41
+     - +1.65
+     - 4.00
+     - 1.736
+     - 5.13
+   * - ss_hot
+     - -2.08
+     - -1.16
+     - -0.12
+     - 1.475
+     - 1.72
+   * - ss_cold
+     - -0.19
+     - -0.43
+     - 1.87
+     - 1.543
+     - 3.35
+
+The output 1 dB point misses at the slow corners and peak Vce misses at tt
+and ss_cold. At ss_hot the amplifier's gain is 2.5 dB and the driver
+compresses with the power stage, so the output 1 dB point is set by the
+driver. Peak Vce is 1.74 V at tt and 1.54 V at ss_cold because the cut
+emitter drop raised the DC Vce by about 0.1 V and the collector swing at the
+1 dB point is large. The power stage's collector
+load is about 95 ohm per side at 190 GHz (the solver's load figure, a 1 A
+differential current into the collectors with the amplifier biased). A load
+under about 26 ohm per side would hold the swing under 0.26 V at ff_cold, but
+it costs about 5 dB of gain at every corner and would fail tone_gain_typical,
+so the load was left where gain puts it (section 4, L1 and L5).
+
+8 Stability in the time domain
+------------------------------
+
+The powerup bench in ``signoff run signoff/booster.toml`` held ringing below
+1e-7 mV differential and below 1e-4 mV common mode at tt, ss_hot and ss_cold,
+with floating ports and with grounded-tap baluns, after a one-sided and a
+common-mode kick. ``make unstable`` (cross-coupled capacitors doubled) was
+run for the first cut, where the output rang at 970 mV, and was not run
+again for this design.
+
+9 Mismatch
+----------
+
+Ten fixed-seed mismatch samples of the sparam bench at tt (``signoff run
+signoff/booster.toml``) gave S21 at 190 GHz from 10.50 to 11.96 dB and mu from
+1.258 to 1.260. The recorded run at ss_hot is
+``signoff sim signoff/booster.toml sparam --corner ss_hot --samples 10``.
+That run gave S21 from 1.54 to 3.09 dB (sigma 0.44 dB), mu from 1.235 to
+1.236 and common-mode mu from 1.582 to 1.628, so the common mode stays stable
+over mismatch at the slow hot corner.
+
+10 Crossed corners
+------------------
+
+The crossed corners (fast devices hot at the low supply, slow devices cold at
+the high supply, and the passives opposite the transistors) are written in
+tests/cases/crossed.toml with the make target ``crossed``. They were not run
+in this revision.

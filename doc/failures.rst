@@ -143,3 +143,55 @@ capacitor plates.
 
 Fix: the balance resistors keep their length and double their width, which
 halves their resistance as well.
+
+9. The networks solved on the extracted stage still miss at ss_hot
+-------------------------------------------------------------------
+
+The third recorded attempt on s21_190, tone_gain and stage_boost is the
+chosen law with the embedding and all three networks solved by
+tools/solve.tcl on the extracted power stage. Its merit rose over several
+runs from S21 at ss_hot of 2.2 dB to about 2.9 dB with the typical corner
+held above 11 dB, and the final design gives 2.47 dB at ss_hot with 11.61 dB
+at tt (``signoff run signoff/booster.toml``).
+
+Cause: the spread of U between ss_hot and ff_cold (section 5), and the
+typical corner's S21 and mismatch samples, which are held first because they
+were met before. Searches that put the least corner first pulled S21 at tt
+below 10.1 dB.
+
+Fix: none. The rows stay pending with these figures.
+
+10. The drawn base lead undid the boost
+---------------------------------------
+
+After the first solve on the extracted cell, the power stage's phase of A was
+106 degrees at tt and its boost 0.33 dB (``tools/solve.tcl -rounds 0``, stage
+run log).
+
+Cause: the drawn base lead is 28.5 um long (3.4 um of base wire, the cin
+lead, the 2 um gap and a 20.7 um TopMetal1 wire from the cross-coupled to the
+series capacitor), about 14 pH, against the 5 pH of the first cut. An
+inductive X_in rotates the phase of A away from 180 degrees, as in entry 1.
+Moving the series input capacitor also moved the drawn lead, because the
+layout script places the capacitor beside the degeneration resistors.
+
+Fix: the series input capacitor was cut to 48 fF, which cancels the lead to a
+net X_in near zero, and held there while the solver moved the other values.
+The phase of A at tt came back to 177 degrees. A layout with the series
+capacitor at the cross-coupled capacitor's tap would shorten the lead.
+
+11. A small emitter drop let the pair's currents part
+-----------------------------------------------------
+
+With the emitter drop cut to about 15 mV, the 10 mismatch samples of sparam
+at tt reached down to 9.74 dB (``signoff sim signoff/booster.toml sparam
+--corner tt --samples 10``), and the idle bench with mismatch showed the two
+sides of each pair 13 percent apart (5.81 and 5.10 mA in the driver).
+
+Cause: the only DC degeneration private to each side was the 1 ohm emitter
+rsil and the base feed, so the pair's Vbe mismatch moved each side's
+current freely. The tail resistor and its bypass line are shared.
+
+Fix: each side has its own DC path around the tail, a 300 pH line and a
+5 ohm rppd, which the line hides at RF. The mismatch samples now reach down
+to 10.50 dB, and the mirror was retuned for the extra 30 mV of drop.

@@ -5,9 +5,9 @@ an active sub-THz imaging sensor, built in IHP SG13G2. Two common-emitter
 npn13G2 pairs are each brought close to Rollett K = 1 by a linear lossless
 embedding (cross-coupled cap_cmim parallel element, series input and output
 capacitors, and the leads and feeds around them), which lifts their gain above
-Mason's U. A resistor-ratio mirror biases both stages from an external
-reference current, and an HBT envelope detector on the output reports the
-output level.
+Mason's U. A mirror biases both stages from an external reference current
+that a sink draws from the iref pin, and an HBT envelope detector on the
+output reports the output level.
 
 ```
            vcc                     vcc                      vcc
@@ -16,83 +16,90 @@ in_p/in_n -> input   -> driver_stage -> interstage -> power_stage -> output  -> 
             network     (boosted)       network      (boosted)      network       |
                            ^                            ^                         v
                            |                            |               envelope_detector -> det_p/det_n
-iref ---------------> bias_mirror ---------------------+-------------------------^
+iref <--------------- bias_mirror ---------------------+-------------------------^
 ```
 
 The leaf cells are xschem schematics in `xschem/`. Everything above them is
-hand-written SPICE in `spice/`: `lumped_line.spice` (a line section as L with
-a series R for Q = 20 at 190 GHz) and `booster.spice` (networks, loss paths,
-leads, feeds, decoupling and the top cell).
+hand-written SPICE in `spice/`: `lumped_line.spice` (a line section with
+skin-effect loss, Q = 20 at 190 GHz) and `booster.spice` (networks, loss
+paths, leads, feeds, decoupling and the top cell). The power stage and the
+bias mirror are drawn by the Magic scripts in `layout/` and simulated from
+their extracted netlists. The driver and the detector are simulated from
+their schematics.
+
+| Port | Direction | Description |
+|---|---|---|
+| in_p, in_n | input | 190 GHz, 100 ohm differential, DC-blocked inside |
+| out_p, out_n | output | 100 ohm differential load, DC-blocked inside |
+| det_p, det_n | output | detector voltage, det_p - det_n rises with output power, load 100 kohm or more |
+| iref | input | 1 mA drawn out of the pin by a sink to gnd, the pin stays at least 0.25 V above gnd |
+| vcc | supply | 1.2 V (1.14 to 1.26 V) |
+| gnd | supply | ground and substrate |
 
 ## Results
 
-Every figure below is from the schematic, simulated in ngspice with the kit's
-models. No block is drawn yet, so no figure comes from an extracted layout or
-from the model. The command that made them is `signoff run
-signoff/booster.toml` (every corner), and `signoff sim signoff/booster.toml
-BENCH --corner C` for a single bench and corner. The worst corner is the one
-with the least margin.
+Every figure below is from `signoff run signoff/booster.toml` on this
+revision (the stage, driver and cell figures also from `signoff sim ...
+BENCH --corner C`). The power stage and the bias mirror are extracted from
+their layouts, and the driver and the detector are schematic, so every row is
+judged on that mix (column Netlist). No figure comes from a model yet. The
+worst corner is the one with the least margin.
 
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| Tone gain at 190 GHz, tt | at least 10 dB | 12.01 dB | | met |
-| Tone gain at 190 GHz | at least 10 dB | 12.01 dB | 3.05 dB (ss_hot) | pending |
-| S21 at 190 GHz | at least 10 dB | 12.09 dB | 3.12 dB (ss_hot) | pending |
-| S21 at 190 GHz, 10 mismatch samples | at least 10 dB | 11.53 dB (least) | | met |
-| S21 3 dB bandwidth | at least 20 GHz | 42.9 GHz | 36.5 GHz (ff_cold) | met |
-| mu, 1 to 400 GHz | above 1.05 | 1.35 | 1.27 (ff_cold) | met |
-| mu, 10 mismatch samples | above 1.05 | 1.24 (least) | | met |
-| Common-mode mu, 1 to 400 GHz (own row) | above 1.05 | 1.44 | 0.024 (ff_cold) | pending |
-| S11, 182 to 198 GHz | at most -7 dB | -15.3 dB | -11.3 dB (ff_cold) | met |
-| Power stage boost over U | at least 2 dB | 2.12 dB | 0.62 dB (ss_hot) | pending |
-| Power stage K at 190 GHz | at least 1.05 | 1.40 | 1.015 (ff_cold) | pending |
-| Output 1 dB compression | at least 0 dBm | +1.20 dBm | -4.45 dBm (ss_hot) | pending |
-| Peak Vce up to the 1 dB point | at most 1.5 V | 1.42 V | 1.67 V (ff_cold) | pending |
-| Differential ringing after kicks | at most 1 mV | below 1e-7 mV | below 1e-7 mV | met |
-| Common-mode ringing after kicks | at most 1 mV | below 1e-6 mV | below 1e-6 mV | met |
-| Supply power, tt | at most 65 mW | 27.6 mW | | met |
-| Saturated output power, tt (stretch) | at least 3 dBm | 3.67 dBm | | met |
-| Detector slope, -10 to 0 dBm (stretch) | at least 2 mV/dB | 2.81 mV/dB | 2.28 mV/dB (ss_hot) | met |
-| Model S21 against transistors | within 1 dB | | | not built |
+| Row | Limit | Netlist | tt | Worst corner | Status |
+|---|---|---|---|---|---|
+| Tone gain at 190 GHz, tt | at least 10 dB | extracted | 11.54 dB | | met |
+| Tone gain at 190 GHz | at least 10 dB | extracted | 11.54 dB | 2.47 dB (ss_hot) | pending |
+| S21 at 190 GHz | at least 10 dB | extracted | 11.61 dB | 2.52 dB (ss_hot) | pending |
+| S21 at 190 GHz, 10 mismatch samples | at least 10 dB | extracted | 10.50 dB (least) | | met |
+| S21 3 dB bandwidth | at least 20 GHz | extracted | 35.95 GHz | 27.47 GHz (ff_cold) | met |
+| mu, 1 to 400 GHz | above 1.05 | extracted | 1.26 | 1.23 (ff_cold) | met |
+| mu, 10 mismatch samples | above 1.05 | extracted | 1.26 (least) | | met |
+| Common-mode mu, 1 to 400 GHz (own row) | above 1.05 | extracted | 1.45 | 1.21 (ff_cold) | met |
+| S11, 182 to 198 GHz | at most -7 dB | extracted | -12.48 dB | -8.83 dB (ss_hot) | met |
+| Power stage boost over U | at least 2 dB | extracted | 1.22 dB | 0.12 dB (ss_hot) | pending |
+| Power stage K at 190 GHz | at least 1.05 | extracted | 1.54 | 1.13 (ff_cold) | met |
+| Driver K at 190 GHz (own row) | at least 1.05 | schematic | 1.44 | 1.23 (ff_cold) | met |
+| Output 1 dB compression | at least 0 dBm | extracted | +2.41 dBm | -2.08 dBm (ss_hot) | pending |
+| Peak Vce up to the 1 dB point | at most 1.5 V | extracted | 1.736 V | 1.736 V (tt) | pending |
+| Driver margin over the power stage (own row) | at least 3 dB | extracted | 4.00 dB | -0.12 dB (ss_hot) | pending |
+| Differential ringing after kicks | at most 1 mV | extracted | below 1e-7 mV | below 1e-7 mV | met |
+| Common-mode ringing after kicks | at most 1 mV | extracted | below 1e-4 mV | below 1e-4 mV | met |
+| Power stage cell K, own configuration | at least 1.05 | extracted | 1.54 | 1.13 (ff_cold) | met |
+| Saturated output power, tt (stretch) | at least 3 dBm | extracted | 5.13 dBm | | met |
+| Model S21 against transistors | within 1 dB | | | | not built |
 
-The benches also print figures that no row judges. Their values at the
-typical corner, on the schematic, are below (`signoff sim
-signoff/booster.toml BENCH --corner tt`).
-
-| Bench | Figure | tt |
-|---|---|---|
-| stage | U of one bare npn13G2 (Nx=4), Gma of the embedded power stage | 6.60 dB, 8.71 dB |
-| stage | phase of A, K predicted by the gain tool against simulated | 178.3 deg, 1.385 against 1.400 |
-| stage | least K of the embedded power stage, 1 to 400 GHz | 0.69 at 27 GHz |
-| driver | boost, K and phase of A of the embedded driver stage | 1.19 dB, 1.26, 147.3 deg |
-| sparam | S22 and S12 worst in band, band edges | -10.5 dB, -31.4 dB, 160.8 to 203.8 GHz |
-| tone | output power at -20 dBm available | -7.99 dBm |
-| compress | driver 1 dB point, supply power at the 1 dB point | +0.90 dBm, 27.8 mW |
-| idle | collector current per side, driver and power stage | 5.03 mA, 5.96 mA |
-| idle | v(iref), supply current | 1.125 V, 22.0 mA |
-| powerup | kick, output excursion after it | 1 mA for 2 ps at 10 ns, 128 mV |
-| detector | det_p - det_n at -10 and 0 dBm output | 12.3 mV, 77.6 mV |
-
-Open rows and parts are listed in `signoff/pending`, which `make test` prints.
-The reasons behind the corner spread are in the Design review, section 2, and
-each design failure met on the way is in Design failures.
+The ringing rows hold with floating 100 ohm ports and with centre-tapped
+baluns whose taps are grounded through 8 pH, after a one-sided and a
+common-mode kick. The gain tool's prediction of the power stage's K and phase
+of A misses its own rows on the drawn cell (0.37 to 0.69 in K), because it
+takes the cross-coupled capacitor from its drawn size alone. Open rows and
+parts are listed in `signoff/pending`, which `make test` prints. The reasons
+behind the corner spread are in the Design review, sections 3 to 5, and each
+design failure met on the way is in Design failures.
 
 ## Commands
 
 ```
-make sim     # netlists, then every bench at the typical corner
-make test    # netlists, the gain tool's tests, signoff run, signoff/pending
+make sim         # netlists, then every bench at the typical corner
+make test        # netlists, layouts, the gain tool's tests, signoff run, signoff/pending
+make layout      # GDS of the drawn cells from their Magic scripts (build/layout)
+make plots       # PNG of each drawn cell in doc/plots
+make solve       # embedding and networks over the four corners, written back
+make corner-law  # lossless bound of each candidate bias law
+make crossed     # each block's shortest bench at the crossed corners
 ```
 
-`make test` is what CI runs (`.ci/run`). It needs ngspice, xschem, tclsh with
-tcllib and tcltest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+`make test` is what CI runs (`.ci/run`). It needs ngspice, xschem, Magic,
+KLayout, tclsh with tcllib and tcltest, and the IHP SG13G2 PDK under
+`$PDK_ROOT`.
 
 The project also needs `signoff`, the sign-off command of this team, which
-runs every bench at every corner and mismatch sample, plants the faults and
-holds each figure to the specification's limits. Its last line is the
-verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
-everything that failed is listed in `signoff/pending`, and CI accepts it while
-the design is incomplete. `SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI.
+runs every bench at every corner and mismatch sample, checks DRC and LVS of
+the drawn cells, plants the faults and holds each figure to the
+specification's limits. Its last line is the verdict. Only `SIGNOFF PASS`
+means signed off. `SIGNOFF OPEN` means that everything that failed is listed
+in `signoff/pending`, and CI accepts it while the design is incomplete.
+`SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI.
 
 ## Tools
 
@@ -112,14 +119,40 @@ K and phase that a given embedding gives (`-xpar`, `-xout`). Its tests are
 | `-gma` | fail where K is below 1 |
 | `-band FLO FHI` | also print the least K and mu in that band |
 
+`tools/solve.tcl` walks the embedding capacitors, the leads and feeds that
+are not drawn, and the network values one at a time and keeps each move that
+raises its merit (the least S21 at 190 GHz over the corners plus a quarter of
+the mean of the others, less penalties on mu, S11, bandwidth, stage K and the
+typical S21). It simulates the drawn cells from their extracted netlists and
+writes the values back into the schematics and `spice/booster.spice`
+(`make solve`). `tools/corner_law.tcl` gives the lossless bound of the boost
+for each candidate bias law (Design review, section 3).
+
+## Layout
+
+The power stage and the bias mirror are drawn by `layout/power_stage.tcl` and
+`layout/bias_mirror.tcl`. Each reads its device sizes from the schematic's
+netlist, draws the kit's PCells through KLayout, and places and wires them in
+Magic. The power stage's pair and cross-coupled capacitors are mirror
+symmetric about the cell's axis, and its script prints the length of every RF
+lead, from which the leads in `booster.spice` are taken at 0.5 pH per um. The
+mirror's PMOS devices share one row with a common centroid and dummies at
+both ends. `signoff/power_stage.toml` and `signoff/bias_mirror.toml` hold DRC,
+LVS and one row of each block alone, and the layout fault (a cross-coupled
+capacitor's far plate joined to its own side) must fail LVS.
+
+![power stage](doc/plots/power_stage.png)
+![bias mirror](doc/plots/bias_mirror.png)
+
 ## Layout of the repository
 
 | Path | Content |
 |---|---|
 | `xschem/` | leaf schematics: driver_stage, power_stage, bias_mirror, envelope_detector |
 | `spice/` | lumped_line.spice, booster.spice |
-| `benches/` | sparam, stage (command), tone, compress, idle, powerup, detector, loadsweep |
-| `tools/` | gainboost.tcl |
-| `signoff/` | booster.toml, booster.limits.toml (locked copy), pending |
-| `tests/` | gainboost.test, cases/, faults/ |
-| `doc/` | design_review.rst, failures.rst |
+| `layout/` | Magic scripts of the drawn cells, their KLayout PCell helpers, the plot script |
+| `benches/` | sparam, stage (command), tone, compress, idle, powerup, detector, loadsweep, power_cell, mirror_cell |
+| `tools/` | gainboost.tcl, solve.tcl, corner_law.tcl |
+| `signoff/` | booster.toml, booster.limits.toml (locked copy), power_stage.toml, bias_mirror.toml, pending |
+| `tests/` | gainboost.test, cases/ (including crossed.toml), faults/ |
+| `doc/` | design_review.rst, failures.rst, plots/ |
