@@ -172,9 +172,10 @@ the tool and the datasheet, so no run covers them yet.
      - The 0.2 V tail drop and the feed drop cost about 0.8 dB of U at
        ss_hot.
      - major
-     - Tail resistors bypassed at DC by 300 pH lines and 1.0 ohm emitter
-       rsil, so the emitter drop is about 15 mV. Power-stage Vce at ss_hot
-       rose from 0.99 to 1.12 V.
+     - Tail resistors bypassed at DC by a path of their own on each side (a
+       300 pH line and a 5 ohm rppd) and 1.0 ohm emitter rsil, so the
+       emitter drop is about 40 mV. Power-stage Vce is 1.10 V at ss_hot and
+       1.16 V at tt in the idle bench.
      - idle bench, driver_vce_v and power_vce_v at every corner (section 6)
    * - C3
      - With grounded-tap baluns the common mode oscillated at ff_cold, and
@@ -531,7 +532,9 @@ against a nearly constant Cbc moves \|A\| far less. The bias law moves the
 least boost by at most 0.3 dB, and a closed-loop mirror dilutes even that
 (section 4, L2). Vce at ss_hot is worth the most, about 0.3 dB of U for every
 0.1 V. The chosen law is therefore a flat bias with the DC emitter drop cut to
-about 15 mV: each stage's tail rsil stays for common-mode degeneration at RF,
+about 15 mV (about 40 mV once each side got a DC path of its own against
+mismatch, Design failures, entry 11): each stage's tail rsil stays for
+common-mode degeneration at RF,
 a 300 pH line carries the DC around it, and each emitter has 1.0 ohm of rsil.
 With both stages at their lossless best at ss_hot (about 5.0 and 4.8 dB of
 Gma), S21 there cannot reach 10 dB once 3 to 4 dB of network loss is paid, so
@@ -588,7 +591,8 @@ what was done with them are below.
        stage currents fall 12 to 24 percent there.
      - major
      - Base feeds halved to 1.1 kohm and the base-current balance resistors
-       with them, and the emitter drop cut to about 15 mV. Stage currents at
+       with them, and the emitter drop cut to about 15 mV (40 mV in the final
+       design). Stage currents at
        ss_cold are still 13 to 14 percent low, which is recorded.
      - idle at ss_cold (section 6)
    * - L4
