@@ -80,8 +80,11 @@ xpfeed_n   vcc       coll_n    lumped_line l=164.2p
 * ------------------------------------------------------------------------------
 * Input network
 * ------------------------------------------------------------------------------
-* Shunt loss path: 154 ohm behind a tank that is open at 190 GHz, so the port
-* sees a resistor away from the band and mu holds down to 1 GHz.
+* Shunt loss path: about 110 ohm of rppd behind a tank that is open at
+* 190 GHz, so the port sees a resistor away from the band. The shunt lines of
+* both sides meet at a centre node through 56 ohm rppd, bypassed at RF by
+* 0.6 pF, and the centre goes to ground through 56 ohm, so the differential
+* mode sees loss below the band and the common mode at every frequency.
 xrin_p    in_p      tin_p     gnd  rppd w=2e-6 l=0.828e-6 m=1 b=0
 xltin_p   tin_p     gnd       lumped_line l=227p
 xctin_p   tin_p     gnd       cap_cmim w=1.38e-6 l=1.38e-6 m=1
