@@ -80,7 +80,7 @@ xpfeed_n   vcc       coll_n    lumped_line l=164.2p
 * ------------------------------------------------------------------------------
 * Input network
 * ------------------------------------------------------------------------------
-* Shunt loss path: about 110 ohm of rppd behind a tank that is open at
+* Shunt loss path: 142 ohm of rppd behind a tank that is open at
 * 190 GHz, so the port sees a resistor away from the band. The shunt lines of
 * both sides meet at a centre node through 56 ohm rppd, bypassed at RF by
 * 0.6 pF, and the centre goes to ground through 56 ohm, so the differential
