@@ -53,35 +53,88 @@ proc write_text {path text} {
 }
 
 # ------------------------------------------------------------------------------
-# Design values of the parallel element
+# Design values of the cross-coupled branch
 # ------------------------------------------------------------------------------
-# The cross-coupled capacitor comes from the netlist that is simulated and the
-# lead from booster.spice, so the prediction follows any resizing.
+# Each half of the pair (in_p to out_n) is taken from the netlist that is
+# simulated and from booster.spice, so the prediction follows any resizing:
+# the capacitance from in_p to cross_n (the cap_cmim and, in an extracted cell,
+# the wiring beside it, less the wiring from in_n), the capacitance from
+# cross_n to everything else (the wiring to cross_p twice, since the two cross
+# nodes swing in antiphase) and the lead from cross_n to the output with its
+# loss at 190 GHz. The gain tool adds the branch with its loss and its port
+# shunts (-zcross).
 
 set netlist [read_text $env(SIGNOFF_NETLIST)]
 set pattern "(?iw)^\\.subckt\\s+$cell\\s.*?^\\.ends"
 if {![regexp $pattern $netlist body]} {
     fail "no .subckt $cell in $env(SIGNOFF_NETLIST)"
 }
-# An extracted netlist writes l before w, in um with a u suffix.
-if {![regexp -line -nocase {^x\S*\s+in_p\s+cross_n\s+cap_cmim\s.*$} $body line]
-        || ![regexp -nocase {\sw=([0-9.eE+-]+)(u?)} $line -> width wunit]
-        || ![regexp -nocase {\sl=([0-9.eE+-]+)(u?)} $line -> length lunit]} {
+
+proc spice_number {text} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(a|f|p|n|u|m)?$} $text -> value suffix]} {
+        fail "'$text' is not a SPICE number"
+    }
+    expr {$value * [dict get {"" 1.0 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3} \
+        [string tolower $suffix]]}
+}
+
+# An extracted netlist writes l before w, in um with a u suffix; xschem writes
+# metres and a multiplier.
+set area_density [dict get {typ 1.5e-15 wcs 1.65e-15 bcs 1.35e-15} $env(SIGNOFF_CAP)]
+set c_cross  0.0
+set c_ground 0.0
+set plates   0
+foreach line [split $body \n] {
+    set fields [string tolower [regexp -all -inline {\S+} $line]]
+    lassign $fields name first second model
+    if {[string match x* $name] && $model eq "cap_cmim"} {
+        if {$first ne "in_p" || $second ne "cross_n"} {
+            continue
+        }
+        if {![regexp {\sw=(\S+)} $line -> width] || ![regexp {\sl=(\S+)} $line -> length]} {
+            fail "no w and l on the cross-coupled cap_cmim '$line'"
+        }
+        set width  [expr {[spice_number $width] * 1e6}]
+        set length [expr {[spice_number $length] * 1e6}]
+        set multiplier [expr {[regexp {\sm=(\S+)} $line -> m] ? [spice_number $m] : 1.0}]
+        set c_cross [expr {$c_cross + $multiplier
+            * ($area_density * $width * $length + 40e-18 * 2.0 * ($width + $length))}]
+        incr plates
+    } elseif {[string match c* $name] && "cross_n" in [list $first $second]} {
+        set other [expr {$first eq "cross_n" ? $second : $first}]
+        set value [spice_number $model]
+        switch -- $other {
+            in_p    { set c_cross  [expr {$c_cross + $value}] }
+            in_n    { set c_cross  [expr {$c_cross - $value}] }
+            cross_p { set c_ground [expr {$c_ground + 2.0 * $value}] }
+            default { set c_ground [expr {$c_ground + $value}] }
+        }
+    }
+}
+if {$plates == 0} {
     fail "no cross-coupled cap_cmim from in_p to cross_n in $cell"
 }
-set width  [expr {$wunit eq "" ? $width * 1e6 : $width}]
-set length [expr {$lunit eq "" ? $length * 1e6 : $length}]
-set area_density [dict get {typ 1.5e-15 wcs 1.65e-15 bcs 1.35e-15} $env(SIGNOFF_CAP)]
-set capacitance [expr {$area_density * $width * $length + 40e-18 * 2.0 * ($width + $length)}]
 
 set booster [read_text [file join $root spice booster.spice]]
-if {![regexp -line -nocase "^$lead\\s+\\S+\\s+\\S+\\s+lumped_line\\s+l=(\\S+)p\\s*$" $booster -> picohenry]} {
+if {![regexp -line -nocase "^$lead\\s+\\S+\\s+\\S+\\s+lumped_line\\s+l=(\\S+)p(.*)$" $booster -> picohenry rest]} {
     fail "no lead $lead in booster.spice"
 }
-# The two-ports are differential (100 ohm), where every element of the half
-# circuit appears at twice its impedance.
-set omega [expr {2.0 * acos(-1.0) * 190e9}]
-set x_par [expr {2.0 * (1.0 / ($omega * $capacitance) - $omega * $picohenry * 1e-12)}]
+if {![regexp -nocase {\sq=(\S+)} $rest -> quality]
+        && ![regexp -line -nocase {^\.subckt\s+lumped_line\s.*\sq=(\S+)} \
+            [read_text [file join $root spice lumped_line.spice]] -> quality]} {
+    fail "no q for the lead $lead"
+}
+
+source $tool
+namespace eval gainboost {
+    set omega     [expr {2.0 * acos(-1.0) * 190e9}]
+    set reactance [expr {$omega * $::picohenry * 1e-12}]
+    set y_cross   [complex 0.0 [expr {$omega * $::c_cross}]]
+    set y_ground  [complex 0.0 [expr {$omega * $::c_ground}]]
+    set y_lead    [divide [complex 1.0] [complex [expr {$reactance / $::quality}] $reactance]]
+    set through   [divide [multiply $y_cross $y_lead] [add [add $y_cross $y_ground] $y_lead]]
+    lassign [divide [complex 1.0] $through] ::r_cross ::x_cross
+}
 
 # ------------------------------------------------------------------------------
 # Decks
@@ -205,7 +258,7 @@ proc tool {args} {
 
 set bare      [tool bare.s2p -freq 190]
 set embedded  [tool embedded.s2p -freq 190 -band 1 400]
-set predicted [tool series.s2p -freq 190 -xpar $x_par]
+set predicted [tool series.s2p -freq 190 -zcross $r_cross $x_cross]
 
 set k_error [expr {[dict get $predicted k_embedded] - [dict get $embedded k]}]
 
@@ -229,7 +282,9 @@ lappend figures \
     phase_a_deg               [dict get $embedded phase_a_deg] \
     k_min_1_400               [dict get $embedded k_min] \
     k_min_ghz                 [dict get $embedded k_min_ghz] \
-    x_par_ohm                 $x_par \
+    c_cross_ff                [expr {$c_cross * 1e15}] \
+    c_cross_ground_ff         [expr {$c_ground * 1e15}] \
+    x_par_ohm                 [dict get $predicted x_par_ohm] \
     k_predicted               [dict get $predicted k_embedded] \
     phase_predicted           [dict get $predicted phase_a_embedded_deg] \
     k_predicted_error         [expr {abs($k_error)}] \

@@ -305,3 +305,31 @@ and 1.5 to 4.4 dB of output 1 dB point.
 Fix: none. The drop was not kept. Peak Vce at ff_cold needs a smaller swing
 at the 1 dB point there, which the gain held at tt does not leave room for
 (Design review, section 7). vce_peak stays pending.
+
+16. The gain tool's prediction missed the drawn stage
+-----------------------------------------------------
+
+With the power stage extracted, the stage bench's prediction of K missed the
+simulated stage by 0.37 to 0.69 and the phase of A by 9 to 11 degrees, and
+the driver's prediction of K missed by 0.0203 at ss_hot against a bound of
+0.02 (``signoff sim signoff/booster.toml stage|driver --corner C``).
+
+Cause: the bench passed the gain tool one lossless parallel reactance made
+from the cap_cmim's drawn size and the lead's inductance. The difference of
+the embedded and the open-cross two-ports at 190 GHz (taken once from the two
+Touchstone files of the tt run) showed two things. On the drawn cell the
+parallel element is 243 ohm, not 260: the wiring beside the cap adds 0.25 fF
+from in_p to cross_n, and cross_n carries 1.2 fF to the rest of the cell and
+0.58 fF to cross_p, which the lead turns into more through-capacitance. On
+both stages the lead's loss (Q of 20) gives the element and its port shunts
+real parts, and K at these points moves by 0.02 to 0.05 with them; the lossless
+parallel reactance leaves them out.
+
+Fix: the gain tool takes a cross-coupled pair as the impedance of one half
+(option ``-zcross R X``), adding the parallel element and the port shunts with
+their loss, and the stage bench builds that impedance from the simulated
+netlist: the capacitance from in_p to cross_n (less that from in_n), the
+capacitance from cross_n to the rest of the cell (to cross_p twice) and the
+lead with its loss. The same runs then gave a K error of 0.013 to 0.015 and a
+phase error under 0.11 degrees on the drawn power stage, and 0.0023 to 0.0031
+and under 0.06 degrees on the driver, at all four corners.

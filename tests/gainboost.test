@@ -124,6 +124,14 @@ proc reference::embed {y resistance x_in x_out x_par} {
     list [+ $s11 $parallel] [- $s12 $parallel] [- $s21 $parallel] [+ $s22 $parallel]
 }
 
+# Series X_out, then a cross-coupled pair of halves R + jX: 1/(2Z) on every entry
+proc reference::cross {y x_out resistance reactance} {
+    lassign [inverse $y] z11 z12 z21 z22
+    set z22 [+ $z22 [complex 0.0 $x_out]]
+    set half [/ [complex 0.5 0.0] [complex $resistance $reactance]]
+    lmap entry [inverse [list $z11 $z12 $z21 $z22]] { + $entry $half }
+}
+
 proc reference::phase {y} {
     lassign $y y11 y12 y21 y22
     expr {[arg [/ $y21 $y12]] * 180.0 / acos(-1.0)}
@@ -295,6 +303,25 @@ tcltest::test embed-4.5 {a doubled parallel reactance moves K and the phase} -bo
         [expr {abs(abs([dict get $given phase_a_embedded_deg]) - 180.0) > 5.0}]
 } -result {1 1}
 
+# A lossless cross-coupled pair adds only reactive port shunts beside its
+# parallel element, which move neither K nor the phase of A.
+tcltest::test embed-4.6 {lossless -zcross predicts as -xpar of twice its reactance} -body {
+    set pair [figures device_y_50.s2p -freq 190 -xout 12 -zcross 0 -130]
+    set parallel [figures device_y_50.s2p -freq 190 -xout 12 -xpar 260]
+    list [expr {[dict get $pair k_embedded] - [dict get $parallel k_embedded]}] \
+        [expr {[dict get $pair phase_a_embedded_deg] - [dict get $parallel phase_a_embedded_deg]}] \
+        [dict get $pair x_par_ohm]
+} -match tolerance -result {0.0 1e-5 0.0 1e-4 260.0 1e-9}
+
+tcltest::test embed-4.7 {a lossy -zcross adds 1/(2Z) to every entry of Y} -body {
+    set expected [reference::cross [cases::device_y 190] 12.0 1.5 -65.0]
+    set pair [figures device_y_50.s2p -freq 190 -xout 12 -zcross 1.5 -65]
+    set lossless [figures device_y_50.s2p -freq 190 -xout 12 -zcross 0 -65]
+    list [expr {[dict get $pair k_embedded] - [::cases::kfactor $expected]}] \
+        [expr {[dict get $pair phase_a_embedded_deg] - [reference::phase $expected]}] \
+        [expr {abs([dict get $pair k_embedded] - [dict get $lossless k_embedded]) > 1e-3}]
+} -match tolerance -result {0.0 1e-5 0.0 1e-3 1 0}
+
 # ==============================================================================
 # 5  Touchstone parameters, formats and units
 # ==============================================================================
@@ -393,6 +420,9 @@ foreach {name arguments pattern} {
     7.18 {hand.s2p -freq 190 -band 181 189} {*no file point lies in the band*}
     7.19 {hand.s2p -freq 190 -xout 20}      {*-xout goes with -xpar*}
     7.20 {hand.s2p -freq 190 -xpar 0}       {*-xpar must not be zero*}
+    7.21 {hand.s2p -freq 190 -xpar 200 -zcross 0 -100} {*-xpar and -zcross exclude each other*}
+    7.22 {hand.s2p -freq 190 -zcross 2 0}   {*-zcross needs a reactance X other than zero*}
+    7.23 {hand.s2p -freq 190 -zcross 2}     {*-zcross needs a resistance and a reactance*}
 } {
     tcltest::test bad-$name "fails with a message: $arguments" -body {
         set result [run_tool {*}$arguments]

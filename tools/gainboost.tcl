@@ -9,7 +9,7 @@ namespace eval gainboost {
     variable pi [expr {acos(-1.0)}]
     variable number_pattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
     variable usage "usage: tclsh gainboost.tcl FILE -freq GHZ ?-k TARGET? ?-xin OHM?\
-        ?-xpar OHM ?-xout OHM?? ?-degeneration OHM? ?-gma? ?-band FLO FHI?"
+        ?-xpar OHM | -zcross R X? ?-xout OHM? ?-degeneration OHM? ?-gma? ?-band FLO FHI?"
     variable unit_scale {hz 1.0 khz 1e3 mhz 1e6 ghz 1e9}
     variable output_order {
         u_db gma_db k mu phase_a_deg a_mag gmax_db x_in_ohm x_par_ohm x_out_ohm
@@ -427,6 +427,20 @@ proc gainboost::apply_embedding {y x_in x_out x_par} {
          [subtract $s21 $parallel] [add $s22 $parallel]
 }
 
+# A cross-coupled pair whose halves (in_p to out_n, in_n to out_p) are each an
+# impedance Z adds 1/(2Z) to every entry of the differential Y matrix: the
+# parallel element -1/(2Z) and a shunt 1/Z at each port. Its loss reaches K
+# through the real parts of all three, which a lossless X_par leaves out.
+proc gainboost::apply_cross {y x_in x_out z_cross} {
+    set z [inverse $y "Y matrix"]
+    lassign $z z11 z12 z21 z22
+    set z11 [add $z11 [complex 0.0 $x_in]]
+    set z22 [add $z22 [complex 0.0 $x_out]]
+    set series [inverse [list $z11 $z12 $z21 $z22] "embedded Z matrix"]
+    set half [divide [complex 1.0] [scale $z_cross 2.0]]
+    lmap entry $series { add $entry $half }
+}
+
 proc gainboost::embed {y u target x_in} {
     # |A| for the target K
     set b [expr {2.0 - 2.0 * $u * ($target + 1.0)}]
@@ -486,6 +500,14 @@ proc gainboost::parse_arguments {arguments} {
     while {[llength $rest] > 0} {
         set rest [lassign $rest option]
         switch -- $option {
+            -zcross {
+                if {[llength $rest] < 2} {
+                    fail "option -zcross needs a resistance and a reactance\n$usage"
+                }
+                set rest [lassign $rest resistance reactance]
+                dict set options zcross [complex [to_number $resistance "option -zcross"] \
+                    [to_number $reactance "option -zcross"]]
+            }
             -freq - -k - -xin - -xpar - -xout - -degeneration {
                 if {[llength $rest] == 0} {
                     fail "option $option needs a value\n$usage"
@@ -522,8 +544,15 @@ proc gainboost::parse_arguments {arguments} {
     if {[dict get $options degeneration] < 0.0} {
         fail "option -degeneration must not be negative"
     }
-    if {[dict exists $options xout] && ![dict exists $options xpar]} {
-        fail "option -xout goes with -xpar\n$usage"
+    if {[dict exists $options xpar] && [dict exists $options zcross]} {
+        fail "options -xpar and -zcross exclude each other\n$usage"
+    }
+    if {[dict exists $options xout] && ![dict exists $options xpar]
+            && ![dict exists $options zcross]} {
+        fail "option -xout goes with -xpar or -zcross\n$usage"
+    }
+    if {[dict exists $options zcross] && [im [dict get $options zcross]] == 0.0} {
+        fail "option -zcross needs a reactance X other than zero"
     }
     if {[dict exists $options xpar] && [dict get $options xpar] == 0.0} {
         fail "option -xpar must not be zero (a short across the two-port)"
@@ -606,13 +635,23 @@ proc gainboost::run {arguments} {
         set x_par [dict get $options xpar]
         set x_out [expr {[dict exists $options xout] ? [dict get $options xout] : 0.0}]
         set solved 0
+    } elseif {[dict exists $options zcross]} {
+        # The reported X_par is the reactance of the pair's parallel element.
+        set z_cross [dict get $options zcross]
+        set x_par [im [scale $z_cross -2.0]]
+        set x_out [expr {[dict exists $options xout] ? [dict get $options xout] : 0.0}]
+        set solved 0
     } else {
         set embedding [embed $y $u $target $x_in]
         set x_out [dict get $embedding x_out]
         set x_par [dict get $embedding x_par]
         set solved 1
     }
-    set embedded [apply_embedding $y $x_in $x_out $x_par]
+    if {[dict exists $options zcross]} {
+        set embedded [apply_cross $y $x_in $x_out $z_cross]
+    } else {
+        set embedded [apply_embedding $y $x_in $x_out $x_par]
+    }
     set check [figures $embedded [dict get $data reference]]
     set phase_error [expr {180.0 - abs([dict get $check phase])}]
     if {$solved && (abs([dict get $check k] - $target) > 1e-3 || $phase_error > 0.1)} {

@@ -74,10 +74,9 @@ comes from a model yet. The worst corner is the one with the least margin.
 | Model S21 against transistors | within 1 dB | | | | not built |
 
 The balun rows repeat the ringing rows with centre-tapped baluns on both
-ports, whose taps are grounded through 8 pH. The gain tool's prediction of
-the power stage's K and phase of A misses its own rows on the drawn cell
-(0.37 to 0.69 in K), because it takes the cross-coupled capacitor from its
-drawn size alone. Open rows and parts are listed in `signoff/pending`, which
+ports, whose taps are grounded through 8 pH. The gain tool predicts each
+stage's K and phase of A from its cross-coupled branch as the simulated
+netlist gives it, with the lead's loss (Design failures, entry 16). Open rows and parts are listed in `signoff/pending`, which
 `make test` prints. The reasons behind the corner spread are in the Design
 review, sections 3 to 5, and each design failure met on the way is in Design
 failures.
