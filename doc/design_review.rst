@@ -76,8 +76,10 @@ the fix or the reason for none, and the test or run that covers it.
      - The capacitor spans the outer nodes, and every lead inside the loop
        is a lumped line at the SPICE level.
      - stage bench: predicted and simulated K within 0.025 and the phase of A
-       within 0.6 degrees at all four corners, with X_in of +13 ohm in the
-       driver
+       within 0.6 degrees at all four corners on the first cut, with X_in of
+       +13 ohm in the driver; on the drawn power stage within 0.015 and 0.11
+       degrees since the bench passes the cross-coupled branch with its loss
+       and wiring (Design failures, entry 16)
    * - DR8
      - A symmetric power-up never excites a differential oscillation.
      - major
@@ -863,6 +865,23 @@ biased). A load under about 26 ohm per side would hold the swing under
 0.26 V at ff_cold, but it costs about 5 dB of gain at every corner and would
 fail tone_gain_typical, so the load was left where gain puts it (section 4,
 L1 and L5).
+
+Three further attempts (Design failures, entries 17 to 19) located the limit.
+At the 1 dB point at ss_hot both stages swing down to a Vce of 0.72 to 0.73 V,
+whatever their current: 30 percent more current in both stages moved the
+output 1 dB point by 0.09 dB. The swing is bounded by the knee below which
+the device's gain at 190 GHz collapses at 85 C, so the output power at the
+1 dB point rises only as the collector loads fall. The boosted match puts the
+power stage's load near 95 ohm and the driver's near 85 ohm per side. Loads
+of 60 and 50 ohm (with the 30 percent more current) gave +0.12 dBm at ss_hot,
+a driver margin of 0.81 dB there and peak Vce of 1.738 V at ff_cold, but S21
+at tt fell to 9.98 dB and the power stage's boost to about zero. Within this
+architecture at 1.14 V and 85 C, an output 1 dB point of 0 dBm at ss_hot, a
+3 dB driver margin there and 10 dB of gain at tt with its mismatch spread do
+not meet. Peak Vce at ff_cold fell only to 1.738 V with those loads, since
+the 1 dB point there rose with them (+5.80 dBm) and the swing reaches down
+to 0.50 V from a DC Vce of 1.21 V at that corner. output_p1db, driver_margin
+and vce_peak stay pending with the kept design's figures.
 
 8 Stability in the time domain
 ------------------------------

@@ -333,3 +333,74 @@ capacitance from cross_n to the rest of the cell (to cross_p twice) and the
 lead with its loss. The same runs then gave a K error of 0.013 to 0.015 and a
 phase error under 0.11 degrees on the drawn power stage, and 0.0023 to 0.0031
 and under 0.06 degrees on the driver, at all four corners.
+
+17. More current in both stages left the 1 dB point where it was
+----------------------------------------------------------------
+
+As the second attempt on output_p1db and driver_margin, both stages' currents
+were raised by about 30 percent at tt (driver 8.8 mA, power stage 7.7 mA per
+side, supply power 42.2 mW) through the reference's emitter and balance
+resistors, in a copy of this revision with the bias mirror's schematic and
+the networks unchanged. ``signoff sim ... compress --corner ss_hot`` gave an
+output 1 dB point of -1.94 dBm (-2.03 before) and a driver margin of -0.22 dB
+(0.10 before); at ff_cold peak Vce was 1.959 V. sparam gave S21 at 190 GHz of
+12.52, 3.19, 8.25 and 19.01 dB at tt, ss_hot, ss_cold and ff_cold, and the
+driver's K at ff_cold fell to 1.062.
+
+Cause: a copy of compress that also printed, for each step, the extremes of
+Vce and of the collector current of the p-side devices showed that at the
+1 dB point at ss_hot both stages swing down to a Vce of 0.72 to 0.73 V with
+and without the extra current, while the current's trough rose from 0.5 to
+1.7 mA. At 85 C and 1.14 V the gain at 190 GHz collapses where Vce dips
+below about 0.72 V, so the swing, not the current, sets the 1 dB point. At
+ff_cold the same swing reaches down to 0.50 V.
+
+Fix: none kept. The output power at a knee-limited swing rises only as the
+collector load falls (entries 18 and 19).
+
+18. A lower power-stage load traded the boost for output power
+--------------------------------------------------------------
+
+As the third attempt on output_p1db and driver_margin and the second on
+vce_peak, the networks were solved again with the power stage's collector
+load held under 60 ohm per side (``tclsh tools/solve.tcl -extracted
+power_stage -rounds 8 -load 60``, from 95 ohm) with the currents of entry 17,
+in a copy of this revision whose power stage was redrawn and extracted at the
+new sizes. The compress bench gave output 1 dB points of +3.99, -0.19, +2.33
+and +6.01 dBm at tt, ss_hot, ss_cold and ff_cold, peak Vce of 1.627, 1.458,
+1.506 and 1.783 V, and driver margins of 2.58, -0.62, 1.71 and 5.50 dB. S21
+at 190 GHz fell to 11.34 dB at tt (tone gain 11.31 dB) and rose to 3.69 dB at
+ss_hot; the power stage's boost fell to 0.07 dB at tt and -0.25 dB at ss_hot.
+
+Cause: the load that the boosted match asks of the power stage (about 95 ohm)
+is not the load that gives the most power at a swing limited by the knee.
+Less load raises the power at the 1 dB point and lowers the swing for a given
+power, so both the output 1 dB point and peak Vce gain, but the stage leaves
+its boosted match and needs more drive, so the driver's margin falls.
+
+Fix: none kept. It gives up the power stage's boost (stage_boost) and the
+driver margin at tt, which is met now, for 1.8 dB of output 1 dB point at
+ss_hot, still short of 0 dBm.
+
+19. A lower driver load met the 1 dB point at ss_hot and lost the gain at tt
+----------------------------------------------------------------------------
+
+As the fourth attempt on output_p1db, the third on driver_margin and on
+vce_peak, the networks of entry 18 were solved again with the driver's
+collector load also held under 50 ohm per side (option -dload of
+tools/solve.tcl, from about 85 ohm; ``tclsh tools/solve.tcl -extracted
+power_stage -rounds 8 -load 60 -dload 50``). The compress bench gave output
+1 dB points of +3.90, +0.12 and +5.80 dBm at tt, ss_hot and ff_cold, driver
+margins of 3.56, 0.81 and 5.27 dB and peak Vce of 1.605, 1.406 and 1.738 V.
+The solver's sparam runs gave S21 at 190 GHz of 9.98, 3.37, 7.44 and 15.02 dB
+at tt, ss_hot, ss_cold and ff_cold.
+
+Cause: as in entry 18, each stage's output power at the knee rises as its
+load falls, and its gain falls with it. With both loads low enough for the
+output 1 dB point at ss_hot, S21 at tt falls under the 10 dB of
+tone_gain_typical, which is met now, and peak Vce at ff_cold stays 0.24 V
+over its limit, since its 1 dB point is still 5.8 dBm there.
+
+Fix: none kept. output_p1db, driver_margin and vce_peak stay pending after
+three recorded attempts each (entries 14, 17 to 19 and 15, 18, 19), with the
+analysis in the Design review, section 7.

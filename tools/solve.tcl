@@ -3,14 +3,16 @@
 # solve.tcl   embedding and networks solved over the four corners
 # ==============================================================================
 # Usage: tclsh tools/solve.tcl ?-rounds N? ?-write? ?-start FILE? ?-extracted CELL?
-#                              ?-load OHM? ?-step FRACTION? ?-k FLOOR? ?-typical DB?
+#                              ?-load OHM? ?-dload OHM? ?-step FRACTION? ?-k FLOOR?
+#                              ?-typical DB?
 #
 # Run from the project root after `make netlist`. Every round walks the design
 # values one at a time, tries each a step up and down, and keeps a move that
 # raises the merit. The merit is the least S21 at 190 GHz over the corners
 # plus a quarter of the mean of the others, less penalties for every row that
 # the run can see (mu in both modes, S11, bandwidth, the K of both stages, S21
-# at tt, and with -load the power stage's collector load above OHM per side).
+# at tt, with -load the power stage's collector load above OHM per side, and
+# with -dload the driver's).
 # Steps halve when a round keeps nothing.
 # -write puts the values back into the schematics and booster.spice, which is
 # how booster.spice is re-derived.
@@ -227,6 +229,7 @@ set write 0
 set start ""
 set extracted {}
 set load_limit 0
+set driver_load_limit 0
 set first_step 0.10
 set k_floor 1.06
 set typical_floor 12.0
@@ -237,6 +240,7 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
         -start     { set start [lindex $argv [incr index]] }
         -extracted { lappend extracted [lindex $argv [incr index]] }
         -load      { set load_limit [lindex $argv [incr index]] }
+        -dload     { set driver_load_limit [lindex $argv [incr index]] }
         -step      { set first_step [lindex $argv [incr index]] }
         -k         { set k_floor [lindex $argv [incr index]] }
         -typical   { set typical_floor [lindex $argv [incr index]] }
@@ -327,21 +331,22 @@ proc figures_of {text} {
     return $figures
 }
 
-# Collector load of the power stage: a differential 1 A at 190 GHz into its
+# Collector load of a stage: a differential 1 A at 190 GHz into its
 # collectors, with the amplifier biased and both ports in 100 ohm. The swing at
 # the 1 dB point is about 1.4 times the stage current into this impedance.
-proc load_deck {head sparam} {
-    set text "* power stage collector load\n$head"
+proc load_deck {head sparam stage} {
+    set collector [dict get {power pcoll driver dcoll} $stage]
+    set text "* $stage stage collector load\n$head"
     foreach line [split $sparam \n] {
         if {[regexp -nocase {^(\.include|vsupply|rsupply|iref|rref|xdut|rdet)} $line]} {
             append text $line \n
         }
     }
     append text "rsource in_p in_n 100\nrload out_p out_n 100\n"
-    append text "icollp 0 xdut.pcoll_p dc 0 ac 1\nicolln xdut.pcoll_n 0 dc 0 ac 1\n"
+    append text "icollp 0 xdut.${collector}_p dc 0 ac 1\nicolln xdut.${collector}_n 0 dc 0 ac 1\n"
     append text ".control\nset num_threads=1\nac lin 1 190e9 190e9\n"
-    append text "let power_load_ohm = mag(v(xdut.pcoll_p) - v(xdut.pcoll_n))/2\n"
-    append text "print power_load_ohm\n.endc\n.end\n"
+    append text "let ${stage}_load_ohm = mag(v(xdut.${collector}_p) - v(xdut.${collector}_n))/2\n"
+    append text "print ${stage}_load_ohm\n.endc\n.end\n"
     return $text
 }
 
@@ -365,10 +370,12 @@ proc evaluate {values} {
         set deck "[string range $deck 0 $first]$head.include [file join $work netlist cells.spice]\n[string range $deck [expr {$first + 1}] end]"
         write_text $folder/sparam/sparam.sp $deck
         lappend jobs [list $name sparam [list sh -c "cd $folder/sparam && ngspice -b sparam.sp > run.log 2>&1"]]
-        file mkdir $folder/load
-        file copy -force $spiceinit $folder/load/.spiceinit
-        write_text $folder/load/load.sp [load_deck $head $deck]
-        lappend jobs [list $name load [list sh -c "cd $folder/load && ngspice -b load.sp > run.log 2>&1"]]
+        foreach {sub stage} {load power dload driver} {
+            file mkdir $folder/$sub
+            file copy -force $spiceinit $folder/$sub/.spiceinit
+            write_text $folder/$sub/load.sp [load_deck $head $deck $stage]
+            lappend jobs [list $name $sub [list sh -c "cd $folder/$sub && ngspice -b load.sp > run.log 2>&1"]]
+        }
         set cap [dict get $corner cap]
         foreach stage {power driver} {
             lappend jobs [list $name $stage [list sh -c "cd $folder/$stage && SIGNOFF_HEADER=$folder/header.spice SIGNOFF_NETLIST=[file join $work netlist cells.spice] SIGNOFF_DIR=$folder/$stage SIGNOFF_CAP=$cap tclsh [file join $work benches stage.tcl] $stage > run.log 2>&1"]]
@@ -403,7 +410,7 @@ proc evaluate {values} {
 # typical S21 have floors of their own (-k, -typical).
 
 proc merit {result} {
-    global load_limit k_floor typical_floor
+    global load_limit k_floor typical_floor driver_load_limit
     set worst 1e9
     set total 0.0
     set count 0
@@ -435,13 +442,16 @@ proc merit {result} {
             set k [dict get $corner $stage k_190]
             set penalty [expr {$penalty + 10.0 * max(0.0, $k_floor - $k)}]
         }
-        if {$load_limit > 0} {
-            if {![dict exists [dict get $corner load] power_load_ohm]} {
+        foreach {sub stage limit} [list load power $load_limit dload driver $driver_load_limit] {
+            if {$limit <= 0} {
+                continue
+            }
+            if {![dict exists [dict get $corner $sub] ${stage}_load_ohm]} {
                 incr missing
                 continue
             }
-            set load [dict get $corner load power_load_ohm]
-            set penalty [expr {$penalty + 0.3 * max(0.0, $load - $load_limit)}]
+            set load [dict get $corner $sub ${stage}_load_ohm]
+            set penalty [expr {$penalty + 0.3 * max(0.0, $load - $limit)}]
         }
     }
     if {$missing} {
@@ -474,6 +484,9 @@ proc report {result} {
         }
         if {[dict exists $corner load power_load_ohm]} {
             append line [format " load %.1f" [dict get $corner load power_load_ohm]]
+        }
+        if {[dict exists $corner dload driver_load_ohm]} {
+            append line [format " dload %.1f" [dict get $corner dload driver_load_ohm]]
         }
         puts $line
     }
