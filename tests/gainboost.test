@@ -169,11 +169,11 @@ tcltest::test cli-1.1 {figures come in the set order, gma_db left out where K < 
     set result [run_tool hand.s2p -freq 190]
     set names [lmap line [split [dict get $result stdout] \n] { lindex $line 0 }]
     list [dict get $result status] $names [string match "*note*K = 0.70*" [dict get $result stderr]]
-} -result {0 {u_db k mu phase_a_deg a_mag gmax_db x_in_ohm x_par_ohm x_out_ohm c_par_ff k_embedded phase_a_embedded_deg gma_embedded_db} 1}
+} -result {0 {u_db k mu mu_reference_ohm phase_a_deg a_mag gmax_db x_in_ohm x_par_ohm x_out_ohm c_par_ff k_embedded phase_a_embedded_deg gma_embedded_db} 1}
 
 tcltest::test cli-1.2 {every figure line is name = number, band figures last} -body {
     dict keys [figures device_s_ri.s2p -freq 190 -band 180 200 -gma]
-} -result {u_db gma_db k mu phase_a_deg a_mag gmax_db x_in_ohm x_par_ohm x_out_ohm c_par_ff k_embedded phase_a_embedded_deg gma_embedded_db k_min k_min_ghz mu_min mu_min_ghz}
+} -result {u_db gma_db k mu mu_reference_ohm phase_a_deg a_mag gmax_db x_in_ohm x_par_ohm x_out_ohm c_par_ff k_embedded phase_a_embedded_deg gma_embedded_db k_min k_min_ghz mu_min mu_min_ghz}
 
 tcltest::test cli-1.3 {options in any order give the same figures} -body {
     differences [figures device_y_ri.s2p -band 180 200 -k 1.1 -xin 12 -freq 190] \
@@ -262,6 +262,51 @@ tcltest::test gain-3.4 {Gma with -gma where K >= 1 matches the reference} -body 
     list [expr {[figure device_y_50.s2p gma_db -freq 190 -gma] - [reference::gma_db $y]}]
 } -match tolerance -result {0.0 1e-4}
 
+# Y in mS at 190 GHz as the hand-worked device but with Y12 = 0.1-0.5j
+#   Re Y11 Re Y22 - Re Y12 Re Y21 = 2 - 8 = -6 mS2, so U < 0
+#   Y12 Y21 = 8 - 20 - 44j = -12 - 44j, so K = (4 + 12) / 45.607 = 0.35082
+#   A = Y21 / Y12 = (28 + 36j) / 0.26, so |A| = 175.41 and its phase is 52.125 deg
+tcltest::test gain-3.5 {active device with U < 0 prints the figures that exist and why} -body {
+    set result [run_tool active.s2p -freq 190 -xpar 200]
+    list [dict get $result status] [dict keys [figures active.s2p -freq 190 -xpar 200]] \
+        [string match "*note: U is not positive*-6e-06 S2 is negative*" [dict get $result stderr]]
+} -result {0 {k mu mu_reference_ohm phase_a_deg a_mag x_in_ohm x_par_ohm x_out_ohm c_par_ff k_embedded phase_a_embedded_deg} 1}
+
+tcltest::test gain-3.6 {active device figures match the hand values and the reference} -body {
+    set y [cases::active_y]
+    set values [figures active.s2p -freq 190 -xpar 200]
+    set embedded [reference::embed $y 0.0 0.0 0.0 200.0]
+    list [dict get $values k] [dict get $values phase_a_deg] [dict get $values a_mag] \
+        [expr {[dict get $values mu] - [cases::mu $y 50.0]}] \
+        [expr {[dict get $values k_embedded] - [cases::kfactor $embedded]}]
+} -match tolerance -result {0.35082 2e-5 52.125 0.001 175.41 0.02 0.0 1e-5 0.0 1e-5}
+
+tcltest::test gain-3.7 {active device refuses an embedding solve and names K and mu} -body {
+    set result [run_tool active.s2p -freq 190]
+    list [dict get $result status] [dict get $result stdout] \
+        [string match "*error: U is not positive*K = 0.350823 and mu = 0.58*" \
+            [dict get $result stderr]]
+} -result {1 {} 1}
+
+tcltest::test gain-3.8 {reciprocal thru with |Y12| above |Y21| to rounding is not swapped} -body {
+    set data [gainboost::read_touchstone [file join $caseDirectory thru.s2p]]
+    lassign [lindex [dict get $data matrices] 1] y11 y12 y21 y22
+    set result [run_tool thru.s2p -freq 190 -xpar 100]
+    set values [figures thru.s2p -freq 190 -xpar 100]
+    list [expr {[gainboost::magnitude $y12] > [gainboost::magnitude $y21]}] \
+        [dict get $result status] [string match "*swapped*" [dict get $result stderr]] \
+        [expr {abs([dict get $values a_mag] - 1.0) < 1e-4}] [expr {[dict get $values k] > 1.0}]
+} -result {1 0 0 1 1}
+
+tcltest::test gain-3.9 {|Y12| counts as swapped only beyond 1 % above |Y21|} -body {
+    set y21 [gainboost::complex 0.05 -0.02]
+    lmap factor {1.005 1.02} {
+        set y [list [gainboost::complex 0.002 0.005] [gainboost::scale $y21 $factor] $y21 \
+            [gainboost::complex 0.001 0.003]]
+        catch {gainboost::check_order $y 190}
+    }
+} -result {0 1}
+
 # ==============================================================================
 # 4  Embedding options
 # ==============================================================================
@@ -347,7 +392,7 @@ tcltest::test format-5.5 {no option line reads as GHz S MA at 50 ohm} -body {
 tcltest::test format-5.6 {the reference resistance moves mu and nothing else} -body {
     set at75 [figures device_y_ri.s2p -freq 190 -band 180 200]
     set at50 [figures device_y_50.s2p -freq 190 -band 180 200]
-    list [differences $at75 $at50 {mu mu_min}] \
+    list [differences $at75 $at50 {mu mu_reference_ohm mu_min}] \
         [expr {abs([dict get $at75 mu] - [dict get $at50 mu]) > 1e-3}]
 } -result {{} 1}
 
@@ -366,6 +411,23 @@ tcltest::test format-5.8 {reader returns Y in siemens and frequencies in Hz} -bo
     list [lmap frequency [dict get $data frequencies] { format %g $frequency }] \
         [dict get $data reference] [expr {$error < 1e-12}]
 } -result {{1.8e+11 1.9e+11 2e+11} 75.0 1}
+
+tcltest::test format-5.9 {a note marks interpolation between points over 10 % apart} -body {
+    set between [run_tool coarse.s2p -freq 170]
+    set on [run_tool coarse.s2p -freq 190]
+    set fine [run_tool device_y_ri.s2p -freq 185]
+    list [dict get $between status] \
+        [string match "*note: 170 GHz falls between file points 150 and 190 GHz*coarse*" \
+            [dict get $between stderr]] \
+        [string match "*coarse*" [dict get $on stderr]] \
+        [string match "*coarse*" [dict get $fine stderr]]
+} -result {0 1 0 0}
+
+tcltest::test format-5.10 {mu_reference_ohm is the reference of the option line} -body {
+    lmap file {device_y_ri.s2p device_s_ma.s2p device_y_50.s2p device_default.s2p} {
+        figure $file mu_reference_ohm -freq 190
+    }
+} -result {75 75 50 50}
 
 # ==============================================================================
 # 6  Worst stability over a band
@@ -423,6 +485,8 @@ foreach {name arguments pattern} {
     7.21 {hand.s2p -freq 190 -xpar 200 -zcross 0 -100} {*-xpar and -zcross exclude each other*}
     7.22 {hand.s2p -freq 190 -zcross 2 0}   {*-zcross needs a reactance X other than zero*}
     7.23 {hand.s2p -freq 190 -zcross 2}     {*-zcross needs a resistance and a reactance*}
+    7.24 {bad_second_option.s2p -freq 190}  {*line 4: second option line, the first is on line 3}
+    7.25 {bad_late_option.s2p -freq 190}    {*line 4: option line after the data*}
 } {
     tcltest::test bad-$name "fails with a message: $arguments" -body {
         set result [run_tool {*}$arguments]

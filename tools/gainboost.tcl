@@ -12,10 +12,18 @@ namespace eval gainboost {
         ?-xpar OHM | -zcross R X? ?-xout OHM? ?-degeneration OHM? ?-gma? ?-band FLO FHI?"
     variable unit_scale {hz 1.0 khz 1e3 mhz 1e6 ghz 1e9}
     variable output_order {
-        u_db gma_db k mu phase_a_deg a_mag gmax_db x_in_ohm x_par_ohm x_out_ohm
-        c_par_ff k_embedded phase_a_embedded_deg gma_embedded_db
+        u_db gma_db k mu mu_reference_ohm phase_a_deg a_mag gmax_db x_in_ohm x_par_ohm
+        x_out_ohm c_par_ff k_embedded phase_a_embedded_deg gma_embedded_db
         k_min k_min_ghz mu_min mu_min_ghz
     }
+
+    # |Y12| may exceed |Y21| by this fraction before the ports count as swapped.
+    # A measured reciprocal thru has |Y12| = |Y21| only to rounding.
+    variable swap_margin 0.01
+
+    # Between file points that lie more than this fraction of the asked
+    # frequency apart, the linear interpolation in Y is noted as coarse.
+    variable coarse_fraction 0.1
 }
 
 proc gainboost::fail {message} {
@@ -233,10 +241,15 @@ proc gainboost::read_touchstone {path} {
             continue
         }
         if {[string index $line 0] eq "#"} {
-            # Only the first option line counts, as in the Touchstone v1 format.
-            if {$options eq ""} {
-                set options [parse_option_line $line "$path line $number"]
+            if {[llength $records] > 0} {
+                fail "$path line $number: option line after the data, which begins on line\
+                    [lindex $records 0 0]"
             }
+            if {$options ne ""} {
+                fail "$path line $number: second option line, the first is on line $option_line"
+            }
+            set options [parse_option_line $line "$path line $number"]
+            set option_line $number
             continue
         }
         if {[string index $line 0] eq "\["} {
@@ -309,10 +322,9 @@ proc gainboost::read_touchstone {path} {
         frequencies $frequencies matrices $matrices
 }
 
-# Linear interpolation in Y between file points
-proc gainboost::interpolate {data frequency} {
+# Index of the file point at a frequency, or indices of the two around it
+proc gainboost::bracket {data frequency} {
     set frequencies [dict get $data frequencies]
-    set matrices [dict get $data matrices]
     set low [lindex $frequencies 0]
     set high [lindex $frequencies end]
     set tolerance [expr {1e-9 * max(abs($high), 1.0)}]
@@ -324,16 +336,45 @@ proc gainboost::interpolate {data frequency} {
     for {set index 0} {$index < [llength $frequencies]} {incr index} {
         set point [lindex $frequencies $index]
         if {abs($frequency - $point) <= $tolerance} {
-            return [lindex $matrices $index]
+            return [list $index]
         }
         if {$point > $frequency} {
-            set previous [lindex $frequencies $index-1]
-            set weight [expr {($frequency - $previous) / ($point - $previous)}]
-            return [matrix_add [matrix_scale [lindex $matrices $index-1] [expr {1.0 - $weight}]] \
-                [matrix_scale [lindex $matrices $index] $weight]]
+            return [list [expr {$index - 1}] $index]
         }
     }
     fail "interpolation found no interval"
+}
+
+# Linear interpolation in Y between file points
+proc gainboost::interpolate {data frequency} {
+    set frequencies [dict get $data frequencies]
+    set matrices [dict get $data matrices]
+    set points [bracket $data $frequency]
+    if {[llength $points] == 1} {
+        return [lindex $matrices $points]
+    }
+    lassign $points previous next
+    set weight [expr {($frequency - [lindex $frequencies $previous])
+        / ([lindex $frequencies $next] - [lindex $frequencies $previous])}]
+    matrix_add [matrix_scale [lindex $matrices $previous] [expr {1.0 - $weight}]] \
+        [matrix_scale [lindex $matrices $next] $weight]
+}
+
+# Note for an asked frequency between file points on a coarse grid, or empty
+proc gainboost::coarse_note {data frequency} {
+    variable coarse_fraction
+    set points [bracket $data $frequency]
+    if {[llength $points] == 1} {
+        return ""
+    }
+    lassign [lmap index $points { lindex [dict get $data frequencies] $index }] low high
+    if {$high - $low <= $coarse_fraction * $frequency} {
+        return ""
+    }
+    format "%g GHz falls between file points %g and %g GHz, more than %g %% of it apart,\
+        so Y is interpolated linearly over a coarse step and the figures can be off" \
+        [expr {$frequency / 1e9}] [expr {$low / 1e9}] [expr {$high / 1e9}] \
+        [expr {100.0 * $coarse_fraction}]
 }
 
 # ==============================================================================
@@ -349,16 +390,30 @@ proc gainboost::degenerate {y resistance} {
     inverse $z "Z matrix with degeneration"
 }
 
+# U, left empty where it is not positive
 proc gainboost::unilateral_gain {y} {
     lassign $y y11 y12 y21 y22
     set numerator [expr {[magnitude [subtract $y21 $y12]] ** 2}]
     set denominator [expr {4.0 * ([re $y11] * [re $y22] - [re $y12] * [re $y21])}]
     if {$denominator <= 0.0 || $numerator == 0.0} {
-        fail [format "U is not positive (Re Y11 Re Y22 - Re Y12 Re Y21 = %g S2,\
-            |Y21 - Y12| = %g S), so there is no gain to boost" \
-            [expr {$denominator / 4.0}] [expr {sqrt($numerator)}]]
+        return ""
     }
     expr {$numerator / $denominator}
+}
+
+# A passive two-port has Re Y11 Re Y22 >= Re Y12 Re Y21, so a negative
+# difference marks an active one.
+proc gainboost::unilateral_reason {y} {
+    lassign $y y11 y12 y21 y22
+    set difference [expr {[re $y11] * [re $y22] - [re $y12] * [re $y21]}]
+    if {$difference < 0.0} {
+        return [format "Re Y11 Re Y22 - Re Y12 Re Y21 = %.4g S2 is negative, which only an\
+            active two-port gives" $difference]
+    }
+    if {$difference == 0.0} {
+        return "Re Y11 Re Y22 - Re Y12 Re Y21 is zero"
+    }
+    return "Y21 equals Y12, as in a reciprocal two-port"
 }
 
 proc gainboost::rollett {y} {
@@ -489,6 +544,16 @@ proc gainboost::embed {y u target x_in} {
 # Command line
 # ==============================================================================
 
+proc gainboost::check_order {y ghz} {
+    variable swap_margin
+    lassign $y y11 y12 y21 y22
+    if {[magnitude $y12] > (1.0 + $swap_margin) * [magnitude $y21]} {
+        fail [format "|Y12| = %.4g S is above |Y21| = %.4g S by more than %g %% at %s GHz,\
+            so Y12 and Y21 look swapped (two-port order is f N11 N21 N12 N22)" \
+            [magnitude $y12] [magnitude $y21] [expr {100.0 * $swap_margin}] $ghz]
+    }
+}
+
 proc gainboost::parse_arguments {arguments} {
     variable usage
     if {[llength $arguments] == 0 || [string index [lindex $arguments 0] 0] eq "-"} {
@@ -597,20 +662,27 @@ proc gainboost::run {arguments} {
 
     # Device at the asked frequency
     set y [interpolate $data $frequency]
-    lassign $y y11 y12 y21 y22
-    if {[magnitude $y12] > [magnitude $y21]} {
-        fail [format "|Y12| = %.4g S is above |Y21| = %.4g S at %s GHz, so Y12 and Y21\
-            look swapped (two-port order is f N11 N21 N12 N22)" \
-            [magnitude $y12] [magnitude $y21] $ghz]
+    set note [coarse_note $data $frequency]
+    if {$note ne ""} {
+        lappend notes $note
     }
+    check_order $y $ghz
     set resistance [dict get $options degeneration]
     set y [degenerate $y $resistance]
     set device [figures $y [dict get $data reference]]
     set u [dict get $device u]
     set k [dict get $device k]
 
+    # U only where it is positive
+    set result {}
+    if {$u ne ""} {
+        lappend result u_db [decibel $u]
+    } else {
+        lappend notes [format "U is not positive at %s GHz because %s, so u_db and gmax_db\
+            are left out" $ghz [unilateral_reason $y]]
+    }
+
     # Gma only where K >= 1
-    set result [list u_db [decibel $u]]
     if {[dict get $device gma] ne ""} {
         lappend result gma_db [decibel [dict get $device gma]]
     } elseif {[dict get $options gma]} {
@@ -618,11 +690,11 @@ proc gainboost::run {arguments} {
     } else {
         lappend notes [format "K = %.6g is below 1 at %s GHz, so gma_db is left out" $k $ghz]
     }
-    lappend result k $k mu [dict get $device mu] \
+    lappend result k $k mu [dict get $device mu] mu_reference_ohm [dict get $data reference] \
         phase_a_deg [dict get $device phase] a_mag [dict get $device a]
-    if {$u > 1.0} {
+    if {$u ne "" && $u > 1.0} {
         lappend result gmax_db [decibel [expr {2.0 * $u - 1.0 + 2.0 * sqrt($u * ($u - 1.0))}]]
-    } else {
+    } elseif {$u ne ""} {
         lappend notes [format "U = %.6g is not above 1 at %s GHz, so gmax_db is left out" $u $ghz]
     }
 
@@ -642,6 +714,11 @@ proc gainboost::run {arguments} {
         set x_out [expr {[dict exists $options xout] ? [dict get $options xout] : 0.0}]
         set solved 0
     } else {
+        if {$u eq ""} {
+            fail [format "U is not positive at %s GHz because %s, so no embedding can be\
+                solved. K = %.6g and mu = %.6g, and -xpar or -zcross evaluates a given\
+                embedding." $ghz [unilateral_reason $y] $k [dict get $device mu]]
+        }
         set embedding [embed $y $u $target $x_in]
         set x_out [dict get $embedding x_out]
         set x_par [dict get $embedding x_par]

@@ -155,6 +155,11 @@ proc cases::hand_points {} {
     return $points
 }
 
+# Hand-worked device with Re Y12 > 0, so an active one with U < 0
+proc cases::active_y {} {
+    list [ms 2 5] [ms 0.1 -0.5] [ms 80 -40] [ms 1 3]
+}
+
 # Format device with a mild frequency dependence
 proc cases::device_y {ghz} {
     set ratio [expr {$ghz / 190.0}]
@@ -218,6 +223,8 @@ proc cases::make {} {
         [list [list 190 [list [ms 10 20] [ms 0 -1] [ms 30 -1] [ms 10 15]]]]
     write passive.s2p "Device with U = 1/16, too little for any embedding" \
         [list [list 190 [list [ms 10 0] [ms 0 -1] [ms 5 -1] [ms 10 0]]]]
+    write active.s2p "Hand-worked device with Re Y12 = +0.1 mS, so Re Y12 Re Y21 > Re Y11 Re Y22" \
+        [list [list 190 [active_y]]]
 
     # One device in every parameter and format
     set points [lmap ghz {180 190 200} { list $ghz [device_y $ghz] }]
@@ -239,6 +246,8 @@ proc cases::make {} {
         {unit GHz parameter Y format RI reference 50}
     write device_default.s2p "Format device with no option line, so GHz S MA at 50 ohm" \
         $points {parameter S format MA reference 50 header 0}
+    write coarse.s2p "Format device on a 40 GHz grid" \
+        [lmap ghz {150 190 230} { list $ghz [device_y $ghz] }]
 
     # Format device a quarter of the way from 180 to 190 GHz
     set low [device_y 180]
@@ -263,8 +272,15 @@ proc cases::make {} {
     band_summary band_low.s2p $band_low 140 260 50.0
     band_summary band_high.s2p $band_high 140 260 50.0
 
-    # Bad inputs
+    # Reciprocal thru written to six digits, with |S12| above |S21| in the last one
     variable stamp
+    save thru.s2p [list "! Lossy reciprocal thru, |S12| and |S21| equal to rounding" $stamp \
+        "# GHz S MA R 50" \
+        "180 0.0812 -41.3 0.794121 -88.6 0.794127 -88.6 0.0765 -37.9" \
+        "190 0.0847 -43.8 0.791864 -93.5 0.791869 -93.5 0.0791 -40.2" \
+        "200 0.0883 -46.1 0.789502 -98.4 0.789506 -98.4 0.0820 -42.6"]
+
+    # Bad inputs
     set record "190 0.62 -41.5 4.1 118.2 0.021 62.4 0.48 -35.9"
     save bad_garbled.s2p [list "! Letter O in place of a zero" $stamp "# GHz S MA R 50" \
         "180 0.64 -39.8 4.3 120.1 0.020 63.0 0.49 -34.2" \
@@ -274,6 +290,10 @@ proc cases::make {} {
         "190 0.62 -41.5 4.1 118.2 0.021 62.4"]
     save bad_keyword.s2p [list "! Option line with the unknown format RA" $stamp \
         "# GHz S RA R 50" $record]
+    save bad_second_option.s2p [list "! A second option line with another parameter and format" \
+        $stamp "# GHz S MA R 50" "# GHz Y RI R 75" $record]
+    save bad_late_option.s2p [list "! Option line between the records" $stamp \
+        "180 0.64 -39.8 4.3 120.1 0.020 63.0 0.49 -34.2" "# GHz S MA R 50" $record]
     save bad_order.s2p [list "! Frequencies out of order" $stamp "# GHz S MA R 50" \
         "180 0.64 -39.8 4.3 120.1 0.020 63.0 0.49 -34.2" \
         "200 0.60 -43.0 3.9 116.5 0.022 61.9 0.47 -37.4" \
