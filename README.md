@@ -116,9 +116,13 @@ in `signoff/pending`, and CI accepts it while the design is incomplete.
 ## Tools
 
 `tools/gainboost.tcl` reads a two-port from a Touchstone file and prints U,
-Gma, K, mu and the phase of A = Y21/Y12 at one frequency, with the lossless
-embedding that reaches a target K with the phase of A at 180 degrees, or the
-K and phase that a given embedding gives (`-xpar`, `-xout`). Its tests are
+Gma, K, mu (with the reference impedance it was computed at) and the phase of
+A = Y21/Y12 at one frequency, with the lossless embedding that reaches a
+target K with the phase of A at 180 degrees, or the K and phase that a given
+embedding gives (`-xpar` or `-zcross`, with `-xout`). Where U is not positive
+it prints the other figures and a note with the reason. It notes a frequency
+that falls between file points more than 10 % of it apart, and it refuses a
+second option line or one after the data. Its tests are
 `tests/gainboost.test` (`make tool-test`).
 
 | Option | Meaning |
@@ -127,6 +131,7 @@ K and phase that a given embedding gives (`-xpar`, `-xout`). Its tests are
 | `-k TARGET` | target K of the embedding, default 1.05 |
 | `-xin OHM` | series input reactance, default 0 |
 | `-xpar OHM`, `-xout OHM` | evaluate this parallel and output reactance instead of solving |
+| `-zcross R X` | evaluate a cross-coupled pair whose halves are each R + jX, with its loss and port shunts |
 | `-degeneration OHM` | series emitter resistance applied first |
 | `-gma` | fail where K is below 1 |
 | `-band FLO FHI` | also print the least K and mu in that band |
@@ -135,7 +140,8 @@ K and phase that a given embedding gives (`-xpar`, `-xout`). Its tests are
 are not drawn, and the network values one at a time and keeps each move that
 raises its merit (the least S21 at 190 GHz over the corners plus a quarter of
 the mean of the others, less penalties on mu, S11, bandwidth, stage K and the
-typical S21). It simulates the drawn cells from their extracted netlists and
+typical S21, and with `-load` and `-dload` on the collector loads of the
+power stage and the driver). It simulates the drawn cells from their extracted netlists and
 writes the values back into the schematics and `spice/booster.spice`
 (`make solve`). `tools/corner_law.tcl` gives the lossless bound of the boost
 for each candidate bias law (Design review, section 3).
