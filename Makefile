@@ -15,7 +15,7 @@ DRAWN    := power_stage bias_mirror
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PLOTS    := $(DRAWN:%=doc/plots/%.png)
 
-.PHONY: all netlist layout plots sim test tool-test signoff unstable solve corner-law crossed loadsweep clean
+.PHONY: all netlist layout model plots sim test tool-test model-test signoff unstable solve corner-law crossed loadsweep records clean
 
 all: netlist
 
@@ -57,6 +57,16 @@ doc/plots/%.png: build/layout/%.gds layout/plot_layout.py
 build/layout/bias_mirror.gds: layout/bias_mirror_pcells.py
 
 # ------------------------------------------------------------------------------
+# Verilog-A model
+# ------------------------------------------------------------------------------
+
+model: build/model/booster.osdi
+
+build/model/booster.osdi: model/booster.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# ------------------------------------------------------------------------------
 # Main benches at the typical corner
 # ------------------------------------------------------------------------------
 
@@ -74,7 +84,10 @@ sim: netlist
 tool-test:
 	tclsh tests/gainboost.test
 
-signoff: netlist layout
+model-test:
+	tclsh tests/fit.test
+
+signoff: netlist layout model
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
@@ -84,7 +97,7 @@ signoff: netlist layout
 	echo; echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending; \
 	exit $$status
 
-test: netlist tool-test signoff
+test: netlist tool-test model-test signoff
 
 # ------------------------------------------------------------------------------
 # Recorded runs, too long or too special for CI
@@ -133,6 +146,12 @@ loadsweep: netlist layout
 	signoff sim tests/cases/records.toml loadsweep --corner tt --samples 0 \
 	    --out build/loadsweep > build/loadsweep.log 2>&1
 	@grep -E "^loadsweep tt:" build/loadsweep.log
+
+# records: compression, AM-PM, two tones and the detector through the model
+# fitted at each corner, written to build/records/records.txt.
+
+records: netlist layout model
+	tclsh tools/records.tcl
 
 clean:
 	rm -rf build

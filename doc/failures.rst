@@ -404,3 +404,22 @@ over its limit, since its 1 dB point is still 5.8 dBm there.
 Fix: none kept. output_p1db, driver_margin and vce_peak stay pending after
 three recorded attempts each (entries 14, 17 to 19 and 15, 18, 19), with the
 analysis in the Design review, section 7.
+
+20. The first model fit missed S21 by 2 dB
+------------------------------------------
+
+The first fit of the Verilog-A model took each section's gain, centre and Q
+from a least-squares fit of its block's transfer from 150 to 230 GHz. At tt
+the model's S21 at 190 GHz was 10.14 dB against 12.09 dB for the transistors
+(``signoff sim signoff/booster.toml model --corner tt``), while the cascade of
+the two block two-ports gave 12.10 dB.
+
+Cause: the driver block's transfer (input network, driver and interstage
+network) is not one resonance. It falls 2 dB from 190 to 170 GHz but 14.6 dB
+from 190 to 230 GHz, and the best single resonance left 2.1 dB rms over the
+band, most of it at the carrier.
+
+Fix: each section's shape is fitted from 160 to 220 GHz and its gain is then
+set so that the section matches its block at 190 GHz. The error fell to 0.03
+to 0.04 dB at the four corners. The model's band stays narrower than the
+transistors' (datasheet, section 12).
