@@ -15,7 +15,7 @@ DRAWN    := power_stage bias_mirror
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PLOTS    := $(DRAWN:%=doc/plots/%.png)
 
-.PHONY: all netlist layout model plots sim test tool-test model-test signoff unstable solve corner-law crossed loadsweep records clean
+.PHONY: all netlist layout model plots sim test tool-test model-test signoff unstable solve corner-law crossed loadsweep records curves touchstone clean
 
 all: netlist
 
@@ -152,6 +152,16 @@ loadsweep: netlist layout
 
 records: netlist layout model
 	tclsh tools/records.tcl
+
+# curves: the datasheet's plots of S21, S11, mu, compression and the detector.
+# touchstone: a differential 100 ohm two-port of the amplifier per corner.
+
+curves: netlist layout model
+	@command -v gnuplot > /dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
+	tclsh tools/plots.tcl
+
+touchstone: netlist layout model
+	tclsh tools/touchstone.tcl
 
 clean:
 	rm -rf build

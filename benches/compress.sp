@@ -217,5 +217,16 @@ end
 
 let psat_dbm = vecmax(pout)
 print psat_dbm
+
+* curves for the datasheet plots
+echo drive pout gain > compress_curves.txt
+let curve_row = 0
+while curve_row lt sweep_steps
+  let curve_drive = drive[curve_row]
+  let curve_pout  = pout[curve_row]
+  let curve_gain  = gain[curve_row]
+  echo $&curve_drive $&curve_pout $&curve_gain >> compress_curves.txt
+  let curve_row = curve_row + 1
+end
 .endc
 .end

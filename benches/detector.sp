@@ -180,5 +180,15 @@ end
 print slope_min_mv_per_db
 print det_low_mv
 print det_high_mv
+
+* curves for the datasheet plots
+echo step_pout step_det > detector_curves.txt
+let curve_row = 0
+while curve_row lt steps
+  let curve_pout = step_pout[curve_row]
+  let curve_det  = step_det[curve_row]
+  echo $&curve_pout $&curve_det >> detector_curves.txt
+  let curve_row = curve_row + 1
+end
 .endc
 .end

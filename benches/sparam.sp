@@ -110,5 +110,10 @@ meas sp s22_max_db max s22db from=182e9 to=198e9
 meas sp s12_max_db max s12db from=1e9 to=400e9
 meas sp mu_min min mu_dm from=1e9 to=400e9
 meas sp mu_cm_min min mu_common from=1e9 to=400e9
+
+* curves for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata sparam_curves.txt s21db s11db mu_dm mu_common
 .endc
 .end

@@ -1,0 +1,219 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# plots.tcl   datasheet curves of booster from the benches
+# ==============================================================================
+# Usage: tclsh tools/plots.tcl   (from the project root, needs gnuplot)
+#
+# The PNGs written below into doc/plots/ are generated files, and each carries
+# a label that names this script.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+set out   build/curves
+set plots doc/plots
+set slots 4
+
+set runs {
+    sparam   tt      sparam_curves.txt   {frequency s21db s11db mu_dm mu_common}  800
+    sparam   ss_hot  sparam_curves.txt   {frequency s21db s11db mu_dm mu_common}  800
+    sparam   ss_cold sparam_curves.txt   {frequency s21db s11db mu_dm mu_common}  800
+    sparam   ff_cold sparam_curves.txt   {frequency s21db s11db mu_dm mu_common}  800
+    compress tt      compress_curves.txt {drive pout gain}                         31
+    compress ss_hot  compress_curves.txt {drive pout gain}                         31
+    detector tt      detector_curves.txt {step_pout step_det}                      16
+}
+
+proc fail {message} {
+    puts stderr "plots: $message"
+    exit 1
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+if {[auto_execok gnuplot] eq ""} {
+    fail "gnuplot is not installed (apt-get install gnuplot-nox)"
+}
+
+# ------------------------------------------------------------------------------
+# Bench runs
+# ------------------------------------------------------------------------------
+# signoff exits 1 when a row misses, which still leaves good curves, so a run
+# is judged by its figures line and its data file instead.
+
+proc collect {channel key} {
+    global output running
+    append output($key) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    catch {close $channel}
+    incr running -1
+}
+
+file mkdir $out
+set pending {}
+foreach {bench corner file columns rows} $runs {
+    lappend pending $bench.$corner
+}
+set running 0
+while {[llength $pending] > 0 || $running > 0} {
+    while {$running < $slots && [llength $pending] > 0} {
+        set pending [lassign $pending key]
+        lassign [split $key .] bench corner
+        set output($key) ""
+        set channel [open |[list signoff sim signoff/booster.toml $bench --corner $corner \
+            --samples 0 -j 1 --out $out/$key 2>@1] r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list collect $channel $key]
+        incr running
+        puts "plots: $bench at $corner"
+    }
+    vwait running
+}
+
+# ------------------------------------------------------------------------------
+# Curve data
+# ------------------------------------------------------------------------------
+# Each data file holds a header line with the vector names and one row of
+# numbers a point. A nan or inf from ngspice counts as unparsed, since gnuplot
+# would leave such a point out without a word. The checked rows are written
+# again without the header for gnuplot.
+
+proc read_curves {path columns rows} {
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {$header ne $columns} {
+        fail "$path has the columns '$header', not '$columns'"
+    }
+    set table {}
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $columns]} {
+            fail "$path has the unparsed line '$line'"
+        }
+        foreach field $fields {
+            if {![regexp {^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $field]} {
+                fail "$path has the unparsed line '$line'"
+            }
+        }
+        lappend table [join $fields " "]
+    }
+    if {[llength $table] != $rows} {
+        fail "$path holds [llength $table] rows, not $rows"
+    }
+    return [join $table \n]
+}
+
+foreach {bench corner file columns rows} $runs {
+    set key  $bench.$corner
+    set log  $out/$key.log
+    write_text $log $output($key)
+    if {![regexp -line "^$bench $corner:" $output($key)]} {
+        fail "$bench at $corner printed no figures, see $log"
+    }
+    set path $out/$key/spec/$bench/$corner/$file
+    if {![file exists $path]} {
+        fail "$bench at $corner wrote no $path, see $log"
+    }
+    write_text $out/$key.dat "[read_curves $path $columns $rows]\n"
+}
+
+# ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+# Each corner keeps its colour in every plot.
+
+set script [format {set terminal pngcairo noenhanced size 640,400 font ",10"
+set grid
+set key box opaque
+set label 1 "generated by tools/plots.tcl" at screen 0.99,0.97 right font ",7" textcolor "gray40"
+set style line 1 lc rgb "#1f77b4" lw 1.5
+set style line 2 lc rgb "#d62728" lw 1.5
+set style line 3 lc rgb "#2ca02c" lw 1.5
+set style line 4 lc rgb "#9467bd" lw 1.5
+set style line 5 lc rgb "#1f77b4" lw 1.5 dt 2
+set style line 6 lc rgb "#d62728" lw 1.5 dt 2
+set style line 7 lc rgb "#2ca02c" lw 1.5 dt 2
+set style line 8 lc rgb "#9467bd" lw 1.5 dt 2
+data    = "%s"
+corners = "tt ss_hot ss_cold ff_cold"
+sparam(i) = data."/sparam.".word(corners, i).".dat"
+
+set output "%s/s21.png"
+set title "booster differential S21"
+set xlabel "Frequency (GHz)"
+set ylabel "S21 (dB)"
+set xrange [100:300]
+set key bottom center
+plot for [i=1:4] sparam(i) using ($1/1e9):2 with lines ls i title word(corners, i)
+
+set output "%s/s11.png"
+set title "booster differential S11"
+set ylabel "S11 (dB)"
+set key bottom right
+plot for [i=1:4] sparam(i) using ($1/1e9):3 with lines ls i title word(corners, i)
+
+set output "%s/mu.png"
+set title "booster stability factor mu"
+set ylabel "mu"
+set xrange [0:400]
+set logscale y
+set key below horizontal maxrows 2
+set bmargin 6
+plot for [i=1:4] sparam(i) using ($1/1e9):4 with lines ls i title word(corners, i), \
+    for [i=1:4] sparam(i) using ($1/1e9):5 with lines ls i + 4 notitle, \
+    NaN with lines lc "black" lw 1.5 title "differential", \
+    NaN with lines lc "black" lw 1.5 dt 2 title "common mode"
+unset logscale y
+
+set output "%s/compression.png"
+set title "booster output power and gain at 190 GHz"
+set xlabel "Available drive (dBm)"
+set ylabel "Output power (dBm)"
+set y2label "Gain (dB)"
+set xrange [*:*]
+set ytics nomirror
+set y2tics
+plot data."/compress.tt.dat" using 1:2 with linespoints ls 1 pt 7 ps 0.5 title "tt output power", \
+    data."/compress.ss_hot.dat" using 1:2 with linespoints ls 2 pt 7 ps 0.5 title "ss_hot output power", \
+    data."/compress.tt.dat" using 1:3 axes x1y2 with linespoints ls 5 pt 7 ps 0.5 title "tt gain", \
+    data."/compress.ss_hot.dat" using 1:3 axes x1y2 with linespoints ls 6 pt 7 ps 0.5 title "ss_hot gain"
+unset y2label
+unset y2tics
+set ytics mirror
+unset bmargin
+
+set output "%s/detector.png"
+set title "booster envelope detector at 190 GHz"
+set xlabel "Output power (dBm)"
+set ylabel "Detector output det_p - det_n (mV)"
+set key inside top left
+plot data."/detector.tt.dat" using 1:2 with linespoints ls 1 pt 7 ps 0.6 title "tt"
+} $out $plots $plots $plots $plots $plots]
+
+file mkdir $plots
+set names {s21 s11 mu compression detector}
+foreach name $names {
+    file delete -force $plots/$name.png
+}
+write_text $out/plots.gp $script
+if {[catch {exec gnuplot $out/plots.gp 2>@1} message]} {
+    fail "gnuplot failed: $message"
+}
+if {$message ne ""} {
+    puts $message
+}
+foreach name $names {
+    if {![file exists $plots/$name.png] || [file size $plots/$name.png] == 0} {
+        fail "gnuplot wrote no $plots/$name.png"
+    }
+    puts "plots: $plots/$name.png"
+}
