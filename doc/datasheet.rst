@@ -1,0 +1,471 @@
+.. ==============================================================================
+.. datasheet.rst   manifold-booster 190 GHz differential power driver
+.. ==============================================================================
+
+manifold-booster datasheet
+==========================
+
+1 Design
+--------
+
+manifold-booster is a 190 GHz differential power driver in IHP SG13G2 for the
+illuminator of an active sub-THz imaging sensor. Two common-emitter npn13G2
+pairs (Nx = 4) are each embedded in a linear lossless network that brings them
+near Rollett K = 1 with the phase of A = Y21/Y12 near 180 degrees, which lifts
+their available gain above Mason's U. The parallel element is a cross-coupled
+cap_cmim pair, the series elements are the input and output capacitors with
+their leads, and each stage is held at K of at least 1.05. A mirror biases
+both stages from a 1 mA reference that an external sink draws from the iref
+pin, and an HBT envelope detector on the output gives a differential voltage
+that rises with the output power.
+
+The signal path is shown below.
+
+.. code-block:: text
+
+              vcc                     vcc                      vcc
+               |                       |                        |
+   in_p/in_n -> input   -> driver_stage -> interstage -> power_stage -> output  -> out_p/out_n
+               network     (boosted)       network      (boosted)      network       |
+                              ^                            ^                         v
+                              |                            |               envelope_detector -> det_p/det_n
+   iref <--------------- bias_mirror ---------------------+-------------------------^
+
+The leaf cells (driver_stage, power_stage, bias_mirror, envelope_detector) are
+xschem schematics. The networks, leads, feeds and the top cell are SPICE in
+spice/booster.spice, and every line is a lumped section with skin-effect loss
+(Q = 20 at 190 GHz, spice/lumped_line.spice). The power stage and the bias
+mirror are drawn in Magic and simulated from their extracted netlists. The
+driver and the detector are simulated from their schematics.
+
+2 Ports
+-------
+
+The top cell is ``booster in_p in_n out_p out_n det_p det_n iref vcc gnd``
+(spice/booster.spice, symbol xschem/booster.sym).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - in_p, in_n
+     - input
+     - 190 GHz, 100 ohm differential, DC-blocked inside
+   * - out_p, out_n
+     - output
+     - into a 100 ohm differential load, DC-blocked inside
+   * - det_p, det_n
+     - output
+     - detector voltage, det_p - det_n rises with output power, load 100 kohm
+       or more on each pin
+   * - iref
+     - input
+     - 1 mA drawn out of the pin by a sink to gnd, the pin stays at least
+       0.25 V above gnd
+   * - vcc
+     - supply
+     - 1.2 V (1.14 to 1.26 V)
+   * - gnd
+     - supply
+     - ground and substrate
+
+3 Operating conditions
+----------------------
+
+The amplifier is specified over the four corners below, which set the kit's
+MOS, resistor, capacitor and HBT corners together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Passives and HBT
+     - vcc (V)
+     - Temperature (C)
+   * - tt
+     - typical
+     - typical
+     - 1.20
+     - 27
+   * - ss_hot
+     - slow
+     - wcs
+     - 1.14
+     - 85
+   * - ss_cold
+     - slow
+     - wcs
+     - 1.14
+     - -20
+   * - ff_cold
+     - fast
+     - bcs
+     - 1.26
+     - -20
+
+The source and the load are 100 ohm differential. The reference is a 1 mA
+sink to gnd with at least 100 kohm of output resistance.
+
+4 Results
+---------
+
+Every row of the specification and every own row of the project is listed
+below with its figure at each corner. For a mismatch row the figure is the
+worst of ten fixed-seed samples at tt. The Netlist column says what was
+simulated: extracted where every cell of the bench is drawn, extracted with a
+schematic driver or detector where the bench also holds one of those, and
+model for a figure of the fitted Verilog-A model. Status pending means the
+row is listed in signoff/pending with its reason (section 13).
+
+.. include:: results_table.rst
+
+The table is written by ``tclsh tools/results_table.tcl`` from the
+spec/values.csv of ``signoff run signoff/booster.toml`` in ``.ci/run`` on a
+clean clone, as its first line says.
+
+5 Small-signal response
+-----------------------
+
+S21, S11 and mu against frequency come from the sparam bench at the four
+corners (``make curves``, tools/plots.tcl). The gain peaks near 190 GHz at
+every corner and falls by about 15 dB from ff_cold to ss_hot, because the
+npn13G2's U does (Design review, section 3).
+
+.. image:: plots/s21.png
+.. image:: plots/s11.png
+.. image:: plots/mu.png
+
+6 Large signal
+--------------
+
+The compress bench sweeps the available drive from -25 dBm in 1 dB steps of
+0.2 ns and reads the output power, the power into the power stage and the
+peak Vce of every signal-path HBT. Its figures from ``signoff run
+signoff/booster.toml`` on a clean clone are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output 1 dB point (dBm)
+     - Driver 1 dB point (dBm)
+     - Driver margin (dB)
+     - Peak Vce (V)
+     - Saturated output (dBm)
+   * - tt
+     - +2.46
+     - +1.93
+     - 4.30
+     - 1.739
+     - 5.14
+   * - ss_hot
+     - -2.03
+     - -0.91
+     - 0.10
+     - 1.475
+     - 1.80
+   * - ss_cold
+     - -0.03
+     - +0.29
+     - 2.60
+     - 1.551
+     - 3.36
+   * - ff_cold
+     - +4.96
+     - +4.49
+     - 8.64
+     - 1.970
+     - 6.89
+
+At ss_hot both stages swing down to a Vce near 0.72 V at the 1 dB point, below
+which the device's gain at 190 GHz collapses, so the output 1 dB point there
+is set by the swing and not by the stage currents (Design failures, entries
+17 to 19). Peak Vce exceeds 1.5 V at tt, ss_cold and ff_cold, where the swing
+at the 1 dB point is largest.
+
+.. image:: plots/compression.png
+
+7 Mismatch
+----------
+
+Ten fixed-seed mismatch samples of the sparam bench at tt, in the sign-off
+run, gave S21 at 190 GHz from 11.03 to 12.43 dB and mu from 1.258 to 1.260.
+The recorded run ``signoff sim signoff/booster.toml sparam --corner ss_hot
+--samples 10`` gave S21 from 1.93 to 3.39 dB and common-mode mu from 1.591 to
+1.624.
+
+8 Stability
+-----------
+
+mu of the differential two-port stays above 1.22 and the common-mode mu
+above 1.17 from 1 to 400 GHz at every corner. The powerup bench ramps the
+supply and the reference with floating 100 ohm ports and, in its twin, with
+centre-tapped baluns on both ports whose taps are grounded through 8 pH, then
+kicks each stage one-sided and in common mode. The output rang at most
+5.3e-8 mV differential and 4.3e-5 mV in common mode with floating ports, and
+6.8e-11 and 3.0e-7 mV with the baluns, against a limit of 1 mV. With the
+cross-coupled capacitors doubled (``make unstable``) the output rang at
+1168 mV, so the bench sees an over-neutralised amplifier. Both stages' K at
+190 GHz is at least 1.12 at every corner.
+
+9 Bias and supply
+-----------------
+
+The idle bench reads the stage currents from the devices after a 1 ns supply
+and reference ramp, with no RF input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Driver (mA per side)
+     - Power stage (mA per side)
+     - Driver Vce (V)
+     - Power stage Vce (V)
+     - v(iref) (V)
+     - Supply power (mW)
+   * - tt
+     - 6.88
+     - 5.91
+     - 1.151
+     - 1.156
+     - 0.587
+     - 33.3
+   * - ss_hot
+     - 6.26
+     - 5.53
+     - 1.091
+     - 1.095
+     - 0.504
+     - 29.3
+   * - ss_cold
+     - 5.74
+     - 5.03
+     - 1.098
+     - 1.102
+     - 0.463
+     - 26.9
+   * - ff_cold
+     - 7.08
+     - 6.00
+     - 1.214
+     - 1.219
+     - 0.682
+     - 35.7
+
+The currents fall 15 to 17 percent at ss_cold, where the mirror's PMOS
+outputs run short of Vsd (Design review, section 6).
+
+10 Detector
+-----------
+
+The detector is a pair of emitter followers whose bases are coupled to
+out_p and out_n through 9 fF, against a matched pair whose bases are held at
+AC ground, so det_p - det_n carries the rectified output with the bias and
+temperature drift taken out. Each output has an rppd load and a 0.1 pF
+filter. The detector bench gave a least slope between 1 dB steps from -10 to
+0 dBm of output of 2.75 mV/dB at tt and 2.21 mV/dB at ss_hot (3.20 mV/dB at
+ff_cold).
+
+.. image:: plots/detector.png
+
+11 Area
+-------
+
+The drawn power stage occupies 2148 um2 (bounding box) and the bias mirror
+12761 um2. The driver and the detector are not drawn.
+
+.. image:: plots/power_stage.png
+.. image:: plots/bias_mirror.png
+
+12 Behavioural model
+--------------------
+
+model/booster.va is a Verilog-A model of the whole amplifier, compiled by
+OpenVAF (``make model``). It has the IP's ports and three resonators in
+cascade: the driver section (gain, centre, loaded Q), the power section
+(gain, centre, loaded Q) and the output network's band shape (centre, loaded
+Q, unity gain at its centre). A Rapp soft limiter sits ahead of each gain
+section, set by a clip amplitude and a knee. The detector squares the output,
+filters it with one pole and maps the mean square through
+slope * ln(1 + mean square / knee^2) plus an offset. The iref pin sources
+its current from vcc through a drop and 100 ohm, and the supply current
+follows it.
+
+The model bench (benches/model.tcl) fits the model at each corner from three
+block simulations on the same netlists as the sign-off run: the driver block
+(input network, driver and interstage network, cut at the power stage's
+input) and the power block (power stage, output network and detector) as
+two-ports and as drive sweeps, and the detector alone as a drive sweep. The
+two-ports are cascaded in model/fit.tcl. Each section's shape is fitted from
+160 to 220 GHz and its gain is set to match its block at 190 GHz. Each
+limiter is fitted to its block's compression, and the detector law and its
+time constant to the detector's steps. The pin drop and the supply current
+come from the blocks' operating points (27.7 mA at tt against 27.8 mA for
+the whole amplifier, the detector's own idle current left out). The fit
+never reads the whole amplifier's S21. The bench then runs the model and
+compares its S21 at 190 GHz with a two-port of the whole transistor amplifier.
+The model's figures at each corner are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model S21 at 190 GHz (dB)
+     - Transistor S21 (dB)
+     - Error (dB)
+     - Model output 1 dB point (dBm)
+     - Model saturated output (dBm)
+     - Model detector slope (mV/dB)
+   * - tt
+     - 12.06
+     - 12.09
+     - 0.032
+     - +3.07
+     - 5.44
+     - 2.27
+   * - ss_hot
+     - 2.83
+     - 2.86
+     - 0.028
+     - -1.11
+     - 2.41
+     - 1.73
+   * - ss_cold
+     - 7.80
+     - 7.83
+     - 0.029
+     - +1.08
+     - 3.67
+     - 2.21
+   * - ff_cold
+     - 18.32
+     - 18.36
+     - 0.036
+     - +5.14
+     - 7.03
+     - 2.59
+
+These figures are from ``signoff sim signoff/booster.toml model --corner C``
+on this revision, the same runs that the sign-off run makes. The model's
+output 1 dB point is 0.2 to 1.1 dB above the transistors', because its
+limiters see each block alone and not the two stages compressing together,
+and its detector slope is 0.5 dB lower at ss_hot than the detector bench's,
+which drives the detector through the output network and not from a 100 ohm
+source. Its 3 dB bandwidth (19 to 28 GHz) is narrower than the transistors'
+(27 to 85 GHz), because a single resonance does not follow the driver
+block's asymmetric passband (1.3 dB rms over the fitted band at tt). The
+model's AM-PM stays under 0.1 degree up to its 1 dB point, since its
+limiters are memoryless and real, so it does not stand for the transistors'
+AM-PM.
+
+The model fault (tests/faults/detector_coupling_small.patch) draws the
+detector's coupling capacitors at the kit's smallest size. The fitted
+detector slope then falls and model_detector_slope fails in the sign-off
+run.
+
+Long records through the model are made by ``make records``
+(tools/records.tcl, written to build/records/records.txt), which fits the
+model at each corner with the model bench and then drives it alone:
+compression, AM-PM and the detector from -30 to +12 dBm of available drive in
+1 dB steps, and a two-tone test at 189.5 and 190.5 GHz from -36 to -6 dBm per
+tone. The figures below are from one such run on this revision. They come
+from the model, not from the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output 1 dB point (dBm)
+     - AM-PM up to it (deg)
+     - IM3 at -20 dBm per tone (dBc)
+     - IM3 at -12 dBm per tone (dBc)
+     - Detector at -30 / -10 / 0 / +5 dBm drive (mV)
+   * - tt
+     - +3.15
+     - 0.04
+     - -54.1
+     - -23.0
+     - 1.8 / 90.2 / 149.1 / 152.5
+   * - ss_hot
+     - -1.05
+     - 0.06
+     - -62.9
+     - -38.0
+     - 0.3 / 14.3 / 67.8 / 87.0
+   * - ss_cold
+     - +1.13
+     - 0.07
+     - -60.9
+     - -29.9
+     - 1.0 / 47.4 / 115.8 / 122.4
+   * - ff_cold
+     - +5.21
+     - 0.10
+     - -37.1
+     - -14.6
+     - 8.2 / 174.4 / 191.8 / 192.5
+
+The record's 1 dB point is interpolated on 1 dB steps of 0.3 ns and differs
+from the model bench's by up to 0.1 dB. Below its knee the Rapp limiter has
+no third-order term, so the model's IM3 rises faster than 3 dB per dB and no
+intercept is quoted; it is not a prediction of the transistors' IM3.
+
+13 Changes from the MOS original
+--------------------------------
+
+The technique comes from the gain-boosted 28 nm FD-SOI MOS amplifier of the
+reference thesis (Development of integrated emission architectures for THz
+applications in 28nm FD-SOI CMOS technology, S. Sadlo, 2023, sections 4.1 to
+4.5). Three things were changed.
+
+- The active device is the npn13G2 HBT, whose U at 190 GHz is 6.9 dB at tt
+  at the stage's current. Its Cbc is the feedback that the cross-coupled pair
+  cancels.
+- Lines are lumped sections with a stated Q of 20 at 190 GHz, outside the
+  drawn core. The leads inside the core are drawn and enter the netlist at
+  0.5 pH per um.
+- The supply is 1.2 V (1.14 to 1.26 V) over -20 to 85 C, so that the peak
+  collector-emitter voltage is meant to stay under the npn13G2's breakdown
+  near 1.6 V. The design does not hold that at tt, ss_cold and ff_cold
+  (section 6).
+
+14 Open rows
+------------
+
+The rows below are not met and are listed in signoff/pending with their best
+figure and the analysis that limits them. tone_gain, s21_190, stage_boost,
+output_p1db, driver_margin and vce_peak stand after three recorded attempts
+each (Design failures).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst figure
+     - Limit
+     - What limits it
+   * - tone_gain, s21_190
+     - 2.80 and 2.86 dB at ss_hot
+     - at least 10 dB
+     - U of the npn13G2 falls 6.5 dB from ff_cold to ss_hot, and no fixed
+       embedding that holds K at ff_cold keeps the gain at ss_hot
+   * - stage_boost
+     - 0.12 dB at ss_hot
+     - at least 2 dB
+     - the same spread of U, the lossless bound is 1.49 dB there
+   * - output_p1db
+     - -2.03 dBm at ss_hot
+     - at least 0 dBm
+     - the Vce knee near 0.72 V at 85 C and the boosted match's load
+   * - driver_margin
+     - 0.10 dB at ss_hot
+     - at least 3 dB
+     - the driver swings to the same knee as the power stage
+   * - vce_peak
+     - 1.970 V at ff_cold
+     - at most 1.5 V
+     - the swing at the 1 dB point at the cold fast corner
