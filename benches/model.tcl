@@ -6,6 +6,7 @@
 # SIGNOFF_DIR, and loads the compiled model through its own .spiceinit.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools text.tcl]
 source [file join $root model fit.tcl]
 
 proc fail {message} {
@@ -19,19 +20,6 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     }
 }
 cd $env(SIGNOFF_DIR)
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
 
 # A singular matrix met on the way to the operating point is only a warning,
 # since gmin stepping follows.

@@ -7,6 +7,7 @@
 # SIGNOFF_DIR and SIGNOFF_CAP.
 
 set root  [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools text.tcl]
 set tool  [file join $root tools gainboost.tcl]
 set stage [lindex $argv 0]
 
@@ -38,19 +39,6 @@ switch -- $stage {
     }
 }
 cd $env(SIGNOFF_DIR)
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
 
 # ------------------------------------------------------------------------------
 # Design values of the cross-coupled branch

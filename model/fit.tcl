@@ -4,8 +4,11 @@
 # ==============================================================================
 
 package require Tcl 8.6
+source [file join [file dirname [file dirname [file normalize [info script]]]] tools gainboost.tcl]
 
+# Complex numbers as {re im} come from the gain tool.
 namespace eval fit {
+    namespace path ::gainboost
     variable pi [expr {acos(-1.0)}]
 
     # Each section's shape is fitted over this band, and its gain is then set
@@ -22,43 +25,6 @@ proc fit::fail {message} {
 # A finite decimal number, since Tcl also reads nan and inf as doubles
 proc fit::is_number {text} {
     regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $text
-}
-
-# ------------------------------------------------------------------------------
-# Complex numbers as {re im}
-# ------------------------------------------------------------------------------
-
-proc fit::add {a b} {
-    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
-}
-
-proc fit::subtract {a b} {
-    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
-}
-
-proc fit::multiply {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
-}
-
-proc fit::divide {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set denominator [expr {$br * $br + $bi * $bi}]
-    if {$denominator == 0.0} {
-        fail "division by zero"
-    }
-    list [expr {($ar * $br + $ai * $bi) / $denominator}] \
-         [expr {($ai * $br - $ar * $bi) / $denominator}]
-}
-
-proc fit::scale {a factor} {
-    list [expr {[lindex $a 0] * $factor}] [expr {[lindex $a 1] * $factor}]
-}
-
-proc fit::magnitude {a} {
-    expr {hypot([lindex $a 0], [lindex $a 1])}
 }
 
 # ------------------------------------------------------------------------------

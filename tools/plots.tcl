@@ -8,6 +8,7 @@
 # a label that names this script.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools text.tcl]
 cd $root
 
 set out   build/curves
@@ -27,12 +28,6 @@ set runs {
 proc fail {message} {
     puts stderr "plots: $message"
     exit 1
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 if {[auto_execok gnuplot] eq ""} {

@@ -10,6 +10,7 @@
 # output. Every figure written here comes from the model, not the transistors.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools text.tcl]
 cd $root
 set reuse [expr {[lindex $argv 0] eq "-reuse"}]
 set corners [lrange $argv $reuse end]
@@ -21,19 +22,6 @@ set work [file join $root build records]
 proc fail {message} {
     puts stderr "records: $message"
     exit 1
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
 }
 
 proc ngspice {folder deck} {

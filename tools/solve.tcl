@@ -18,24 +18,12 @@
 # how booster.spice is re-derived.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools text.tcl]
 cd $root
 
 proc fail {message} {
     puts stderr "solve: $message"
     exit 1
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # ------------------------------------------------------------------------------
@@ -223,7 +211,7 @@ foreach folder {spice benches tools netlist runs} {
 }
 file copy spice/lumped_line.spice [file join $work spice]
 file copy benches/sparam.sp benches/stage.tcl [file join $work benches]
-file copy tools/gainboost.tcl [file join $work tools]
+file copy tools/gainboost.tcl tools/text.tcl [file join $work tools]
 set rounds 6
 set write 0
 set start ""

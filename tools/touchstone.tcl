@@ -5,6 +5,7 @@
 # Usage: tclsh tools/touchstone.tcl ?CORNER ...?   (from the project root)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools text.tcl]
 cd $root
 
 set corners [expr {[llength $argv] > 0 ? $argv : {tt ss_hot ss_cold ff_cold}}]
@@ -15,19 +16,6 @@ set points  201
 proc fail {message} {
     puts stderr "touchstone: $message"
     exit 1
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # ------------------------------------------------------------------------------
