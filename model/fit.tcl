@@ -28,61 +28,14 @@ proc fit::is_number {text} {
 }
 
 # ------------------------------------------------------------------------------
-# Touchstone
+# Two-ports
 # ------------------------------------------------------------------------------
-# Only what ngspice's wrs2p writes is read: one option line "# Hz S RI R Z0"
-# and records of nine numbers, f S11 S21 S12 S22.
+# Files are read by the gain tool's reader, which gives Y matrices
+# {Y11 Y12 Y21 Y22} in siemens at each frequency in Hz.
 
-proc fit::read_touchstone {path} {
-    if {![file readable $path]} {
-        fail "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set reference ""
-    set frequencies {}
-    set matrices {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim [lindex [split $line !] 0]]
-        if {$line eq ""} {
-            continue
-        }
-        if {[string index $line 0] eq "#"} {
-            if {![regexp -nocase {^#\s*hz\s+s\s+ri\s+r\s+(\S+)$} $line -> reference]
-                    || ![is_number $reference]} {
-                fail "$path line $number: option line '$line' is not '# Hz S RI R Z0'"
-            }
-            continue
-        }
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != 9} {
-            fail "$path line $number: [llength $values] numbers, not 9"
-        }
-        foreach value $values {
-            if {![is_number $value]} {
-                fail "$path line $number: '$value' is not a number"
-            }
-        }
-        lassign $values frequency r11 i11 r21 i21 r12 i12 r22 i22
-        if {[llength $frequencies] && $frequency <= [lindex $frequencies end]} {
-            fail "$path line $number: frequency does not increase"
-        }
-        lappend frequencies $frequency
-        lappend matrices [list [list $r11 $i11] [list $r21 $i21] [list $r12 $i12] [list $r22 $i22]]
-    }
-    if {$reference eq ""} {
-        fail "$path: no option line"
-    }
-    if {[llength $frequencies] < 3} {
-        fail "$path: [llength $frequencies] records, too few"
-    }
-    dict create path $path reference $reference frequencies $frequencies matrices $matrices
-}
+interp alias {} fit::read_touchstone {} gainboost::read_touchstone
 
-# S as {S11 S21 S12 S22} at the file point nearest to a frequency
+# Y at the file point nearest to a frequency
 proc fit::point {data frequency} {
     set best 0
     set index 0
@@ -99,34 +52,35 @@ proc fit::point {data frequency} {
     lindex [dict get $data matrices] $best
 }
 
-proc fit::s21_db {data frequency} {
-    expr {20.0 * log10([magnitude [lindex [point $data $frequency] 1]])}
+# ABCD of a Y matrix
+proc fit::abcd {y} {
+    lassign $y y11 y12 y21 y22
+    set minus [scale [divide {1.0 0.0} $y21] -1.0]
+    set determinant [subtract [multiply $y11 $y22] [multiply $y12 $y21]]
+    list [multiply $y22 $minus] $minus [multiply $determinant $minus] [multiply $y11 $minus]
 }
 
+# Input impedance with the output in z0
 proc fit::input_impedance {data frequency} {
-    set s11 [lindex [point $data $frequency] 0]
+    lassign [abcd [point $data $frequency]] a b c d
+    set load [list [dict get $data reference] 0.0]
+    divide [add [multiply $a $load] $b] [add [multiply $c $load] $d]
+}
+
+# S21 in dB between ports in z0
+proc fit::s21_db {data frequency} {
+    lassign [abcd [point $data $frequency]] a b c d
     set z0 [dict get $data reference]
-    scale [divide [add {1.0 0.0} $s11] [subtract {1.0 0.0} $s11]] $z0
+    set sum [add [add $a [scale $b [expr {1.0 / $z0}]]] [add [scale $c $z0] $d]]
+    expr {20.0 * log10(2.0 / [magnitude $sum])}
 }
 
 # ------------------------------------------------------------------------------
 # Cascade of the two blocks
 # ------------------------------------------------------------------------------
-# Each block becomes ABCD. With a matched source and load, the driver section
-# carries the transfer from the incident wave to the cut (the input mismatch
-# included) and the power section that from the cut to the output.
-
-proc fit::abcd {s z0} {
-    lassign $s s11 s21 s12 s22
-    set one {1.0 0.0}
-    set product [multiply $s12 $s21]
-    set twice [scale $s21 2.0]
-    set a [divide [add [multiply [add $one $s11] [subtract $one $s22]] $product] $twice]
-    set b [scale [divide [subtract [multiply [add $one $s11] [add $one $s22]] $product] $twice] $z0]
-    set c [scale [divide [subtract [multiply [subtract $one $s11] [subtract $one $s22]] $product] $twice] [expr {1.0 / $z0}]]
-    set d [divide [add [multiply [subtract $one $s11] [add $one $s22]] $product] $twice]
-    list $a $b $c $d
-}
+# With a matched source and load, the driver section carries the transfer from
+# the incident wave to the cut (the input mismatch included) and the power
+# section that from the cut to the output.
 
 proc fit::sections {front back} {
     set z0 [dict get $front reference]
@@ -139,12 +93,12 @@ proc fit::sections {front back} {
     set load [list $z0 0.0]
     set driver {}
     set power {}
-    foreach frequency [dict get $front frequencies] sf [dict get $front matrices] \
-            sb [dict get $back matrices] {
-        lassign [abcd $sb $z0] ab bb cb db
+    foreach frequency [dict get $front frequencies] yf [dict get $front matrices] \
+            yb [dict get $back matrices] {
+        lassign [abcd $yb] ab bb cb db
         set back_gain [divide {1.0 0.0} [add $ab [divide $bb $load]]]
         set back_input [divide [add [multiply $ab $load] $bb] [add [multiply $cb $load] $db]]
-        lassign [abcd $sf $z0] af bf cf df
+        lassign [abcd $yf] af bf cf df
         set front_gain [divide {1.0 0.0} [add $af [divide $bf $back_input]]]
         set input [divide [add [multiply $af $back_input] $bf] [add [multiply $cf $back_input] $df]]
         set incident [divide [scale $input 2.0] [add $load $input]]
