@@ -9,6 +9,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools text.tcl]
+source [file join $root tools sim_runs.tcl]
 cd $root
 
 set out   build/curves
@@ -40,37 +41,12 @@ if {[auto_execok gnuplot] eq ""} {
 # signoff exits 1 when a row misses, which still leaves good curves, so a run
 # is judged by its figures line and its data file instead.
 
-proc collect {channel key} {
-    global output running
-    append output($key) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    catch {close $channel}
-    incr running -1
-}
-
 file mkdir $out
-set pending {}
+set jobs {}
 foreach {bench corner file columns rows} $runs {
-    lappend pending $bench.$corner
+    lappend jobs [list $bench.$corner $bench $corner $out/$bench.$corner]
 }
-set running 0
-while {[llength $pending] > 0 || $running > 0} {
-    while {$running < $slots && [llength $pending] > 0} {
-        set pending [lassign $pending key]
-        lassign [split $key .] bench corner
-        set output($key) ""
-        set channel [open |[list signoff sim signoff/booster.toml $bench --corner $corner \
-            --samples 0 -j 1 --out $out/$key 2>@1] r]
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list collect $channel $key]
-        incr running
-        puts "plots: $bench at $corner"
-    }
-    vwait running
-}
+array set output [sim_runs $jobs $slots plots]
 
 # ------------------------------------------------------------------------------
 # Curve data

@@ -11,6 +11,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools text.tcl]
+source [file join $root tools sim_runs.tcl]
 cd $root
 set reuse [expr {[lindex $argv 0] eq "-reuse"}]
 set corners [lrange $argv $reuse end]
@@ -58,7 +59,7 @@ proc rows {output tag count} {
 # ------------------------------------------------------------------------------
 
 file mkdir $work
-set pids {}
+set jobs {}
 # -reuse keeps a fit that finished cleanly, for re-running the records alone.
 foreach corner $corners {
     set out [file join $work fit.$corner]
@@ -67,13 +68,10 @@ foreach corner $corners {
         continue
     }
     file delete -force $out
-    lappend pids [exec sh -c "signoff sim signoff/booster.toml model --corner $corner --samples 0\
-        --out $out > $work/fit.$corner.log 2>&1" &]
+    lappend jobs [list $corner model $corner $out]
 }
-foreach pid $pids {
-    while {![catch {exec kill -0 $pid}]} {
-        after 1000
-    }
+foreach {corner output} [sim_runs $jobs 4 records] {
+    write_text [file join $work fit.$corner.log] $output
 }
 
 # ------------------------------------------------------------------------------

@@ -6,6 +6,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools text.tcl]
+source [file join $root tools sim_runs.tcl]
 cd $root
 
 set corners [expr {[llength $argv] > 0 ? $argv : {tt ss_hot ss_cold ff_cold}}]
@@ -25,33 +26,9 @@ proc fail {message} {
 # 100 ohm differential ports, into its run folder. signoff exits 1 when a row of
 # the bench misses, so a run is judged by its figures line and its file.
 
-proc finish {channel corner} {
-    global output running
-    append output($corner) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    catch {close $channel}
-    incr running -1
-}
-
 file mkdir $out
-set pending $corners
-set running 0
-while {[llength $pending] > 0 || $running > 0} {
-    while {$running < $slots && [llength $pending] > 0} {
-        set pending [lassign $pending corner]
-        set output($corner) ""
-        set channel [open |[list signoff sim signoff/booster.toml model --corner $corner \
-            --samples 0 -j 1 --out $out/run.$corner 2>@1] r]
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list finish $channel $corner]
-        incr running
-        puts "touchstone: model bench at $corner"
-    }
-    vwait running
-}
+set jobs [lmap corner $corners { list $corner model $corner $out/run.$corner }]
+array set output [sim_runs $jobs $slots touchstone]
 
 # ------------------------------------------------------------------------------
 # Touchstone files
