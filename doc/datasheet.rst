@@ -118,7 +118,7 @@ worst of ten fixed-seed samples at tt. The Netlist column says what was
 simulated: extracted where every cell of the bench is drawn, extracted with a
 schematic driver or detector where the bench also holds one of those, and
 model for a figure of the fitted Verilog-A model. Status pending means the
-row is listed in signoff/pending with its reason (section 13).
+row is listed in signoff/pending with its reason (section 14).
 
 .. include:: results_table.rst
 

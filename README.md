@@ -39,14 +39,14 @@ their schematics.
 ## Results
 
 The extracted figures below are from `signoff run signoff/booster.toml` (and
-`signoff/power_stage.toml` for the cell row) in `.ci/run` on a clean clone
-of this design, which took TIME_S s in all. There the power stage and the bias
-mirror are extracted from their layouts and the driver and the detector are
-schematic. The schematic column is every cell's schematic at tt (`signoff sim
-signoff/booster.toml BENCH --corner tt --schematic`), and the model column is
-the Verilog-A model fitted at tt by the model bench of the same sign-off run.
-The worst corner is the one with the least margin. The datasheet
-(doc/datasheet.rst) has every row at every corner.
+`signoff/power_stage.toml` for the cell row) in `.ci/run` on a clean clone of
+this design (commit f791360, 1138 s in all). There the power stage and the
+bias mirror are extracted from their layouts and the driver and the detector
+are schematic. The schematic column is every cell's schematic at tt (`signoff
+sim signoff/booster.toml BENCH --corner tt --schematic`), and the model
+column is the Verilog-A model fitted at tt by the model bench of the same
+sign-off run. The worst corner is the one with the least margin. The
+datasheet (doc/datasheet.rst) has every row at every corner.
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst corner | Model, tt | Status |
 |---|---|---|---|---|---|---|
