@@ -264,8 +264,8 @@ outputs run short of Vsd (Design review, section 6).
 
 The detector is a pair of emitter followers whose bases are coupled to
 out_p and out_n through 9 fF, against a matched pair whose bases are held at
-AC ground, so det_p - det_n carries the rectified output with the bias and
-temperature drift taken out. Each output has an rppd load and a 0.1 pF
+AC ground, so det_p - det_n carries the rectified output while the common
+bias and its drift appear on both outputs. Each output has an rppd load and a 0.1 pF
 filter. The detector bench gave a least slope between 1 dB steps from -10 to
 0 dBm of output of 2.75 mV/dB at tt and 2.21 mV/dB at ss_hot (3.20 mV/dB at
 ff_cold).
@@ -351,16 +351,18 @@ The model's figures at each corner are below.
 
 These figures are from ``signoff sim signoff/booster.toml model --corner C``
 on this revision, the same runs that the sign-off run makes. The model's
-output 1 dB point is 0.2 to 1.1 dB above the transistors', because its
-limiters see each block alone and not the two stages compressing together,
-and its detector slope is 0.5 dB lower at ss_hot than the detector bench's,
-which drives the detector through the output network and not from a 100 ohm
-source. Its 3 dB bandwidth (19 to 28 GHz) is narrower than the transistors'
-(27 to 85 GHz), because a single resonance does not follow the driver
-block's asymmetric passband (1.3 dB rms over the fitted band at tt). The
-model's AM-PM stays under 0.1 degree up to its 1 dB point, since its
-limiters are memoryless and real, so it does not stand for the transistors'
-AM-PM.
+output 1 dB point is 0.2 to 1.1 dB above the transistors'. Its limiters are
+fitted to each block compressing alone, and the cause of the difference was
+not isolated. Its detector slope is 0.48 mV/dB lower at ss_hot than the
+detector bench's (1.73 against 2.21 mV/dB, under the 2 mV/dB that
+model_detector_slope holds at tt alone). The detector block is driven from a
+100 ohm source, while the detector bench drives it through the amplifier's
+output network, and which of the two sets the difference was not isolated. Its
+3 dB bandwidth (19 to 28 GHz) is narrower than the transistors' (27 to 85
+GHz), because a single resonance does not follow the driver block's asymmetric
+passband (1.3 dB rms over the fitted band at tt). The model's AM-PM stays
+under 0.1 degree up to its 1 dB point, since its limiters are memoryless and
+real, so it does not stand for the transistors' AM-PM.
 
 The model fault (tests/faults/detector_coupling_small.patch) draws the
 detector's coupling capacitors at the kit's smallest size. The fitted
