@@ -130,9 +130,10 @@ clean clone, as its first line says.
 -----------------------
 
 S21, S11 and mu against frequency come from the sparam bench at the four
-corners (``make curves``, tools/plots.tcl). The gain peaks near 190 GHz at
-every corner and falls by about 15 dB from ff_cold to ss_hot, because the
-npn13G2's U does (Design review, section 3).
+corners (``make curves``, tools/plots.tcl). The passband's peak moves from
+about 175 GHz at ss_hot to about 197 GHz at ff_cold, as read off the plot,
+and S21 at 190 GHz falls by 15.5 dB from ff_cold to ss_hot, largely because
+the npn13G2's U does (Design review, section 3).
 
 .. image:: plots/s21.png
 .. image:: plots/s11.png
@@ -183,8 +184,9 @@ signoff/booster.toml`` on a clean clone are below.
 At ss_hot both stages swing down to a Vce near 0.72 V at the 1 dB point, below
 which the device's gain at 190 GHz collapses, so the output 1 dB point there
 is set by the swing and not by the stage currents (Design failures, entries
-17 to 19). Peak Vce exceeds 1.5 V at tt, ss_cold and ff_cold, where the swing
-at the 1 dB point is largest.
+17 to 19). Peak Vce exceeds 1.5 V at tt, ss_cold and ff_cold, most at
+ff_cold, where the swing at the 1 dB point reaches down to 0.50 V from a DC
+Vce of 1.21 V.
 
 .. image:: plots/compression.png
 
@@ -265,8 +267,8 @@ outputs run short of Vsd (Design review, section 6).
 The detector is a pair of emitter followers whose bases are coupled to
 out_p and out_n through 9 fF, against a matched pair whose bases are held at
 AC ground, so det_p - det_n carries the rectified output while the common
-bias and its drift appear on both outputs. Each output has an rppd load and a 0.1 pF
-filter. The detector bench gave a least slope between 1 dB steps from -10 to
+bias and its drift appear on both outputs. Each output has an rppd load and
+a 0.1 pF filter. The detector bench gave a least slope between 1 dB steps from -10 to
 0 dBm of output of 2.75 mV/dB at tt and 2.21 mV/dB at ss_hot (3.20 mV/dB at
 ff_cold).
 
