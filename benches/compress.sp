@@ -5,6 +5,7 @@
 
 .include ../spice/lumped_line.spice
 .include ../spice/booster.spice
+.include ../benches/fourier.spice
 
 * ------------------------------------------------------------------------------
 * Supply and reference
@@ -53,10 +54,6 @@ save out_p out_n supply vcc iref xdut.pin_p xdut.pin_n
 + xdut.dcoll_p xdut.dcoll_n xdut.xdriver.xstage.e_p xdut.xdriver.xstage.e_n
 + xdut.pcoll_p xdut.pcoll_n xdut.xpower.xstage.e_p xdut.xpower.xstage.e_n
 
-* Fourier coefficients by the trapezoidal rule on the raw time points
-define in_phase(x, t) 2*mean((x[1,length(x)-1]*cos(2*pi*190e9*t[1,length(t)-1]) + x[0,length(x)-2]*cos(2*pi*190e9*t[0,length(t)-2]))*(t[1,length(t)-1] - t[0,length(t)-2]))*(length(x) - 1)/(2*(t[length(t)-1] - t[0]))
-define quadrature(x, t) 2*mean((x[1,length(x)-1]*sin(2*pi*190e9*t[1,length(t)-1]) + x[0,length(x)-2]*sin(2*pi*190e9*t[0,length(t)-2]))*(t[1,length(t)-1] - t[0,length(t)-2]))*(length(x) - 1)/(2*(t[length(t)-1] - t[0]))
-define average(x, t) mean((x[1,length(x)-1] + x[0,length(x)-2])*(t[1,length(t)-1] - t[0,length(t)-2]))*(length(x) - 1)/(2*(t[length(t)-1] - t[0]))
 
 * 40 points a period over the whole sweep
 let sweep_stop = sweep_steps*sweep_step_time

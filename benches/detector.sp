@@ -5,6 +5,7 @@
 
 .include ../spice/lumped_line.spice
 .include ../spice/booster.spice
+.include ../benches/fourier.spice
 
 * ------------------------------------------------------------------------------
 * Supply and reference
@@ -49,10 +50,6 @@ bsourcen sourcen 0 v = -v(sourcep)
 set num_threads=1
 save out_p out_n det_p det_n
 
-* Fourier coefficients and mean by the trapezoidal rule on the raw time points
-define in_phase(x, t) 2*mean((x[1,length(x)-1]*cos(2*pi*190e9*t[1,length(t)-1]) + x[0,length(x)-2]*cos(2*pi*190e9*t[0,length(t)-2]))*(t[1,length(t)-1] - t[0,length(t)-2]))*(length(x) - 1)/(2*(t[length(t)-1] - t[0]))
-define quadrature(x, t) 2*mean((x[1,length(x)-1]*sin(2*pi*190e9*t[1,length(t)-1]) + x[0,length(x)-2]*sin(2*pi*190e9*t[0,length(t)-2]))*(t[1,length(t)-1] - t[0,length(t)-2]))*(length(x) - 1)/(2*(t[length(t)-1] - t[0]))
-define average(x, t) mean((x[1,length(x)-1] + x[0,length(x)-2])*(t[1,length(t)-1] - t[0,length(t)-2]))*(length(x) - 1)/(2*(t[length(t)-1] - t[0]))
 
 * ------------------------------------------------------------------------------
 * Settings

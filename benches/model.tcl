@@ -166,9 +166,9 @@ if {$load_x < 0.0} {
 # Drive sweeps
 # ------------------------------------------------------------------------------
 # One transient rises in steps of step_db and step_time from first_dbm
-# available at the differential 100 ohm source. Each step prints the 190 GHz amplitude of
-# every listed differential voltage over its last 10 periods and the mean of
-# every listed level.
+# available at the differential 100 ohm source. Each step prints the 190 GHz
+# amplitude of every listed differential voltage over its last 10 periods and
+# the mean of every listed level.
 
 proc sweep_deck {name circuit first step_db steps step_time amplitudes levels {early ""}} {
     global includes supply root
@@ -304,7 +304,8 @@ print i(vsupply)
 if {![regexp -line {^i\(vsupply\) = (\S+)} [ngspice detector_op.sp] -> detector_current]} {
     fail "the detector block printed no operating point"
 }
-set supply_current [expr {$front_current + $back_current + $detector_current}]
+set detector_current [expr {-$detector_current}]
+set supply_current [expr {$front_current + $back_current - $detector_current}]
 
 # ------------------------------------------------------------------------------
 # Fit
@@ -313,8 +314,8 @@ set supply_current [expr {$front_current + $back_current + $detector_current}]
 if {[catch {fit::model $front_data $back_data $front_rows $back_rows $detector_rows 0.15e-9 0.6e-9} parameters]} {
     fail "fit: $parameters"
 }
-# The model's pin drops 0.6 V below vcc behind iref_r, as the mirror's PMOS
-# diode does near 1 mA, and its supply current follows the reference.
+# The model's pin sits where the driver block's mirror holds it with 1 mA
+# drawn, behind 100 ohm, and its supply current follows the reference.
 if {![regexp -line {^\.param vdd=(\S+)} [read_text $env(SIGNOFF_HEADER)] -> vdd]} {
     fail "no supply in $env(SIGNOFF_HEADER)"
 }
@@ -347,20 +348,57 @@ vport2 out_p out_n dc 0 ac 0 portnum 2 z0 100
 set num_threads=1
 sp lin 201 100e9 300e9
 let s21_db = db(s_2_1)
-let peak_db = vecmax(s21_db)
-let inside = s21_db ge (peak_db - 3)
-let band = real(frequency)*inside
-let low_ghz = 1e-9*vecmin(band + 1e15*(1 - inside))
-let high_ghz = 1e-9*vecmax(band)
-echo edges $&low_ghz $&high_ghz
-print s21_db[90]
+set wr_singlescale
+wrdata model_s21.txt s21_db
 .endc
 .end} $env(SIGNOFF_HEADER) $card $model_supply $model_line]
-set output [ngspice model_sp.sp]
-if {![regexp -line {^s21_db\[90\] = (\S+)} $output -> model_s21]
-        || ![regexp -line {^edges (\S+) (\S+)} $output -> low_ghz high_ghz]} {
-    fail "the model's two-port printed no S21"
+ngspice model_sp.sp
+
+# The 3 dB band is the contiguous passband around 190 GHz, 3 dB below its own
+# peak, as the sparam bench takes it.
+set frequencies {}
+set gains {}
+if {[file exists model_s21.txt]} {
+    foreach line [split [read_text model_s21.txt] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 2 && [fit::is_number [lindex $fields 0]]
+                && [fit::is_number [lindex $fields 1]]} {
+            lappend frequencies [lindex $fields 0]
+            lappend gains [lindex $fields 1]
+        } elseif {[llength $fields] > 0} {
+            fail "model_s21.txt: unparsed line '$line'"
+        }
+    }
 }
+if {[llength $gains] != 201} {
+    fail "the model's two-port wrote [llength $gains] points, not 201"
+}
+set carrier [lsearch -exact -real $frequencies 190e9]
+if {$carrier < 0} {
+    fail "the model's two-port has no point at 190 GHz"
+}
+set model_s21 [lindex $gains $carrier]
+set low $carrier
+set high $carrier
+set peak $model_s21
+set grown 1
+while {$grown} {
+    set grown 0
+    if {$low > 0 && [lindex $gains $low-1] >= $peak - 3.0} {
+        incr low -1
+        set peak [expr {max($peak, [lindex $gains $low])}]
+        set grown 1
+    }
+    if {$high < 200 && [lindex $gains $high+1] >= $peak - 3.0} {
+        incr high
+        set peak [expr {max($peak, [lindex $gains $high])}]
+        set grown 1
+    }
+}
+while {[lindex $gains $low] < $peak - 3.0} { incr low }
+while {[lindex $gains $high] < $peak - 3.0} { incr high -1 }
+set low_ghz  [expr {[lindex $frequencies $low] / 1e9}]
+set high_ghz [expr {[lindex $frequencies $high] / 1e9}]
 
 set model_rows [sweep_deck model_sweep [format {%s
 nmodel port1p port1n out_p out_n det_p det_n iref vcc 0 booster_model

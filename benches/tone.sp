@@ -5,6 +5,7 @@
 
 .include ../spice/lumped_line.spice
 .include ../spice/booster.spice
+.include ../benches/fourier.spice
 
 * ------------------------------------------------------------------------------
 * Supply and reference
@@ -37,9 +38,6 @@ rload    out_p   out_n  100
 set num_threads=1
 save out_p out_n
 
-* Fourier coefficients by the trapezoidal rule on the raw time points
-define in_phase(x, t) 2*mean((x[1,length(x)-1]*cos(2*pi*190e9*t[1,length(t)-1]) + x[0,length(x)-2]*cos(2*pi*190e9*t[0,length(t)-2]))*(t[1,length(t)-1] - t[0,length(t)-2]))*(length(x) - 1)/(2*(t[length(t)-1] - t[0]))
-define quadrature(x, t) 2*mean((x[1,length(x)-1]*sin(2*pi*190e9*t[1,length(t)-1]) + x[0,length(x)-2]*sin(2*pi*190e9*t[0,length(t)-2]))*(t[1,length(t)-1] - t[0,length(t)-2]))*(length(x) - 1)/(2*(t[length(t)-1] - t[0]))
 
 tran 0.065789473684p 2n 1.9n 0.065789473684p
 

@@ -38,6 +38,11 @@ spice/booster.spice, and every line is a lumped section with skin-effect loss
 mirror are drawn in Magic and simulated from their extracted netlists. The
 driver and the detector are simulated from their schematics.
 
+Unless a section names another command, every figure in this datasheet is
+from ``signoff run signoff/booster.toml`` in ``.ci/run`` on a clean clone of
+commit f791360, which printed the same figures as the clean-clone run of the
+later commit e27ac12 (their spec/values.csv files are identical).
+
 2 Ports
 -------
 
@@ -196,8 +201,8 @@ Vce of 1.21 V.
 Ten fixed-seed mismatch samples of the sparam bench at tt, in the sign-off
 run, gave S21 at 190 GHz from 11.03 to 12.43 dB and mu from 1.258 to 1.260.
 The recorded run ``signoff sim signoff/booster.toml sparam --corner ss_hot
---samples 10`` gave S21 from 1.93 to 3.39 dB and common-mode mu from 1.591 to
-1.624.
+--samples 10``, made again on e27ac12, gave S21 from 1.93 to 3.39 dB (sigma
+0.46 dB) and common-mode mu from 1.591 to 1.624.
 
 8 Stability
 -----------
@@ -253,7 +258,7 @@ and reference ramp, with no RF input.
    * - ff_cold
      - 7.08
      - 6.00
-     - 1.214
+     - 1.213
      - 1.219
      - 0.682
      - 35.7
@@ -347,7 +352,7 @@ The model's figures at each corner are below.
      - 18.32
      - 18.36
      - 0.036
-     - +5.14
+     - +5.15
      - 7.03
      - 2.59
 
@@ -376,8 +381,9 @@ Long records through the model are made by ``make records``
 model at each corner with the model bench and then drives it alone:
 compression, AM-PM and the detector from -30 to +12 dBm of available drive in
 1 dB steps, and a two-tone test at 189.5 and 190.5 GHz from -36 to -6 dBm per
-tone. The figures below are from one such run on this revision. They come
-from the model, not from the transistors.
+tone. The figures below are from ``make records`` on this revision, whose
+fits printed the same figures as the model bench of the sign-off run. They
+come from the model, not from the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -407,14 +413,14 @@ from the model, not from the transistors.
      - -29.9
      - 1.0 / 47.4 / 115.8 / 122.4
    * - ff_cold
-     - +5.21
-     - 0.10
-     - -37.1
+     - +5.26
+     - 0.04
+     - -37.2
      - -14.6
-     - 8.2 / 174.4 / 191.8 / 192.5
+     - 8.2 / 174.3 / 191.7 / 192.3
 
 The record's 1 dB point is interpolated on 1 dB steps of 0.3 ns and differs
-from the model bench's by up to 0.1 dB. Below its knee the Rapp limiter has
+from the model bench's by up to 0.11 dB. Below its knee the Rapp limiter has
 no third-order term, so the model's IM3 rises faster than 3 dB per dB and no
 intercept is quoted; it is not a prediction of the transistors' IM3.
 

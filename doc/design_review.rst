@@ -147,8 +147,8 @@ the fix or the reason for none, and the test or run that covers it.
 The first cut (whole amplifier on the schematic, every bench at every corner)
 was read and re-simulated by one reviewer who had no part in it. The table
 below carries each finding with the fix taken here and the run that covers
-it. T1 to T4 concern the gain tool and are left for the work on the model,
-the tool and the datasheet, so no run covers them yet.
+it. T1 to T4 concern the gain tool and were fixed with the model's work, each
+with its tool tests in tests/gainboost.test (``make tool-test``).
 
 .. list-table::
    :header-rows: 1
@@ -228,13 +228,31 @@ the tool and the datasheet, so no run covers them yet.
      - A recorded 10-sample sparam run at ss_hot with the common-mode mu
        printed (section 9).
      - ``signoff sim signoff/booster.toml sparam --corner ss_hot --samples 10``
-   * - T1 to T4
-     - The gain tool refuses a two-port whose U is not positive, refuses a
-       reciprocal thru as swapped, interpolates without a note, and takes a
-       second option line silently.
+   * - T1
+     - The gain tool refuses a two-port whose U is not positive and prints
+       no K or mu.
      - minor
-     - Not done in this step of the work.
-     - none yet
+     - K, mu and the phase of A are printed, u_db and gmax_db are left out
+       with a note giving the reason, and only an embedding solve fails.
+     - tool tests gain-3.5 to gain-3.7 (case active.s2p)
+   * - T2
+     - A reciprocal thru is refused as swapped when abs(Y12) equals abs(Y21)
+       to rounding.
+     - minor
+     - The swap test allows 1 percent.
+     - tool tests gain-3.8 and gain-3.9 (case thru.s2p)
+   * - T3
+     - Interpolation on a coarse grid has no note, and mu has no reference
+       impedance.
+     - minor
+     - A note where the file points around the frequency lie more than
+       10 percent of it apart, and mu_reference_ohm printed with mu.
+     - tool tests format-5.9 and format-5.10 (case coarse.s2p), cli-1.1
+   * - T4
+     - A second option line is ignored and one after the data applies to all.
+     - minor
+     - Both are refused.
+     - tool tests bad-7.24 and bad-7.25
 
 3 Corner law
 ------------
@@ -790,7 +808,7 @@ reference ramp, and Vce is taken from collector to the device's own emitter.
    * - ff_cold
      - 7.08
      - 6.00
-     - 1.214
+     - 1.213
      - 1.219
      - 0.682
      - 35.7

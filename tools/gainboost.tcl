@@ -469,14 +469,18 @@ proc gainboost::decibel {ratio} {
 # Lossless embedding
 # ==============================================================================
 
-# Series X_in and X_out sit inside the loop of the parallel element X_par.
-proc gainboost::apply_embedding {y x_in x_out x_par} {
+# Y after series X_in and X_out
+proc gainboost::apply_series {y x_in x_out} {
     set z [inverse $y "Y matrix"]
     lassign $z z11 z12 z21 z22
     set z11 [add $z11 [complex 0.0 $x_in]]
     set z22 [add $z22 [complex 0.0 $x_out]]
-    set series [inverse [list $z11 $z12 $z21 $z22] "embedded Z matrix"]
-    lassign $series s11 s12 s21 s22
+    inverse [list $z11 $z12 $z21 $z22] "embedded Z matrix"
+}
+
+# Series X_in and X_out sit inside the loop of the parallel element X_par.
+proc gainboost::apply_embedding {y x_in x_out x_par} {
+    lassign [apply_series $y $x_in $x_out] s11 s12 s21 s22
     set parallel [complex 0.0 [expr {-1.0 / $x_par}]]
     list [add $s11 $parallel] [subtract $s12 $parallel] \
          [subtract $s21 $parallel] [add $s22 $parallel]
@@ -487,11 +491,7 @@ proc gainboost::apply_embedding {y x_in x_out x_par} {
 # parallel element -1/(2Z) and a shunt 1/Z at each port. Its loss reaches K
 # through the real parts of all three, which a lossless X_par leaves out.
 proc gainboost::apply_cross {y x_in x_out z_cross} {
-    set z [inverse $y "Y matrix"]
-    lassign $z z11 z12 z21 z22
-    set z11 [add $z11 [complex 0.0 $x_in]]
-    set z22 [add $z22 [complex 0.0 $x_out]]
-    set series [inverse [list $z11 $z12 $z21 $z22] "embedded Z matrix"]
+    set series [apply_series $y $x_in $x_out]
     set half [divide [complex 1.0] [scale $z_cross 2.0]]
     lmap entry $series { add $entry $half }
 }

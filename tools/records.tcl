@@ -113,76 +113,58 @@ set window {
   let det_w[0] = det_w[0] + blend*(det_w[1] - det_w[0])
 }
 
-# single tone, 1 dB steps of 0.3 ns from -30 to +12 dBm
-proc single_deck {params} {
+# Each deck steps the drive from first_dbm by step_db every step_time and
+# reads every step over a window of span seconds at its end.
+proc record_deck {params title first step_db step_time steps span tones readings} {
     global fourier circuit window
-    format {* single-tone record of the model
+    set stop [expr {$steps * $step_time}]
+    format {* %s record of the model
 .param vdd = %s
 %s
 %s
-.param first_dbm = -30
-.param step_time = 0.3n
-bsourcep sourcep 0 v = sqrt(0.2*pow(10, ({first_dbm} + max(0, floor(time/{step_time}) - 1
-+ + min(1, (time - floor(time/{step_time})*{step_time})/20p)))/10))*sin(2*pi*190e9*time)
+.param first_dbm = %s
+.param step_db = %s
+.param step_time = %s
+bsourcep sourcep 0 v = sqrt(0.2*pow(10, ({first_dbm} + {step_db}*max(0, floor(time/{step_time}) - 1
++ + min(1, (time - floor(time/{step_time})*{step_time})/20p)))/10))*(%s)
 bsourcen sourcen 0 v = -v(sourcep)
 .control
 set num_threads=1
 %s
-tran 0.13157894737p 12.9n 0 0.13157894737p
+tran 0.13157894737p %s 0 0.13157894737p
 let vout = v(out_p) - v(out_n)
 let vsrc = v(sourcep) - v(sourcen)
 let vdet = v(det_p) - v(det_n)
-let span = 10/190e9
+let span = %s
 let step = 0
-while step lt 43
-  let stop = (step + 1)*0.3e-9
+while step lt %d
+  let stop = (step + 1)*%s
 %s
-  let level = -30 + step
-  let pout = 10*log10((cosine(out_w, t_w, 190e9)^2 + sine(out_w, t_w, 190e9)^2)/200/1e-3)
-  let phase = 180/pi*(cph(cosine(out_w, t_w, 190e9) - j(sine(out_w, t_w, 190e9))) - cph(cosine(src_w, t_w, 190e9) - j(sine(src_w, t_w, 190e9))))
-  let det = 1e3*average(det_w, t_w)
-  echo single $&level $&pout $&phase $&det
+  let level = %s + %s*step
+%s
   let step = step + 1
 end
 .endc
-.end} [dict get $params vdd] [dict get $params card] $circuit $fourier $window
+.end} $title [dict get $params vdd] [dict get $params card] $circuit $first $step_db $step_time \
+        [join [lmap tone $tones { format "sin(2*pi*%s*time)" $tone }] " + "] $fourier $stop $span \
+        $steps $step_time $window $first $step_db $readings
+}
+
+# single tone, 1 dB steps of 0.3 ns from -30 to +12 dBm
+proc single_deck {params} {
+    record_deck $params single-tone -30 1 0.3e-9 43 10/190e9 {190e9} {  let pout = 10*log10((cosine(out_w, t_w, 190e9)^2 + sine(out_w, t_w, 190e9)^2)/200/1e-3)
+  let phase = 180/pi*(cph(cosine(out_w, t_w, 190e9) - j(sine(out_w, t_w, 190e9))) - cph(cosine(src_w, t_w, 190e9) - j(sine(src_w, t_w, 190e9))))
+  let det = 1e3*average(det_w, t_w)
+  echo single $&level $&pout $&phase $&det}
 }
 
 # two tones at 189.5 and 190.5 GHz, each -36 to -6 dBm in 2 dB steps of 2 ns
 proc two_tone_deck {params} {
-    global fourier circuit window
-    format {* two-tone record of the model
-.param vdd = %s
-%s
-%s
-.param first_dbm = -36
-.param step_db = 2
-.param step_time = 2n
-bsourcep sourcep 0 v = sqrt(0.2*pow(10, ({first_dbm} + {step_db}*max(0, floor(time/{step_time}) - 1
-+ + min(1, (time - floor(time/{step_time})*{step_time})/20p)))/10))*(sin(2*pi*189.5e9*time) + sin(2*pi*190.5e9*time))
-bsourcen sourcen 0 v = -v(sourcep)
-.control
-set num_threads=1
-%s
-tran 0.13157894737p 32n 0 0.13157894737p
-let vout = v(out_p) - v(out_n)
-let vsrc = v(sourcep) - v(sourcen)
-let vdet = v(det_p) - v(det_n)
-let span = 1e-9
-let step = 0
-while step lt 16
-  let stop = (step + 1)*2e-9
-%s
-  let level = -36 + 2*step
-  let low  = 10*log10((cosine(out_w, t_w, 189.5e9)^2 + sine(out_w, t_w, 189.5e9)^2)/200/1e-3)
+    record_deck $params two-tone -36 2 2e-9 16 1e-9 {189.5e9 190.5e9} {  let low  = 10*log10((cosine(out_w, t_w, 189.5e9)^2 + sine(out_w, t_w, 189.5e9)^2)/200/1e-3)
   let high = 10*log10((cosine(out_w, t_w, 190.5e9)^2 + sine(out_w, t_w, 190.5e9)^2)/200/1e-3)
   let im_low  = 10*log10((cosine(out_w, t_w, 188.5e9)^2 + sine(out_w, t_w, 188.5e9)^2)/200/1e-3 + 1e-30)
   let im_high = 10*log10((cosine(out_w, t_w, 191.5e9)^2 + sine(out_w, t_w, 191.5e9)^2)/200/1e-3 + 1e-30)
-  echo tones $&level $&low $&high $&im_low $&im_high
-  let step = step + 1
-end
-.endc
-.end} [dict get $params vdd] [dict get $params card] $circuit $fourier $window
+  echo tones $&level $&low $&high $&im_low $&im_high}
 }
 
 # ------------------------------------------------------------------------------

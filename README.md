@@ -206,8 +206,9 @@ capacitor's far plate joined to its own side) must fail LVS.
 | `xschem/` | leaf schematics: driver_stage, power_stage, bias_mirror, envelope_detector |
 | `spice/` | lumped_line.spice, booster.spice |
 | `layout/` | Magic scripts of the drawn cells, their KLayout PCell helpers, the plot script |
-| `benches/` | sparam, stage (command), tone, compress, idle, powerup and powerup_balun (with powerup_kicks.spice), detector, loadsweep, power_cell, mirror_cell |
-| `tools/` | gainboost.tcl, solve.tcl, corner_law.tcl |
+| `benches/` | sparam, stage (command), model (command), tone, compress, idle, powerup and powerup_balun (with powerup_kicks.spice), detector, loadsweep, power_cell, mirror_cell, fourier.spice (Fourier functions shared by the transient benches) |
+| `model/` | booster.va (Verilog-A model), fit.tcl (its fit from the block simulations) |
+| `tools/` | gainboost.tcl, solve.tcl, corner_law.tcl, records.tcl, plots.tcl, touchstone.tcl, results_table.tcl, and text.tcl and sim_runs.tcl shared by the scripts |
 | `signoff/` | booster.toml, booster.limits.toml (locked copy), power_stage.toml, bias_mirror.toml, pending |
-| `tests/` | gainboost.test, cases/ (records.toml for the recorded runs, the patch of `make unstable`), faults/ |
-| `doc/` | design_review.rst, failures.rst, plots/ |
+| `tests/` | gainboost.test, fit.test, cases/ (records.toml for the recorded runs, the patch of `make unstable`), faults/ |
+| `doc/` | datasheet.rst (with results_table.rst, written by tools/results_table.tcl), design_review.rst, failures.rst, plots/ |
