@@ -50,7 +50,8 @@ bsourcen sourcen 0 v = -v(sourcep)
 .control
 set num_threads=1
 save out_p out_n supply vcc iref xdut.pin_p xdut.pin_n
-+ l.xdut.xlsmid_p.lseries#branch l.xdut.xlsmid_n.lseries#branch
++ l.xdut.xinterstage.xlsmid_p.xb.lseries#branch l.xdut.xinterstage.xlsmid_n.xb.lseries#branch
++ @c.xdut.xinterstage.xlsmid_p.cb[i] @c.xdut.xinterstage.xlsmid_n.cb[i]
 + xdut.dcoll_p xdut.dcoll_n xdut.xdriver.xstage.e_p xdut.xdriver.xstage.e_n
 + xdut.pcoll_p xdut.pcoll_n xdut.xpower.xstage.e_p xdut.xpower.xstage.e_n
 
@@ -64,12 +65,13 @@ tran 0.13157894737p $&sweep_stop 0 0.13157894737p
 * ------------------------------------------------------------------------------
 * The reference current is drawn from vcc, so the supply alone carries all
 * the power.
-* The interstage current into the power stage is the branch current of the
-* series inductor of xlsmid, positive from dout to pin.
+* The interstage current into the power stage is the current of the last
+* section of the series line xlsmid less that of its end capacitor, positive
+* from dout to pin.
 let vout     = v(out_p) - v(out_n)
 let psupply  = v(supply)*(v(supply) - v(vcc))/0.2
-let imid_p   = l.xdut.xlsmid_p.lseries#branch
-let imid_n   = l.xdut.xlsmid_n.lseries#branch
+let imid_p   = l.xdut.xinterstage.xlsmid_p.xb.lseries#branch - @c.xdut.xinterstage.xlsmid_p.cb[i]
+let imid_n   = l.xdut.xinterstage.xlsmid_n.xb.lseries#branch - @c.xdut.xinterstage.xlsmid_n.cb[i]
 let vce_dp   = v(xdut.dcoll_p) - v(xdut.xdriver.xstage.e_p)
 let vce_dn   = v(xdut.dcoll_n) - v(xdut.xdriver.xstage.e_n)
 let vce_pp   = v(xdut.pcoll_p) - v(xdut.xpower.xstage.e_p)

@@ -37,52 +37,86 @@ proc ngspice {deck} {
 }
 
 # ------------------------------------------------------------------------------
-# Blocks cut from booster.spice
+# Blocks from the top cell's instances
 # ------------------------------------------------------------------------------
 # The driver block runs from the input port to the power stage's input (pin),
-# the power block from there to the output port with the detector on it. Each
-# carries its own bias mirror and decoupling.
+# the power block from there to the output port with the detector on it. The
+# top cell's instances are sorted by the cell they place: the input network,
+# driver and interstage network go to the front, the power stage, output
+# network and detector to the back, and a lead to the block whose nets it
+# joins. Each block carries its own bias mirror and decoupling.
 
 set booster [read_text [file join $root spice booster.spice]]
 if {![regexp {(?w)^\.subckt booster\s[^\n]*\n(.*?)^\.ends booster} $booster -> body]} {
     fail "no .subckt booster in booster.spice"
 }
-set sections [dict create]
-set section ""
+set instances {}
 foreach line [split $body \n] {
-    if {[regexp {^\* (Input network|Driver stage|Interstage network|Power stage|Output network|Bias, detector and supply)\s*$} $line -> name]} {
-        set section $name
+    if {[regexp {^\s*(\*|$)} $line]} {
         continue
     }
-    if {$section eq "" || [regexp {^\s*(\*|$)} $line]} {
-        continue
-    }
-    dict lappend sections $section $line
-}
-foreach name {{Input network} {Driver stage} {Interstage network} {Power stage}
-        {Output network} {Bias, detector and supply}} {
-    if {![dict exists $sections $name]} {
-        fail "booster.spice has no section '$name'"
-    }
-}
-
-# Continuation lines stay with the line above them.
-set shared {}
-set detector {}
-set previous ""
-foreach line [dict get $sections {Bias, detector and supply}] {
     if {[string index $line 0] eq "+"} {
-        if {$previous eq "detector"} { lappend detector $line } else { lappend shared $line }
-        continue
+        lset instances end "[lindex $instances end] [string range $line 1 end]"
+    } else {
+        lappend instances $line
     }
-    set previous [expr {[regexp -nocase {^xdetector\s} $line] ? "detector" : "shared"}]
-    if {$previous eq "detector"} { lappend detector $line } else { lappend shared $line }
 }
 
-set front [concat [dict get $sections {Input network}] [dict get $sections {Driver stage}] \
-    [dict get $sections {Interstage network}] $shared]
-set back [concat [dict get $sections {Power stage}] [dict get $sections {Output network}] \
-    $shared $detector]
+set places {
+    input_network       front
+    driver_core         front
+    interstage_network  front
+    power_core          back
+    output_network      back
+    envelope_detector   back
+    bias_mirror         shared
+}
+set front {}
+set back {}
+set shared {}
+set leads {}
+set nets [dict create front {} back {}]
+foreach instance $instances {
+    set words [regexp -all -inline {\S+} $instance]
+    set cell ""
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] < 0} {
+            set cell $word
+        } else {
+            break
+        }
+    }
+    if {[dict exists $places $cell]} {
+        set place [dict get $places $cell]
+        lappend $place $instance
+        if {$place ne "shared"} {
+            dict lappend nets $place {*}[lrange $words 1 end-1]
+        }
+    } elseif {$cell eq "lumped_lead"} {
+        lappend leads $instance
+    } elseif {[regexp -nocase {^x\S+\s+vcc\s} $instance] || [regexp -nocase {^x\S+\s+vdec\s} $instance]} {
+        lappend shared $instance
+    } else {
+        fail "booster.spice places $cell, which the model bench cannot sort into a block"
+    }
+}
+foreach lead $leads {
+    set net [lindex [regexp -all -inline {\S+} $lead] 1]
+    if {$net in [dict get $nets front]} {
+        lappend front $lead
+    } elseif {$net in [dict get $nets back]} {
+        lappend back $lead
+    } else {
+        fail "the lead '$lead' joins neither block"
+    }
+}
+foreach place {front back} {
+    if {[llength [set $place]] < 3} {
+        fail "the $place block of booster.spice has too few instances"
+    }
+}
+set front [concat $front $shared]
+set back [concat $back $shared]
 write_text blocks.spice [format {* driver and power blocks of booster
 .subckt model_front in_p in_n pin_p pin_n iref vcc gnd
 %s

@@ -104,11 +104,11 @@ if {$plates == 0} {
 }
 
 set booster [read_text [file join $root spice booster.spice]]
-if {![regexp -line -nocase "^$lead\\s+\\S+\\s+\\S+\\s+lumped_line\\s+l=(\\S+)p(.*)$" $booster -> picohenry rest]} {
+if {![regexp -line -nocase "^$lead\\s+\\S+\\s+\\S+\\s+lumped_lead\\s+l=(\\S+)p(.*)$" $booster -> picohenry rest]} {
     fail "no lead $lead in booster.spice"
 }
 if {![regexp -nocase {\sq=(\S+)} $rest -> quality]
-        && ![regexp -line -nocase {^\.subckt\s+lumped_line\s.*\sq=(\S+)} \
+        && ![regexp -line -nocase {^\.subckt\s+lumped_lead\s.*\sq=(\S+)} \
             [read_text [file join $root spice lumped_line.spice]] -> quality]} {
     fail "no q for the lead $lead"
 }
@@ -150,8 +150,8 @@ rfloat2 out_p 0 1g
 } $stage $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
     [file join $root spice lumped_line.spice] [file join $root spice booster.spice] $bias $core]
 
-write_text embedded.sp [string cat $common [format {xlead_p cross_p out_p lumped_line l=%sp
-xlead_n cross_n out_n lumped_line l=%sp
+write_text embedded.sp [string cat $common [format {xlead_p cross_p out_p lumped_lead l=%sp
+xlead_n cross_n out_n lumped_lead l=%sp
 .control
 set num_threads=1
 op

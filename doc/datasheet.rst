@@ -435,9 +435,19 @@ applications in 28nm FD-SOI CMOS technology, S. Sadlo, 2023, sections 4.1 to
 - The active device is the npn13G2 HBT, whose U at 190 GHz is 6.9 dB at tt
   at the stage's current. Its Cbc is the feedback that the cross-coupled pair
   cancels.
-- Lines are lumped sections with a stated Q of 20 at 190 GHz, outside the
-  drawn core. The leads inside the core are drawn and enter the netlist at
-  0.5 pH per um.
+- Lines are lumped sections with a stated Q of 20 at 190 GHz and the shunt
+  capacitance of a stated characteristic impedance, outside the drawn core.
+  A TopMetal2 line over the Metal1 ground spans about 118 ohm at the kit's
+  least TopMetal2 width (2 um) to 39 ohm at 40 um. This range was found with
+  Hammerstad and Jensen's microstrip formulas (tools/microstrip.tcl, tested in
+  tests/line.test against a textbook case) on the kit's typical layer stack
+  for parasitic extraction: 14.1 um of oxide (relative permittivity 4.1)
+  between Metal1 and TopMetal2, and a 3 um thick TopMetal2. The oxide cover
+  above the line is not counted, so z0 is a few percent high. Every line of
+  the design is 90 ohm (6.4 um wide), with an effective permittivity of 2.9
+  and 0.51 pH per um, so a quarter wave at 190 GHz is about 232 um long. The
+  leads inside the core are drawn and enter the netlist at 0.5 pH per um
+  without capacitance, which the extraction holds.
 - The supply is 1.2 V (1.14 to 1.26 V) over -20 to 85 C, so that the peak
   collector-emitter voltage is meant to stay under the npn13G2's breakdown
   near 1.6 V. The design does not hold that at tt, ss_cold and ff_cold

@@ -423,3 +423,50 @@ Fix: each section's shape is fitted from 160 to 220 GHz and its gain is then
 set so that the section matches its block at 190 GHz. The error fell to 0.03
 to 0.04 dB at the four corners. The model's band stays narrower than the
 transistors' (datasheet, section 12).
+
+21. Four line sections missed the impedance of a quarter wave
+-------------------------------------------------------------
+
+The first lumped_line with shunt capacitance had four sections, 30 degrees
+each at 120 degrees. A 90 degree line at 70 ohm into 70 ohm showed 72.8 ohm at
+its input (tests/line.test, case line-2), 4 percent high against a 2 percent
+tolerance, while its phase was within 0.6 degrees.
+
+Cause: a lumped pi section with C = l/z0^2 has an image impedance of
+z0/sqrt(1 - theta^2/4) for a section of theta radians, 2 percent high at 22.5
+degrees, and a quarter wave transforms that error twice.
+
+Fix: eight sections of at most 15 degrees. The same line shows 70.7 ohm and
+-90.1 degrees. The powerup bench at tt took 2 min 53 s of CPU with four
+sections against 2 min 39 s with the old single-section lines, so eight
+sections stay within the time budget.
+
+22. A line's ground pin named gnd was always node 0
+---------------------------------------------------
+
+The line test that leaves the line's ground pin floating behind 1 Tohm still
+saw the line's capacitance (case line-6).
+
+Cause: ngspice takes a node named gnd as node 0 wherever it appears, also as
+a subcircuit pin, so the pin was tied to ground whatever it was connected to.
+
+Fix: the pin is named ref. The top cell's own gnd port has the same property,
+so the IP's gnd is node 0 in any deck that includes it (datasheet, section 2).
+
+23. Lines with their capacitance moved the passband off 190 GHz
+---------------------------------------------------------------
+
+With every feed, choke and network line turned into a lumped_line with its
+shunt capacitance (z0 = 90 ohm), the chokes into quarter-wave shorted lines
+and the leads of the drawn cell kept as leads, S21 at 190 GHz fell from 12.09
+to 8.61 dB at tt and to -0.79 dB at ss_hot, with the passband's peak (11.0 dB)
+moved below 190 GHz and S11 at -7.6 dB (``tclsh tools/solve.tcl -rounds 0``
+on the starting values). The driver's K at ff_cold fell from 1.12 to 0.69.
+
+Cause: each feed was first replaced by a shorted line of the same reactance
+at 190 GHz, but a shorted line's reactance rises faster with frequency than an
+inductor's, and every series line adds its capacitance at both ends, so the
+resonances of the networks and of both stages' outputs moved.
+
+Fix: the embedding and the networks solved again with the line model
+(section 24 and the Design review, section 11).

@@ -2,14 +2,16 @@
 * booster.spice   190 GHz two-stage boosted differential driver
 * ==============================================================================
 * Each half of the differential path is drawn out separately below, the p side
-* first. Lines are lumped_line sections at Q = 20 (190 GHz). Lines marked lead
-* stand for drawn wire of the power stage, 0.5 pH per um of RF wire.
+* first. Lines are lumped_line sections at Q = 20 (190 GHz) with the shunt
+* capacitance of their z0, TopMetal2 over the Metal1 ground (110 ohm is a 2.9 um
+* wide line). Leads (lumped_lead) stand for drawn wire of a cell at 0.5 pH per
+* um and carry no capacitance, which the extraction holds.
 *
 * The stage capacitors, the driver's base line, the feeds and the network
 * values below are written by tools/solve.tcl (make solve), which solves them
-* together over the four corners on the extracted power stage, so none of them
-* is a match for one stage alone. The leads follow the drawn lengths and are
-* not solved.
+* together over the locked corners and the MIM crossings on the extracted
+* power stage, so none of them is a match for one stage alone. The leads
+* follow the drawn lengths and are not solved.
 
 * ------------------------------------------------------------------------------
 * Driver stage with its leads and feeds
@@ -22,25 +24,26 @@
 xstage in_p in_n cin_p cin_n base_p base_n coll_p coll_n cout_p cout_n
 + out_p out_n cross_p cross_n emit_p emit_n tail bias gnd driver_stage
 
-* 37 pH base line sets X_in with the 26.5 fF series capacitor
-xdbase_p   cin_p     base_p    lumped_line l=37.4p
-xdbase_n   cin_n     base_n    lumped_line l=37.4p
+* base line, sets X_in with the series capacitor
+xdbase_p   cin_p     base_p    gnd  lumped_line l=37.4p z0=110
+xdbase_n   cin_n     base_n    gnd  lumped_line l=37.4p z0=110
 * collector leads
-xdcoll_p   coll_p    cout_p    lumped_line l=3.25p
-xdcoll_n   coll_n    cout_n    lumped_line l=3.25p
+xdcoll_p   coll_p    cout_p    lumped_lead l=3.25p
+xdcoll_n   coll_n    cout_n    lumped_lead l=3.25p
 * emitter leads
-xdemit_p   emit_p    tail      lumped_line l=2p
-xdemit_n   emit_n    tail      lumped_line l=2p
+xdemit_p   emit_p    tail      lumped_lead l=2p
+xdemit_n   emit_n    tail      lumped_lead l=2p
 * DC path around the tail resistor, one per side, so that the tail degenerates
 * the common mode at RF while each side keeps 5 ohm of DC degeneration of its
-* own against the pair's Vbe mismatch
-xdbypass_p emit_p    dbyp_p    lumped_line l=300p
-xdbypass_n emit_n    dbyp_n    lumped_line l=300p
+* own against the pair's Vbe mismatch. A quarter-wave line is open at 190 GHz
+* behind its 5 ohm.
+xdbypass_p emit_p    dbyp_p    gnd  lumped_line l=144.7p z0=110
+xdbypass_n emit_n    dbyp_n    gnd  lumped_line l=144.7p z0=110
 xrdbyp_p   dbyp_p    gnd       gnd  rppd w=40e-6 l=0.5e-6 m=1 b=0
 xrdbyp_n   dbyp_n    gnd       gnd  rppd w=40e-6 l=0.5e-6 m=1 b=0
-* collector feeds, part of the output resonance
-xdfeed_p   vcc       coll_p    lumped_line l=64.26p
-xdfeed_n   vcc       coll_n    lumped_line l=64.26p
+* collector feeds, shorted stubs from the supply, part of the output resonance
+xdfeed_p   vcc       coll_p    gnd  lumped_line l=56.11p z0=110
+xdfeed_n   vcc       coll_n    gnd  lumped_line l=56.11p z0=110
 .ends driver_core
 
 * ------------------------------------------------------------------------------
@@ -57,121 +60,124 @@ xstage in_p in_n cin_p cin_n base_p base_n coll_p coll_n cout_p cout_n
 * and series capacitors, which lies in series with X_in, and each lead the
 * 2 um gap between facing pins.
 * base leads, 3.4 + 2.4 + 2 + 20.7 um
-xpbase_p   cin_p     base_p    lumped_line l=14.25p
-xpbase_n   cin_n     base_n    lumped_line l=14.25p
+xpbase_p   cin_p     base_p    lumped_lead l=14.25p
+xpbase_n   cin_n     base_n    lumped_lead l=14.25p
 * collector leads, 3.3 + 1.0 + 2 um
-xpcoll_p   coll_p    cout_p    lumped_line l=3.15p
-xpcoll_n   coll_n    cout_n    lumped_line l=3.15p
+xpcoll_p   coll_p    cout_p    lumped_lead l=3.15p
+xpcoll_n   coll_n    cout_n    lumped_lead l=3.15p
 * emitter leads, 3.9 + 3.2 um
-xpemit_p   emit_p    tail      lumped_line l=3.55p
-xpemit_n   emit_n    tail      lumped_line l=3.55p
-* DC path around the tail resistor, one per side
-xpbypass_p emit_p    pbyp_p    lumped_line l=300p
-xpbypass_n emit_n    pbyp_n    lumped_line l=300p
+xpemit_p   emit_p    tail      lumped_lead l=3.55p
+xpemit_n   emit_n    tail      lumped_lead l=3.55p
+* DC path around the tail resistor, one per side, quarter-wave as the driver's
+xpbypass_p emit_p    pbyp_p    gnd  lumped_line l=144.7p z0=110
+xpbypass_n emit_n    pbyp_n    gnd  lumped_line l=144.7p z0=110
 xrpbyp_p   pbyp_p    gnd       gnd  rppd w=40e-6 l=0.5e-6 m=1 b=0
 xrpbyp_n   pbyp_n    gnd       gnd  rppd w=40e-6 l=0.5e-6 m=1 b=0
-* collector feeds
-xpfeed_p   vcc       coll_p    lumped_line l=164.2p
-xpfeed_n   vcc       coll_n    lumped_line l=164.2p
+* collector feeds, shorted stubs from the supply
+xpfeed_p   vcc       coll_p    gnd  lumped_line l=97.62p z0=110
+xpfeed_n   vcc       coll_n    gnd  lumped_line l=97.62p z0=110
 .ends power_core
-
-.subckt booster in_p in_n out_p out_n det_p det_n iref vcc gnd
 
 * ------------------------------------------------------------------------------
 * Input network
 * ------------------------------------------------------------------------------
-* Shunt loss path: 142 ohm of rppd behind a tank that is open at
-* 190 GHz, so the port sees a resistor away from the band. The shunt lines of
-* both sides meet at a centre node through 56 ohm rppd, bypassed at RF by
-* 0.6 pF, and the centre goes to ground through 56 ohm, so the differential
-* mode sees loss below the band and the common mode at every frequency.
+* Shunt loss path: 142 ohm of rppd behind a quarter-wave shorted line that is
+* open at 190 GHz, so the port sees a resistor away from the band. The shunt
+* lines of both sides meet at a centre node through 56 ohm rppd, bypassed at
+* RF by 0.6 pF, and the centre goes to ground through 56 ohm, so the
+* differential mode sees loss below the band and the common mode at every
+* frequency.
+
+.subckt input_network in_p in_n out_p out_n gnd
 xrin_p    in_p      tin_p     gnd  rppd w=2e-6 l=0.828e-6 m=1 b=0
-xltin_p   tin_p     gnd       lumped_line l=227p
-xctin_p   tin_p     gnd       cap_cmim w=1.38e-6 l=1.38e-6 m=1
-xlpin_p   in_p      sin_p     lumped_line l=900.5p
-xrsin_p   sin_p     cin       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
-xcsin_p   sin_p     cin       cap_cmim w=20e-6 l=20e-6 m=1
-xlsin_p   in_p      din_p     lumped_line l=1.365p
-xcpin_p   din_p     gnd       cap_cmim w=1.864e-6 l=1.864e-6 m=1
+xltin_p   tin_p     gnd       gnd  lumped_line l=144.7p z0=110
+xlpin_p   in_p      sin_p     gnd  lumped_line l=135.3p z0=110
+xrsin_p   sin_p     centre    gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
+xcsin_p   sin_p     centre    cap_cmim w=20e-6 l=20e-6 m=1
+xlsin_p   in_p      out_p     gnd  lumped_line l=1.365p z0=110
+xcpin_p   out_p     gnd       cap_cmim w=1.864e-6 l=1.864e-6 m=1
 
 xrin_n    in_n      tin_n     gnd  rppd w=2e-6 l=0.828e-6 m=1 b=0
-xltin_n   tin_n     gnd       lumped_line l=227p
-xctin_n   tin_n     gnd       cap_cmim w=1.38e-6 l=1.38e-6 m=1
-xlpin_n   in_n      sin_n     lumped_line l=900.5p
-xrsin_n   sin_n     cin       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
-xcsin_n   sin_n     cin       cap_cmim w=20e-6 l=20e-6 m=1
-xlsin_n   in_n      din_n     lumped_line l=1.365p
-xcpin_n   din_n     gnd       cap_cmim w=1.864e-6 l=1.864e-6 m=1
+xltin_n   tin_n     gnd       gnd  lumped_line l=144.7p z0=110
+xlpin_n   in_n      sin_n     gnd  lumped_line l=135.3p z0=110
+xrsin_n   sin_n     centre    gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
+xcsin_n   sin_n     centre    cap_cmim w=20e-6 l=20e-6 m=1
+xlsin_n   in_n      out_n     gnd  lumped_line l=1.365p z0=110
+xcpin_n   out_n     gnd       cap_cmim w=1.864e-6 l=1.864e-6 m=1
 
-xrcin     cin       gnd       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
-
-* ------------------------------------------------------------------------------
-* Driver stage
-* ------------------------------------------------------------------------------
-xdriver din_p din_n dcross_p dcross_n dout_p dout_n dbase_p dbase_n
-+ dcoll_p dcoll_n demit_p demit_n bias_driver vcc gnd driver_core
-
-* cross-coupling leads
-xldx_p    dcross_p  dout_p    lumped_line l=5p
-xldx_n    dcross_n  dout_n    lumped_line l=5p
+xrcin     centre    gnd       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
+.ends input_network
 
 * ------------------------------------------------------------------------------
 * Interstage network
 * ------------------------------------------------------------------------------
 * The loss path here also keeps any loop through the two stages lossy.
-xrmid_p   dout_p    tmid_p    gnd  rppd w=4e-6 l=0.5e-6 m=1 b=0
-xltmid_p  tmid_p    gnd       lumped_line l=262p
-xctmid_p  tmid_p    gnd       cap_cmim w=1.28e-6 l=1.28e-6 m=1
-xlpmid_p  dout_p    smid_p    lumped_line l=289.8p
-xrsmid_p  smid_p    cmid      gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
-xcsmid_p  smid_p    cmid      cap_cmim w=20e-6 l=20e-6 m=1
-* compress.sp reads the interstage current in this line's inductor.
-xlsmid_p  dout_p    pin_p     lumped_line l=85.05p
 
-xrmid_n   dout_n    tmid_n    gnd  rppd w=4e-6 l=0.5e-6 m=1 b=0
-xltmid_n  tmid_n    gnd       lumped_line l=262p
-xctmid_n  tmid_n    gnd       cap_cmim w=1.28e-6 l=1.28e-6 m=1
-xlpmid_n  dout_n    smid_n    lumped_line l=289.8p
-xrsmid_n  smid_n    cmid      gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
-xcsmid_n  smid_n    cmid      cap_cmim w=20e-6 l=20e-6 m=1
-xlsmid_n  dout_n    pin_n     lumped_line l=85.05p
+.subckt interstage_network in_p in_n out_p out_n gnd
+xrmid_p   in_p      tmid_p    gnd  rppd w=4e-6 l=0.5e-6 m=1 b=0
+xltmid_p  tmid_p    gnd       gnd  lumped_line l=144.7p z0=110
+xlpmid_p  in_p      smid_p    gnd  lumped_line l=116.4p z0=110
+xrsmid_p  smid_p    centre    gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
+xcsmid_p  smid_p    centre    cap_cmim w=20e-6 l=20e-6 m=1
+xlsmid_p  in_p      out_p     gnd  lumped_line l=85.05p z0=110
 
-xrcmid    cmid      gnd       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
+xrmid_n   in_n      tmid_n    gnd  rppd w=4e-6 l=0.5e-6 m=1 b=0
+xltmid_n  tmid_n    gnd       gnd  lumped_line l=144.7p z0=110
+xlpmid_n  in_n      smid_n    gnd  lumped_line l=116.4p z0=110
+xrsmid_n  smid_n    centre    gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
+xcsmid_n  smid_n    centre    cap_cmim w=20e-6 l=20e-6 m=1
+xlsmid_n  in_n      out_n     gnd  lumped_line l=85.05p z0=110
 
-* ------------------------------------------------------------------------------
-* Power stage
-* ------------------------------------------------------------------------------
-xpower pin_p pin_n pcross_p pcross_n pout_p pout_n pbase_p pbase_n
-+ pcoll_p pcoll_n pemit_p pemit_n bias_power vcc gnd power_core
-
-* cross-coupling leads, 15.4 um each as drawn
-xlpx_p    pcross_p  pout_p    lumped_line l=7.7p
-xlpx_n    pcross_n  pout_n    lumped_line l=7.7p
+xrcmid    centre    gnd       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
+.ends interstage_network
 
 * ------------------------------------------------------------------------------
 * Output network
 * ------------------------------------------------------------------------------
-xlpout_p  pout_p    sout_p    lumped_line l=77.22p
-xrsout_p  sout_p    cout      gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
-xcsout_p  sout_p    cout      cap_cmim w=20e-6 l=20e-6 m=1
-xlsout_p  pout_p    out_p     lumped_line l=82.34p
+
+.subckt output_network in_p in_n out_p out_n gnd
+xlpout_p  in_p      sout_p    gnd  lumped_line l=64.27p z0=110
+xrsout_p  sout_p    centre    gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
+xcsout_p  sout_p    centre    cap_cmim w=20e-6 l=20e-6 m=1
+xlsout_p  in_p      out_p     gnd  lumped_line l=82.34p z0=110
 xrout_p   out_p     tout_p    gnd  rppd w=2e-6 l=0.8363e-6 m=1 b=0
-xltout_p  tout_p    gnd       lumped_line l=291p
-xctout_p  tout_p    gnd       cap_cmim w=1.21e-6 l=1.21e-6 m=1
+xltout_p  tout_p    gnd       gnd  lumped_line l=144.7p z0=110
 
-xlpout_n  pout_n    sout_n    lumped_line l=77.22p
-xrsout_n  sout_n    cout      gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
-xcsout_n  sout_n    cout      cap_cmim w=20e-6 l=20e-6 m=1
-xlsout_n  pout_n    out_n     lumped_line l=82.34p
+xlpout_n  in_n      sout_n    gnd  lumped_line l=64.27p z0=110
+xrsout_n  sout_n    centre    gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
+xcsout_n  sout_n    centre    cap_cmim w=20e-6 l=20e-6 m=1
+xlsout_n  in_n      out_n     gnd  lumped_line l=82.34p z0=110
 xrout_n   out_n     tout_n    gnd  rppd w=2e-6 l=0.8363e-6 m=1 b=0
-xltout_n  tout_n    gnd       lumped_line l=291p
-xctout_n  tout_n    gnd       cap_cmim w=1.21e-6 l=1.21e-6 m=1
+xltout_n  tout_n    gnd       gnd  lumped_line l=144.7p z0=110
 
-xrcout    cout      gnd       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
+xrcout    centre    gnd       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
+.ends output_network
 
 * ------------------------------------------------------------------------------
-* Bias, detector and supply
+* Top cell
 * ------------------------------------------------------------------------------
+
+.subckt booster in_p in_n out_p out_n det_p det_n iref vcc gnd
+
+xinput in_p in_n din_p din_n gnd input_network
+
+xdriver din_p din_n dcross_p dcross_n dout_p dout_n dbase_p dbase_n
++ dcoll_p dcoll_n demit_p demit_n bias_driver vcc gnd driver_core
+* cross-coupling leads
+xldx_p    dcross_p  dout_p    lumped_lead l=5p
+xldx_n    dcross_n  dout_n    lumped_lead l=5p
+
+xinterstage dout_p dout_n pin_p pin_n gnd interstage_network
+
+xpower pin_p pin_n pcross_p pcross_n pout_p pout_n pbase_p pbase_n
++ pcoll_p pcoll_n pemit_p pemit_n bias_power vcc gnd power_core
+* cross-coupling leads, 15.4 um each as drawn
+xlpx_p    pcross_p  pout_p    lumped_lead l=7.7p
+xlpx_n    pcross_n  pout_n    lumped_lead l=7.7p
+
+xoutput pout_p pout_n out_p out_n gnd output_network
+
+* bias and detector
 xbias iref bias_driver bias_power bias_detector vcc gnd bias_mirror
 xdetector out_p out_n det_p det_n bias_detector vcc gnd envelope_detector
 

@@ -4,7 +4,8 @@
 # ==============================================================================
 # Usage: tclsh tools/solve.tcl ?-rounds N? ?-write? ?-start FILE? ?-extracted CELL?
 #                              ?-load OHM? ?-dload OHM? ?-step FRACTION? ?-k FLOOR?
-#                              ?-typical DB?
+#                              ?-typical DB? ?-crossing MU? ?-crossings FILE? ?-jobs N?
+#                              ?-work FOLDER?
 #
 # Run from the project root after `make netlist`. Every round walks the design
 # values one at a time, tries each a step up and down, and keeps a move that
@@ -19,6 +20,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools text.tcl]
+source [file join $root tools microstrip.tcl]
 cd $root
 
 proc fail {message} {
@@ -32,7 +34,9 @@ proc fail {message} {
 # name  file  instances  kind  low  high
 # kind line: l in pH. kind cap: square cap_cmim side in um. kind rppd: l in um
 # at the instance's own width. Each p and n pair moves together. The lower
-# bounds keep the kit's least cap_cmim side (1.15 um) and rppd length (0.5 um).
+# bounds keep the kit's least cap_cmim side (1.15 um) and rppd length (0.5 um),
+# and the upper bound of a line is also held at 120 degrees for its z0, the
+# longest that lumped_line models in 15 degree sections.
 # The power stage's series input capacitor is left out, because its size moves
 # the drawn base lead (layout/power_stage.tcl prints the lengths).
 
@@ -40,21 +44,24 @@ set variables {
     driver_cross   driver_stage  {C1 C2}               cap   1.2   6.0
     driver_in      driver_stage  {C3 C4}               cap   2.0  14.0
     driver_out     driver_stage  {C5 C6}               cap   1.5  10.0
-    driver_base    booster       {xdbase_p xdbase_n}   line  3     80
-    driver_feed    booster       {xdfeed_p xdfeed_n}   line  20   300
+    driver_base    booster       {xdbase_p xdbase_n}   line  3    150
+    driver_feed    booster       {xdfeed_p xdfeed_n}   line  10   150
     power_cross    power_stage   {C1 C2}               cap   1.2   6.0
     power_out      power_stage   {C5 C6}               cap   1.5  10.0
-    power_feed     booster       {xpfeed_p xpfeed_n}   line  20   400
-    input_shunt    booster       {xlpin_p xlpin_n}     line  60  1500
+    power_feed     booster       {xpfeed_p xpfeed_n}   line  10   150
+    input_shunt    booster       {xlpin_p xlpin_n}     line  30   150
     input_series   booster       {xlsin_p xlsin_n}     line  1    120
     input_cap      booster       {xcpin_p xcpin_n}     cap   1.2   6.0
     input_loss     booster       {xrin_p xrin_n}       rppd  0.5   6.0
-    middle_shunt   booster       {xlpmid_p xlpmid_n}   line  40  1000
-    middle_series  booster       {xlsmid_p xlsmid_n}   line  5    200
+    input_stub     booster       {xltin_p xltin_n}     line  80   150
+    middle_shunt   booster       {xlpmid_p xlpmid_n}   line  30   150
+    middle_series  booster       {xlsmid_p xlsmid_n}   line  5    150
     middle_loss    booster       {xrmid_p xrmid_n}     rppd  0.5   6.0
-    output_shunt   booster       {xlpout_p xlpout_n}   line  20   600
-    output_series  booster       {xlsout_p xlsout_n}   line  5    250
+    middle_stub    booster       {xltmid_p xltmid_n}   line  80   150
+    output_shunt   booster       {xlpout_p xlpout_n}   line  10   150
+    output_series  booster       {xlsout_p xlsout_n}   line  5    150
     output_loss    booster       {xrout_p xrout_n}     rppd  0.5   8.0
+    output_stub    booster       {xltout_p xltout_n}   line  80   150
 }
 
 # The same capacitors in a netlist, found by their nets, since an extracted
@@ -72,11 +79,16 @@ set sources {
 }
 
 # ------------------------------------------------------------------------------
-# Corners from the locked limits
+# Corners from the locked limits and the crossings
 # ------------------------------------------------------------------------------
+# A crossing is judged on the amplifier's mu in both modes and each stage's K
+# is printed there, so it runs sparam and the stage benches only.
 
-proc corners {} {
-    set text [read_text signoff/booster.limits.toml]
+proc corners {path} {
+    if {![file exists $path]} {
+        fail "$path is missing"
+    }
+    set text [read_text $path]
     set result {}
     foreach block [lrange [regexp -all -inline -indices {\[\[corner\]\]} $text] 0 end] {
         set start [lindex $block 1]
@@ -90,13 +102,13 @@ proc corners {} {
         }
         foreach key {name process vdd temp} {
             if {![dict exists $corner $key]} {
-                fail "a corner in signoff/booster.limits.toml has no $key"
+                fail "a corner in $path has no $key"
             }
         }
         lappend result $corner
     }
     if {[llength $result] == 0} {
-        fail "no corner in signoff/booster.limits.toml"
+        fail "no corner in $path"
     }
     return $result
 }
@@ -200,18 +212,10 @@ proc netlist_path {cell} {
 # ------------------------------------------------------------------------------
 # Work tree
 # ------------------------------------------------------------------------------
-# build/solve holds copies of booster.spice, the netlists, the benches it runs
+# build/solve (or -work) holds copies of booster.spice, the netlists, the benches it runs
 # and the gain tool, laid out as in the project so that the benches' relative
 # includes hold.
 
-set work [file join $root build solve]
-file delete -force $work
-foreach folder {spice benches tools netlist runs} {
-    file mkdir [file join $work $folder]
-}
-file copy spice/lumped_line.spice [file join $work spice]
-file copy benches/sparam.sp benches/stage.tcl [file join $work benches]
-file copy tools/gainboost.tcl tools/text.tcl [file join $work tools]
 set rounds 6
 set write 0
 set start ""
@@ -220,7 +224,11 @@ set load_limit 0
 set driver_load_limit 0
 set first_step 0.10
 set k_floor 1.06
-set typical_floor 12.0
+set typical_floor 11.3
+set crossing_floor 1.08
+set crossings signoff/crossings.toml
+set slots 8
+set work [file join $root build solve]
 for {set index 0} {$index < [llength $argv]} {incr index} {
     switch -- [lindex $argv $index] {
         -rounds    { set rounds [lindex $argv [incr index]] }
@@ -232,9 +240,21 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
         -step      { set first_step [lindex $argv [incr index]] }
         -k         { set k_floor [lindex $argv [incr index]] }
         -typical   { set typical_floor [lindex $argv [incr index]] }
+        -crossing  { set crossing_floor [lindex $argv [incr index]] }
+        -crossings { set crossings [lindex $argv [incr index]] }
+        -jobs      { set slots [lindex $argv [incr index]] }
+        -work      { set work [lindex $argv [incr index]] }
         default    { fail "unknown option [lindex $argv $index]" }
     }
 }
+set work [file normalize $work]
+file delete -force $work
+foreach folder {spice benches tools netlist runs} {
+    file mkdir [file join $work $folder]
+}
+file copy spice/lumped_line.spice [file join $work spice]
+file copy benches/sparam.sp benches/stage.tcl [file join $work benches]
+file copy tools/gainboost.tcl tools/text.tcl [file join $work tools]
 foreach cell {driver_stage power_stage bias_mirror envelope_detector} {
     set path [netlist_path $cell]
     if {![file exists $path]} {
@@ -339,11 +359,12 @@ proc load_deck {head sparam stage} {
 }
 
 proc evaluate {values} {
-    global work corner_list spiceinit
+    global work corner_list crossing_list spiceinit slots
     write_work $values
     set jobs {}
-    foreach corner $corner_list {
+    foreach corner [concat $corner_list $crossing_list] {
         set name [dict get $corner name]
+        set crossing [expr {$corner in $crossing_list}]
         set folder [file join $work runs $name]
         file delete -force $folder
         file mkdir $folder/sparam $folder/power $folder/driver
@@ -358,11 +379,13 @@ proc evaluate {values} {
         set deck "[string range $deck 0 $first]$head.include [file join $work netlist cells.spice]\n[string range $deck [expr {$first + 1}] end]"
         write_text $folder/sparam/sparam.sp $deck
         lappend jobs [list $name sparam [list sh -c "cd $folder/sparam && ngspice -b sparam.sp > run.log 2>&1"]]
-        foreach {sub stage} {load power dload driver} {
-            file mkdir $folder/$sub
-            file copy -force $spiceinit $folder/$sub/.spiceinit
-            write_text $folder/$sub/load.sp [load_deck $head $deck $stage]
-            lappend jobs [list $name $sub [list sh -c "cd $folder/$sub && ngspice -b load.sp > run.log 2>&1"]]
+        if {!$crossing} {
+            foreach {sub stage} {load power dload driver} {
+                file mkdir $folder/$sub
+                file copy -force $spiceinit $folder/$sub/.spiceinit
+                write_text $folder/$sub/load.sp [load_deck $head $deck $stage]
+                lappend jobs [list $name $sub [list sh -c "cd $folder/$sub && ngspice -b load.sp > run.log 2>&1"]]
+            }
         }
         set cap [dict get $corner cap]
         foreach stage {power driver} {
@@ -370,14 +393,24 @@ proc evaluate {values} {
         }
     }
 
-    # all runs at once, one thread each
-    set pids {}
+    # at most slots runs at once, one thread each
+    set running {}
     foreach job $jobs {
-        lappend pids [exec {*}[lindex $job 2] &]
+        while {[llength $running] >= $slots} {
+            after 50
+            set still {}
+            foreach pid $running {
+                if {![catch {exec kill -0 $pid}]} {
+                    lappend still $pid
+                }
+            }
+            set running $still
+        }
+        lappend running [exec {*}[lindex $job 2] &]
     }
-    foreach pid $pids {
+    foreach pid $running {
         while {![catch {exec kill -0 $pid}]} {
-            after 100
+            after 50
         }
     }
 
@@ -394,11 +427,18 @@ proc evaluate {values} {
 # ------------------------------------------------------------------------------
 # Merit
 # ------------------------------------------------------------------------------
-# Margins above the limits: mu 1.10, S11 -8.5 dB, bandwidth 24 GHz. K and the
-# typical S21 have floors of their own (-k, -typical).
+# Margins above the limits at the locked corners: mu 1.10, S11 -8.5 dB,
+# bandwidth 24 GHz. K and the typical S21 have floors of their own (-k,
+# -typical). The crossings weigh less than the typical S21 and its floor,
+# since the rows met at the locked corners come first, and they are held on
+# the amplifier's mu in both modes (-crossing, default 1.08).
 
 proc merit {result} {
-    global load_limit k_floor typical_floor driver_load_limit
+    global load_limit k_floor typical_floor driver_load_limit crossing_list crossing_floor
+    set crossing_names {}
+    foreach corner $crossing_list {
+        lappend crossing_names [dict get $corner name]
+    }
     set worst 1e9
     set total 0.0
     set count 0
@@ -417,6 +457,11 @@ proc merit {result} {
             }
         }
         if {$missing} {
+            continue
+        }
+        if {$name in $crossing_names} {
+            set penalty [expr {$penalty + 10.0 * max(0.0, $crossing_floor - [dict get $sparam mu_min])
+                + 10.0 * max(0.0, $crossing_floor - [dict get $sparam mu_cm_min])}]
             continue
         }
         set worst [expr {min($worst, [dict get $sparam s21_190_db])}]
@@ -449,7 +494,7 @@ proc merit {result} {
     # The typical corner keeps a margin above the limit, since
     # tone_gain_typical and the mismatch samples are held there.
     set typical [dict get $result tt sparam s21_190_db]
-    set penalty [expr {$penalty + 5.0 * max(0.0, $typical_floor - $typical)}]
+    set penalty [expr {$penalty + 20.0 * max(0.0, $typical_floor - $typical)}]
     expr {$worst + 0.25 * ($total - $worst) / max(1, $count - 1) - $penalty}
 }
 
@@ -481,10 +526,49 @@ proc report {result} {
 }
 
 # ------------------------------------------------------------------------------
+# Lines
+# ------------------------------------------------------------------------------
+# Every lumped_line of booster.spice with its z0, drawn length and electrical
+# length at 190 GHz. A line longer than 120 degrees fails, since lumped_line
+# splits it into eight sections of at most 15 degrees.
+
+proc line_z0 {instance} {
+    foreach line [split [read_text spice/booster.spice] \n] {
+        if {[regexp "(?i)^$instance\\s.*\\slumped_line\\s.*\\sz0=(\[0-9.eE+-\]+)" $line -> z0]} {
+            return $z0
+        }
+    }
+    fail "no lumped_line $instance with a z0 in booster.spice"
+}
+
+proc longest_line {instance} {
+    expr {[line_z0 $instance] * (120.0 / 180.0 * acos(-1.0)) / (2.0 * acos(-1.0) * 190e9) * 1e12}
+}
+
+proc line_table {path} {
+    set rows {}
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {(?i)^(x\S+)\s.*\slumped_line\s+l=([0-9.eE+-]+)p\s+z0=([0-9.eE+-]+)} $line -> name picohenry z0]} {
+            set inductance [expr {$picohenry * 1e-12}]
+            set degrees [microstrip::degrees $inductance $z0 190e9]
+            set width [expr {[microstrip::width $z0] * 1e6}]
+            set length [expr {[microstrip::length $inductance $z0] * 1e6}]
+            lappend rows [format "%-12s %6.1f ohm %5.1f um wide %6.1f um %6.1f pH %6.1f deg" \
+                $name $z0 $width $length $picohenry $degrees]
+            if {$degrees > 120.0} {
+                fail "$name is $degrees degrees long, above the 120 degrees of lumped_line"
+            }
+        }
+    }
+    return $rows
+}
+
+# ------------------------------------------------------------------------------
 # Search
 # ------------------------------------------------------------------------------
 
-set corner_list [corners]
+set corner_list [corners signoff/booster.limits.toml]
+set crossing_list [expr {$crossings eq "none" ? {} : [corners $crossings]}]
 set values [current_values]
 if {$start ne ""} {
     set values [dict merge $values [read_text $start]]
@@ -501,6 +585,9 @@ for {set round 1} {$round <= $rounds} {incr round} {
         foreach direction {1 -1} {
             set trial $values
             set value [expr {[dict get $values $name] * (1.0 + $direction * $step)}]
+            if {$kind eq "line"} {
+                set high [expr {min($high, [longest_line [lindex $instances 0]])}]
+            }
             set value [expr {min($high, max($low, $value))}]
             if {$value == [dict get $values $name]} {
                 continue
@@ -526,6 +613,10 @@ for {set round 1} {$round <= $rounds} {incr round} {
 
 puts [format "final: merit %.3f" $best]
 report $result
+puts "lines:"
+foreach row [line_table [file join $work spice booster.spice]] {
+    puts "  $row"
+}
 write_text [file join $work values.tcl] "$values\n"
 puts "values: $values"
 
