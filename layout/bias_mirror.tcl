@@ -53,7 +53,7 @@ foreach line [split $text "\n"] {
 
 proc size {name key} { return [dict get $::instance $name $key] }
 
-foreach name {M1 M2 M3 Q1 Q2 R1 R2 R3 R4 R5 R6 R7 C1 C2 C3} {
+foreach name {M1 M2 M3 M4 M5 M6 M7 Q1 Q2 R1 R2 R3 R4 R5 R6 R7 C1 C2 C3} {
     if {![dict exists $instance $name]} { error "bias_mirror.spice has no X$name" }
 }
 
@@ -61,15 +61,18 @@ foreach name {M1 M2 M3 Q1 Q2 R1 R2 R3 R4 R5 R6 R7 C1 C2 C3} {
 # PMOS units
 # ------------------------------------------------------------------------------
 # Each mirror device is split into equal units, the greatest common width of
-# the three. The unit pattern below gives every device the row's centroid.
+# the five. The matched three share one centroid, and the follower feeds M4
+# and M5 close the row at either end.
 
 proc gcd {a b} { while {$b} { lassign [list $b [expr {$a % $b}]] a b }; return $a }
 
+set mirror {M1 M2 M3 M4 M5}
 set width_nm {}
-foreach name {M1 M2 M3} { lappend width_nm [expr {round([microns [size $name w]] * 1000)}] }
-set unit_nm [gcd [gcd {*}[lrange $width_nm 0 1]] [lindex $width_nm 2]]
+foreach name $mirror { lappend width_nm [expr {round([microns [size $name w]] * 1000)}] }
+set unit_nm [lindex $width_nm 0]
+foreach nm $width_nm { set unit_nm [gcd $unit_nm $nm] }
 set fingers {}
-foreach name {M1 M2 M3} nm $width_nm {
+foreach name $mirror nm $width_nm {
     set units($name) [expr {$nm / $unit_nm}]
     set total [size $name ng]
     if {$total % $units($name)} { error "X$name: ng=$total does not split into $units($name) units" }
@@ -81,12 +84,22 @@ set gate_l   [microns [size M1 l]]
 set unit_w   [expr {$unit_nm / 1000.0}]
 set finger_w [expr {$unit_w / $unit_fingers}]
 
-set pattern {M1 M2 M3 M1 M3 M1 M2 M1 M2 M3 M1}
-foreach name {M1 M2 M3} {
+set pattern {M4 M1 M2 M3 M3 M2 M1 M1 M2 M3 M3 M2 M1 M1 M2 M3 M3 M2 M1 M5}
+foreach name $mirror {
     if {[llength [lsearch -all $pattern $name]] != $units($name)} {
-        error "the unit pattern needs 5, 3 and 3 units, the netlist gives $units(M1), $units(M2) and $units(M3)"
+        error "the unit pattern needs 6, 6, 6, 1 and 1 units, the netlist gives\
+            $units(M1), $units(M2), $units(M3), $units(M4) and $units(M5)"
     }
 }
+foreach name {M6 M7} {
+    if {[size $name w] ne [size M6 w] || [size $name ng] ne [size M6 ng]} {
+        error "the followers M6 and M7 differ in size"
+    }
+}
+set follower_w    [microns [size M6 w]]
+set follower_ng   [size M6 ng]
+set follower_l    [microns [size M6 l]]
+set follower_fw   [expr {$follower_w / $follower_ng}]
 
 set pitch      [expr {$gate_l + 0.38}]
 set unit_span  [expr {$unit_fingers * $pitch + 0.3}]
@@ -94,13 +107,20 @@ set dummy_span [expr {2 * $pitch + 0.3}]
 set gap        0.8
 set row_right  [expr {2 * $dummy_span + [llength $pattern] * $unit_span + ([llength $pattern] + 1) * $gap}]
 
+# The followers sit right of the row in its well, above the drain tracks.
+set follower_pitch [expr {$follower_l + 0.38}]
+set follower_span  [expr {$follower_ng * $follower_pitch + 0.3}]
+set follower_x(M6) [expr {$row_right + 3.5}]
+set follower_x(M7) [expr {$follower_x(M6) + $follower_span + 3.0}]
+set well_right     [expr {$follower_x(M7) + $follower_span + 2.0}]
+
 # The references and their resistors sit right of the three output caps, and
 # the drain drops right of the references, even where the row is shorter.
 set caps_right 3.0
 foreach name {C1 C2 C3} {
     set caps_right [expr {$caps_right + [microns [size $name w]] + 6.0}]
 }
-set span_right [expr {max($row_right, $caps_right + 28.5)}]
+set span_right [expr {max($well_right, $caps_right + 28.5)}]
 
 # ------------------------------------------------------------------------------
 # Kit devices into GDS, one PCell per KLayout run
@@ -120,11 +140,12 @@ lappend gds_files [pcell pmos_unit pmos \
     "w=[um_string $unit_w] l=[um_string $gate_l] ng=$unit_fingers"]
 lappend gds_files [pcell pmos_dummy pmos \
     "w=[um_string [expr {2 * $finger_w}]] l=[um_string $gate_l] ng=2"]
-foreach name {R1 R2} {
-    lappend gds_files [pcell rsil_$name rsil \
-        "w=[um_string [microns [size $name w]]] l=[um_string [microns [size $name l]]]"]
+lappend gds_files [pcell pmos_follower pmos \
+    "w=[um_string $follower_w] l=[um_string $follower_l] ng=$follower_ng"]
+foreach name {R1 R2 R3 R4 R5 R6 R7} {
+    if {[size $name model] ne "rppd"} { error "X$name: the layout draws rppd, the netlist asks for [size $name model]" }
 }
-foreach name {R3 R4 R5 R6 R7} {
+foreach name {R1 R2 R3 R4 R5 R6 R7} {
     lappend gds_files [pcell rppd_$name rppd \
         "w=[um_string [microns [size $name w]]] l=[um_string [microns [size $name l]]] b=0"]
 }
@@ -132,8 +153,8 @@ foreach name {C1 C2 C3} {
     lappend gds_files [pcell cmim_$name cmim \
         "w=[um_string [microns [size $name w]]] l=[um_string [microns [size $name l]]]"]
 }
-lappend gds_files [pcell ntap_rail ntap1 "w=[um_string $row_right] l=1u"]
-lappend gds_files [pcell ptap_rail ptap1 "w=[um_string $span_right] l=1u"]
+lappend gds_files [pcell ntap_rail ntap1 "w=[um_string $well_right] l=1u"]
+lappend gds_files [pcell ptap_rail ptap1 "w=[um_string [expr {$span_right + 13.0}]] l=1u"]
 foreach name {Q1 Q2} {
     if {[size $name nx] != 1} { error "X$name: the kit cell npn13G2 has Nx=1, the netlist asks for [size $name nx]" }
 }
@@ -190,7 +211,9 @@ set top        $finger_w
 
 set track(M1) [expr {$top - 0.7}]
 set track(M2) [expr {$top * 0.55}]
+set track(M4) [expr {$top * 0.40}]
 set track(M3) [expr {$top * 0.25}]
+set track(M5) [expr {$top * 0.10}]
 
 proc strip_x {origin index} { return [expr {$origin + 0.15 + $index * $::pitch}] }
 proc gate_x  {origin index} { return [expr {$origin + 0.34 + $index * $::pitch}] }
@@ -200,6 +223,7 @@ set row_cells [concat DUMMY $pattern DUMMY]
 set first_gate {}
 set last_gate  {}
 foreach name $row_cells {
+    if {$name ne "DUMMY" && ![info exists unit_x($name)]} { set unit_x($name) $x }
     if {$name eq "DUMMY"} {
         place pmos_dummy $x 0
         set count 2
@@ -253,25 +277,74 @@ foreach origin [array names dummy_gate] {
 # vcc rails over ntap strips below and above the row, one well for the row.
 # Two taps keep every point of the 33 um fingers within the latch-up distance.
 place ntap_rail -0.5 -2.9
-rect metal1 -1.2 -2.9 [expr {$row_right + 1.2}] -0.7
+rect metal1 -1.2 -2.9 [expr {$well_right + 1.2}] -0.7
 place ntap_rail -0.5 [expr {$top + 1.1}]
-rect metal1 -1.2 [expr {$top + 1.1}] [expr {$row_right + 1.2}] [expr {$top + 2.1}]
-rect nwell -1.7 -3.5 [expr {$row_right + 1.7}] [expr {$top + 2.7}]
+rect metal1 -1.2 [expr {$top + 1.1}] [expr {$well_right + 1.2}] [expr {$top + 2.1}]
+rect nwell -1.7 -3.5 [expr {$well_right + 1.7}] [expr {$top + 2.7}]
 
-# drain tracks
+# drain tracks, collectors on M2 and M3, reference nodes on M4 and M5
 set iref_left -4.0
 rect metal2 $iref_left [expr {$track(M1) - 0.3}] $last_gate [expr {$top + 0.7}]
 set drop(M3) [expr {$span_right + 2.5}]
 set drop(M2) [expr {$span_right + 5.0}]
-rect metal2 [expr {$dummy_span + $gap}] [expr {$track(M2) - 0.5}] [expr {$drop(M2) + 0.4}] [expr {$track(M2) + 0.5}]
-rect metal2 [expr {$dummy_span + $gap}] [expr {$track(M3) - 0.5}] [expr {$drop(M3) + 0.4}] [expr {$track(M3) + 0.5}]
-via via2 $drop(M2) $track(M2)
-via via2 $drop(M3) $track(M3)
+set drop(M4) [expr {$span_right + 7.5}]
+set drop(M5) [expr {$span_right + 10.0}]
+set ground_drop [expr {$span_right + 12.5}]
+foreach name {M2 M3 M4 M5} {
+    set start [expr {$name in {M4 M5} ? $unit_x($name) : $dummy_span + $gap}]
+    rect metal2 $start [expr {$track($name) - 0.5}] [expr {$drop($name) + 0.4}] [expr {$track($name) + 0.5}]
+    via via2 $drop($name) $track($name)
+}
+
+# ------------------------------------------------------------------------------
+# Level-shift followers in the same well
+# ------------------------------------------------------------------------------
+# Even strips are drains to gnd and odd strips sources to the reference
+# node. Each gate drops on metal1 beside its device to its collector track.
+
+set follower_y [expr {$top - $follower_fw}]
+set follower_source(M6) [expr {$top - 1.5}]
+set follower_source(M7) [expr {$top - 3.5}]
+set follower_ground     [expr {$follower_y + 1.5}]
+set follower_gate(M6)   M2
+set follower_gate(M7)   M3
+set follower_ref(M6)    M4
+set follower_ref(M7)    M5
+
+foreach name {M6 M7} {
+    set origin $follower_x($name)
+    place pmos_follower $origin $follower_y
+    for {set index 0} {$index <= $follower_ng} {incr index} {
+        set center [strip_x $origin $index]
+        if {$index % 2 == 0} {
+            via via1 $center $follower_ground 0.29
+        } else {
+            via via1 $center $follower_source($name) 0.29
+        }
+    }
+    set node $follower_ref($name)
+    rect metal2 [expr {$origin + 0.1}] [expr {$follower_source($name) - 0.4}] \
+        [expr {$drop($node) + 0.4}] [expr {$follower_source($name) + 0.4}]
+    via via2 $drop($node) $follower_source($name)
+
+    set left  [gate_x $origin 0]
+    set right [expr {[gate_x $origin [expr {$follower_ng - 1}]] + $follower_l}]
+    rect poly $left [expr {$top + 0.1}] $right [expr {$top + 0.62}]
+    rect pc   [expr {$left + 0.07}] [expr {$top + 0.25}] [expr {$right - 0.07}] [expr {$top + 0.55}]
+    set lane [expr {$origin - 1.0}]
+    rect metal1 [expr {$lane - 0.25}] [expr {$top + 0.25}] [expr {$right - 0.07}] [expr {$top + 0.55}]
+    set collector $follower_gate($name)
+    rect metal1 [expr {$lane - 0.25}] $track($collector) [expr {$lane + 0.25}] [expr {$top + 0.55}]
+    via via1 $lane $track($collector) 0.29
+}
+rect metal2 [expr {$follower_x(M6) + 0.1}] [expr {$follower_ground - 0.4}] \
+    [expr {$ground_drop + 0.4}] [expr {$follower_ground + 0.4}]
+via via2 $ground_drop $follower_ground
 
 # ------------------------------------------------------------------------------
 # HBT references and their resistors
 # ------------------------------------------------------------------------------
-# Each reference sits above its emitter resistor, with its base-current
+# Each reference has its emitter resistor to the right and its base-current
 # balance to the left. Local leads stay on metal1 and metal2, and the long
 # runs to the mirror drains are on metal3.
 
@@ -307,12 +380,12 @@ foreach q {Q1 Q2} {
     set r $emitter($q)
     set rl [microns [size $r l]]
     set rw [microns [size $r w]]
-    set rx [expr {$cx - $rw / 2.0}]
-    resistor rsil_$r $rx $res_top $rl
+    set rx [expr {$cx + 1.5}]
+    resistor rppd_$r $rx $res_top $rl
     rect metal2 [expr {$cx - 0.4}] [expr {$qy - 0.5}] [expr {$cx + 0.4}] [expr {$res_top + 1.0}]
-    rect metal1 [expr {$rx + 0.02}] [expr {$res_top + 0.07}] [expr {$rx + $rw - 0.02}] [expr {$res_top + 1.0}]
+    rect metal1 [expr {$cx - 0.4}] [expr {$res_top + 0.13}] [expr {$rx + $rw - 0.02}] [expr {$res_top + 1.0}]
     via via1 $cx [expr {$res_top + 0.6}]
-    set ground_x($r) [list [expr {$rx + 0.02}] [expr {$rx + $rw - 0.02}] [expr {$res_top - $rl - 0.07}]]
+    set ground_x($r) [list [expr {$rx + 0.02}] [expr {$rx + $rw - 0.02}] [expr {$res_top - $rl - 0.13}]]
 
     # base to the balance resistor
     set r $balance($q)
@@ -329,20 +402,27 @@ foreach q {Q1 Q2} {
 # Reference rails along the bottom of the resistors
 # ------------------------------------------------------------------------------
 # ref_driver and ref_power run left on metal2 from the balance resistors'
-# far ends to the output feeds.
+# far ends to the output feeds, and up on metal3 to the follower sources.
 
 set rail(M2) [expr {$res_top - [microns [size R3 l]] - 1.2}]
 set rail(M3) [expr {$res_top - [microns [size R4 l]] - 1.2}]
 set rail_left 2.0
 
+set reference_drop(M2) M4
+set reference_drop(M3) M5
 foreach q {Q1 Q2} {
     lassign $balance_foot($q) fx fy
     set name $ref($q)
+    set up $reference_drop($name)
     rect metal1 [expr {$fx - 0.3}] $fy [expr {$fx + 0.3}] $rail($name)
     via via1 $fx $rail($name) 0.6
-    rect metal2 $rail_left [expr {$rail($name) - 0.4}] [expr {$drop($name) + 0.4}] [expr {$rail($name) + 0.4}]
-    via via2 $drop($name) $rail($name)
-    rect metal3 [expr {$drop($name) - 0.4}] $rail($name) [expr {$drop($name) + 0.4}] $track($name)
+    rect metal2 $rail_left [expr {$rail($name) - 0.4}] [expr {$drop($up) + 0.4}] [expr {$rail($name) + 0.4}]
+    via via2 $drop($up) $rail($name)
+    set follower [expr {$name eq "M2" ? "M6" : "M7"}]
+    rect metal3 [expr {$drop($up) - 0.4}] $rail($name) [expr {$drop($up) + 0.4}] $follower_source($follower)
+
+    # collector lead up to the mirror track
+    rect metal3 [expr {$drop($name) - 0.4}] $lead($q) [expr {$drop($name) + 0.4}] $track($name)
 }
 
 # ------------------------------------------------------------------------------
@@ -409,7 +489,13 @@ foreach r {R1 R2} {
     rect metal1 $left $foot $right $ground_y
 }
 place ptap_rail 0.0 [expr {$ground_y - 1.5}]
-rect metal1 -1.2 [expr {$ground_y - 1.5}] [expr {$span_right + 1.2}] $ground_y
+rect metal1 -1.2 [expr {$ground_y - 1.5}] [expr {$ground_drop + 1.0}] $ground_y
+
+# follower drains down to the rail
+rect metal3 [expr {$ground_drop - 0.4}] [expr {$ground_y - 0.75}] [expr {$ground_drop + 0.4}] $follower_ground
+via via2 $ground_drop [expr {$ground_y - 0.75}]
+via via1 $ground_drop [expr {$ground_y - 0.75}]
+rect metal2 [expr {$ground_drop - 0.4}] [expr {$ground_y - 1.15}] [expr {$ground_drop + 0.4}] [expr {$ground_y - 0.35}]
 
 # ------------------------------------------------------------------------------
 # Ports

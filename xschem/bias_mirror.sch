@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias_mirror   PMOS-fed HBT reference mirrors for driver, power and detector bias} 0 -720 0 0 0.4 0.4 {}
+T {bias_mirror   PMOS-fed HBT reference mirrors with level-shift followers} 0 -720 0 0 0.4 0.4 {}
 T {ports} -460 -640 0 0 0.3 0.3 {}
 C {iopin.sym} -440 -600 0 0 {name=p1 lab=iref}
 C {iopin.sym} -440 -580 0 0 {name=p2 lab=bias_driver}
@@ -12,41 +12,63 @@ C {iopin.sym} -440 -560 0 0 {name=p3 lab=bias_power}
 C {iopin.sym} -440 -540 0 0 {name=p4 lab=bias_detector}
 C {iopin.sym} -440 -520 0 0 {name=p5 lab=vcc}
 C {iopin.sym} -440 -500 0 0 {name=p6 lab=gnd}
-T {PMOS mirror, 198 um units of 33 um fingers at L 0.5 um, 5 units take iref, 3 feed each reference. 1 uA per um keeps Vdsat within the 0.13 to 0.15 V of Vsd left at ss_cold. 33 um fingers stay within the 20 um latch-up distance of the two tap rails and give the extracted cell few devices to simulate} 0 -640 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=M1 l=0.5u w=990u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS mirror, 66 um units of two 33 um fingers at L 0.5 um, about 2.5 uA per um. 6 units take iref and 6 feed each reference collector, in one common centroid. The followers hold the outputs at about 0.6 V of Vsd, so the density can be high and v(iref) stays 0.38 V above gnd at ss_cold. 33 um fingers stay within the 20 um latch-up distance of the two tap rails} 0 -640 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=M1 l=0.5u w=396u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -590 0 1 {name=l1 lab=vcc}
 C {lab_pin.sym} -20 -560 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} 20 -530 0 1 {name=l3 lab=iref}
 C {lab_pin.sym} 20 -560 0 1 {name=l4 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -560 0 0 {name=M2 l=0.5u w=594u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -560 0 0 {name=M2 l=0.5u w=396u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -590 0 1 {name=l5 lab=vcc}
 C {lab_pin.sym} 180 -560 0 0 {name=l6 lab=iref}
-C {lab_pin.sym} 220 -530 0 1 {name=l7 lab=ref_driver}
+C {lab_pin.sym} 220 -530 0 1 {name=l7 lab=coll_driver}
 C {lab_pin.sym} 220 -560 0 1 {name=l8 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -560 0 0 {name=M3 l=0.5u w=594u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -560 0 0 {name=M3 l=0.5u w=396u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -590 0 1 {name=l9 lab=vcc}
 C {lab_pin.sym} 380 -560 0 0 {name=l10 lab=iref}
-C {lab_pin.sym} 420 -530 0 1 {name=l11 lab=ref_power}
+C {lab_pin.sym} 420 -530 0 1 {name=l11 lab=coll_power}
 C {lab_pin.sym} 420 -560 0 1 {name=l12 lab=vcc}
-T {references, Nx=1 at 0.6 mA each, a ratio of 11.5 and 10 per stage device, 23 and 20 per output} 0 -460 0 0 0.25 0.25 {}
+T {follower feeds, one unit each, 0.15 mA, twice the base current of a stage pair and its reference at ss_hot} 600 -640 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -560 0 0 {name=M4 l=0.5u w=66u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -590 0 1 {name=l41 lab=vcc}
+C {lab_pin.sym} 580 -560 0 0 {name=l42 lab=iref}
+C {lab_pin.sym} 620 -530 0 1 {name=l43 lab=ref_driver}
+C {lab_pin.sym} 620 -560 0 1 {name=l44 lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -560 0 0 {name=M5 l=0.5u w=66u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -590 0 1 {name=l45 lab=vcc}
+C {lab_pin.sym} 780 -560 0 0 {name=l46 lab=iref}
+C {lab_pin.sym} 820 -530 0 1 {name=l47 lab=ref_power}
+C {lab_pin.sym} 820 -560 0 1 {name=l48 lab=vcc}
+T {level-shift followers, 99 um in 9.9 um fingers. Each sets its reference's base one Vsg above the collector and carries the stage base current, so the reference takes the whole mirror current. The narrow fingers give the lowest Vsg in the kit model and leave the reference 0.4 V of Vce. Loop phase margin 61 degrees at tt and ff_cold} 1000 -640 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -560 0 0 {name=M6 l=0.5u w=99u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -590 0 1 {name=l49 lab=ref_driver}
+C {lab_pin.sym} 980 -560 0 0 {name=l50 lab=coll_driver}
+C {lab_pin.sym} 1020 -530 0 1 {name=l51 lab=gnd}
+C {lab_pin.sym} 1020 -560 0 1 {name=l52 lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -560 0 0 {name=M7 l=0.5u w=99u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -590 0 1 {name=l53 lab=ref_power}
+C {lab_pin.sym} 1180 -560 0 0 {name=l54 lab=coll_power}
+C {lab_pin.sym} 1220 -530 0 1 {name=l55 lab=gnd}
+C {lab_pin.sym} 1220 -560 0 1 {name=l56 lab=vcc}
+T {references, Nx=1 at 1 mA each, a ratio of 6.9 and 5.9 per stage device} 0 -460 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 0 -380 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 -410 0 1 {name=l13 lab=ref_driver}
+C {lab_pin.sym} 20 -410 0 1 {name=l13 lab=coll_driver}
 C {lab_pin.sym} -20 -380 0 0 {name=l14 lab=base_driver}
 C {lab_pin.sym} 20 -350 0 1 {name=l15 lab=emit_driver}
 C {lab_pin.sym} 20 -380 0 1 {name=l16 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 200 -380 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 220 -410 0 1 {name=l17 lab=ref_power}
+C {lab_pin.sym} 220 -410 0 1 {name=l17 lab=coll_power}
 C {lab_pin.sym} 180 -380 0 0 {name=l18 lab=base_power}
 C {lab_pin.sym} 220 -350 0 1 {name=l19 lab=emit_power}
 C {lab_pin.sym} 220 -380 0 1 {name=l20 lab=gnd}
-T {reference emitters, 208 and 166 ohm rsil, set for 6.9 and 5.9 mA per side at tt with the stage emitter drop and the density step from 1.7 or 1.5 mA to 0.6 mA per unit} 500 -460 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 500 -380 0 0 {name=R1 w=1e-6 l=29e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {reference emitters, 63 and 44 ohm rppd, set for 6.9 and 5.9 mA per side at tt. The low tempco of rppd against the rsil of the stage emitters keeps the ratio within 2 percent from -20 to 85 C} 500 -460 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 500 -380 0 0 {name=R1 w=10e-6 l=2.15e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -410 0 0 {name=l21 lab=emit_driver}
 C {lab_pin.sym} 500 -350 0 0 {name=l22 lab=gnd}
-C {sg13g2_pr/rsil.sym} 600 -380 0 0 {name=R2 w=1e-6 l=22.9e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -380 0 0 {name=R2 w=10e-6 l=1.42e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -410 0 0 {name=l23 lab=emit_power}
 C {lab_pin.sym} 600 -350 0 0 {name=l24 lab=gnd}
-T {base-current balance, 14.2 and 12.7 kohm, the ratio times the 1.1 kohm stage feed and the 100 ohm output feed} 0 -300 0 0 0.25 0.25 {}
+T {base-current balance, 14.2 and 12.7 kohm, about twice the ratio times the 1.2 kohm of output and stage feed. The extra drop at low beta holds ss_hot level with tt, and the matched 8.3 and 7.1 kohm left ss_hot 7 percent low} 0 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 -240 0 0 {name=R3 w=1e-6 l=55e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -270 0 0 {name=l25 lab=ref_driver}
 C {lab_pin.sym} 0 -210 0 0 {name=l26 lab=base_driver}
