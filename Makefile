@@ -36,15 +36,17 @@ build/netlist/%.spice: xschem/%.sch
 # Layouts and their pictures
 # ------------------------------------------------------------------------------
 # Each layout/NAME.tcl draws cell NAME from the sizes in its netlist. Magic
-# exits 0 after a script error, so the GDS is removed first and must exist
-# afterwards.
+# exits 0 after an error in a script named on its command line, so the script
+# is sourced under catch and an error ends Magic with exit code 1. The GDS is
+# removed first and must exist afterwards.
 
 layout: netlist $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl build/netlist/%.spice layout/kit_devices.tcl layout/kit_devices.py
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	echo 'if {[catch {source $<} message]} {puts stderr "$<: $$message"; exit 1}' \
+	    | magic -dnull -noconsole -rcfile $(MAGICRC)
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 plots: $(PLOTS)

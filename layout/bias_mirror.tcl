@@ -108,10 +108,16 @@ set span_right [expr {max($row_right, $caps_right + 28.5)}]
 
 proc um_string {value} { return [format "%gu" $value] }
 
+# A PCell run can exit 0 and write nothing, so the old file goes first and
+# the new one must exist.
 proc pcell {cell name params} {
     set file $::devices/$cell.gds
+    file delete -force $file
     exec klayout -zz -n sg13g2 -r $::helper -rd pcell=$name -rd params=$params \
         -rd cell=$cell -rd out=$file 2>@1
+    if {![file isfile $file] || [file size $file] == 0} {
+        error "KLayout wrote no $file for $cell"
+    }
     return $file
 }
 

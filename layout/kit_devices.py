@@ -5,6 +5,8 @@
 # FILE.tcl beside the GDS gets one line per terminal box, in um:
 #   set terminal(NAME,TERMINAL) {x1 y1 x2 y2}
 
+import os
+
 import pya
 
 library = pya.Library.library_by_name("SG13_dev", "sg13g2")
@@ -52,7 +54,15 @@ def terminals(pcell, cell):
 # Devices
 # ------------------------------------------------------------------------------
 
+# Outputs of an earlier run are removed first, so that a run which writes
+# nothing cannot pass on stale files.
+terminal_file = out[:-4] + ".tcl"
+for path in (out, terminal_file):
+    if os.path.exists(path):
+        os.remove(path)
+
 lines = []
+names = []
 for entry in devices.split(";"):
     name, pcell, settings = entry.split(":")
     params = {}
@@ -65,6 +75,7 @@ for entry in devices.split(";"):
         raise RuntimeError("no PCell " + pcell + " in SG13_dev")
     variant = target.add_pcell_variant(library, declaration.id(), params)
     cell = target.create_cell(name)
+    names.append(name)
     cell.copy_tree(target.cell(variant))
     target.delete_cell(variant)
 
@@ -76,5 +87,26 @@ for entry in devices.split(";"):
         lines.append("set terminal(%s,%s) {%s}" % (name, terminal, coordinates))
 
 target.write(out)
-with open(out[:-4] + ".tcl", "w") as handle:
+with open(terminal_file, "w") as handle:
     handle.write("\n".join(lines) + "\n")
+
+# ------------------------------------------------------------------------------
+# Written files
+# ------------------------------------------------------------------------------
+# KLayout can finish a PCell run with exit code 0 and no file, so both files
+# are read back and every device must be in them.
+
+for path in (out, terminal_file):
+    if not os.path.isfile(path) or os.path.getsize(path) == 0:
+        raise RuntimeError("kit_devices.py wrote no " + path)
+
+written = pya.Layout()
+written.read(out)
+with open(terminal_file) as handle:
+    terminal_text = handle.read()
+for name in names:
+    cell = written.cell(name)
+    if cell is None or cell.bbox().empty():
+        raise RuntimeError(out + " lacks the device cell " + name)
+    if "set terminal(%s,bbox)" % name not in terminal_text:
+        raise RuntimeError(terminal_file + " lacks the terminals of " + name)

@@ -112,8 +112,24 @@ proc make_kit_cells {devices gds extra} {
         lappend specs "$kit:$pcell:[join $pairs ,]"
     }
 
+    # A PCell run can exit 0 and write nothing, so old outputs are removed
+    # first and each file must exist afterwards.
+    set terminal_file [file rootname $gds].tcl
+    file delete -force $gds $terminal_file
     set env(KLAYOUT_PATH) [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
     exec klayout -zz -rd devices=[join $specs {;}] -rd out=$gds -r $kit_devices_script >@ stdout 2>@ stderr
-    uplevel #0 [list source [file rootname $gds].tcl]
+    foreach path [list $gds $terminal_file] {
+        if {![file isfile $path] || [file size $path] == 0} {
+            error "KLayout wrote no $path"
+        }
+    }
+
+    uplevel #0 [list source $terminal_file]
+    global terminal
+    foreach kit [dict keys $wanted] {
+        if {![info exists terminal($kit,bbox)]} {
+            error "$terminal_file has no terminals of $kit"
+        }
+    }
     return $cells
 }
