@@ -10,12 +10,11 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES   := driver_stage power_stage bias_mirror envelope_detector
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
-BENCHES  := sparam stage driver tone compress idle powerup detector
 DRAWN    := power_stage bias_mirror
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PLOTS    := $(DRAWN:%=doc/plots/%.png)
 
-.PHONY: all netlist layout model plots sim test tool-test model-test signoff unstable solve corner-law crossed loadsweep records curves touchstone clean
+.PHONY: all netlist layout model plots sim test tool-test model-test signoff jmax unstable solve corner-law crossed loadsweep records curves touchstone clean
 
 all: netlist
 
@@ -69,15 +68,31 @@ build/model/booster.osdi: model/booster.va
 	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
-# Main benches at the typical corner
+# Every bench at the typical corner
 # ------------------------------------------------------------------------------
+# The bench names are read from the configuration, so a new bench is run
+# without a change here. signoff sim exits 1 when a figure misses its row, so
+# the loop goes on after that, and only a bench that printed no figures fails
+# the target.
 
-sim: netlist
-	@for bench in $(BENCHES); do \
-	    signoff sim signoff/booster.toml $$bench --corner tt --samples 0 > build/sim_$$bench.log 2>&1 \
-	        || { echo "bench $$bench failed, see build/sim_$$bench.log"; exit 1; }; \
-	    grep -E "^($$bench tt:|row )" build/sim_$$bench.log; \
-	done
+SIM_CONFIG := signoff/booster.toml
+
+sim: netlist layout model
+	@mkdir -p build/sim
+	@benches=$$(awk '/^\[/ { in_bench = ($$0 ~ /^\[\[bench\]\]/) } \
+	    in_bench && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' $(SIM_CONFIG)); \
+	test -n "$$benches" || { echo "no benches in $(SIM_CONFIG)"; exit 1; }; \
+	silent=""; \
+	for bench in $$benches; do \
+	    log=build/sim/$$bench.log; \
+	    signoff sim $(SIM_CONFIG) $$bench --corner tt --samples 0 --out build/sim/$$bench > $$log 2>&1; \
+	    if grep -q "^$$bench tt:" $$log; then \
+	        grep -E "^($$bench tt:|row )" $$log; \
+	    else \
+	        echo "$$bench tt: no figures, see $$log"; silent="$$silent $$bench"; \
+	    fi; \
+	done; \
+	test -z "$$silent" || { echo "benches without figures:$$silent"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -99,7 +114,27 @@ signoff: netlist layout model
 	echo; echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending; \
 	exit $$status
 
+# jmax: the kit's resistor models only warn when a resistor carries more
+# current density than allowed, and the run goes on, so every log of the
+# sign-off runs is read for the warning. A check without logs fails.
+
+jmax:
+	@logs=$$(find build/signoff -type f -name '*.log' 2>/dev/null | sort); \
+	test -n "$$logs" || { echo "jmax: no logs under build/signoff to read"; exit 1; }; \
+	found=$$(grep -l "greater than specified by jmax" $$logs); \
+	if [ -n "$$found" ]; then \
+	    for log in $$found; do \
+	        echo "jmax warning in $$log:"; \
+	        grep -o "[^ ]*: WARNING: [A-Za-z0-9]* current density is greater than specified by jmax" $$log \
+	            | sed -e 's/: WARNING: \([A-Za-z0-9]*\) .*/ (\1)/' -e 's/^OSDI([a-z]*) //' \
+	                  -e 's/^n\.//' -e 's/\.nr1 / /' | sort -u | sed 's/^/    /'; \
+	    done; \
+	    exit 1; \
+	fi; \
+	echo "jmax: no warning in $$(echo "$$logs" | wc -l) logs under build/signoff"
+
 test: netlist tool-test model-test signoff
+	@$(MAKE) --no-print-directory jmax
 
 # ------------------------------------------------------------------------------
 # Recorded runs, too long or too special for CI

@@ -123,8 +123,9 @@ corner for system simulation.
 ## Commands
 
 ```
-make sim         # netlists, then every bench at the typical corner
-make test        # netlists, layouts, the model, the tool and fit tests, signoff run, signoff/pending
+make sim         # netlists, layouts and the model, then every bench of signoff/booster.toml at tt (build/sim)
+make test        # netlists, layouts, the model, the tool and fit tests, signoff run, signoff/pending, jmax
+make jmax        # fails on a jmax warning in any log under build/signoff, or on no logs
 make layout      # GDS of the drawn cells from their Magic scripts (build/layout)
 make model       # the Verilog-A model compiled by OpenVAF (build/model/booster.osdi)
 make plots       # PNG of each drawn cell in doc/plots
@@ -140,7 +141,7 @@ make unstable    # powerup with the cross-coupled capacitors doubled, must ring
 
 `make test` is what CI runs (`.ci/run`). It needs ngspice, xschem, Magic,
 KLayout, OpenVAF, tclsh with tcllib and tcltest, and the IHP SG13G2 PDK under
-`$PDK_ROOT`. `make curves` installs gnuplot from Debian where it is missing.
+`$PDK_ROOT` (default `/opt/pdk`). `make curves` installs gnuplot from Debian where it is missing.
 
 The project also needs `signoff`, the sign-off command of this team, which
 runs every bench at every corner and mismatch sample, checks DRC and LVS of
