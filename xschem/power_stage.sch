@@ -68,7 +68,7 @@ C {lab_pin.sym} 400 -390 0 0 {name=l24 lab=base_p}
 C {sg13g2_pr/rppd.sym} 500 -420 0 0 {name=R3 w=0.5e-6 l=2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -450 0 0 {name=l25 lab=bias}
 C {lab_pin.sym} 500 -390 0 0 {name=l26 lab=base_n}
-T {emitter degeneration, 1.0 ohm rsil per emitter, kept small because each ohm costs about 0.2 dB of boost at ss_hot, and narrow to keep the base lead short} 700 -660 0 0 0.25 0.25 {}
+T {emitter degeneration, 1.0 ohm rsil per emitter, kept small because each ohm costs about 0.2 dB of boost at ss_hot, and narrow to keep the base lead short. 12 um wide, so that each 11.9 um contact row (35 contacts at 0.3 mA) carries the 10.1 mA mean at +5 dBm, ff_cold} 700 -660 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 700 -580 0 0 {name=R4 w=12e-6 l=0.5e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -610 0 0 {name=l43 lab=e_p}
 C {lab_pin.sym} 700 -550 0 0 {name=l44 lab=emit_p}
