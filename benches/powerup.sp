@@ -3,7 +3,9 @@
 * powerup.sp   time-domain stability, floating 100 ohm ports
 * ==============================================================================
 
-.param balun = 0
+.param balun    = 0
+.param source_r = 100
+.param load_r   = 100
 
 .control
 set termination = floating

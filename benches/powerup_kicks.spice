@@ -25,16 +25,19 @@ rdetn det_n 0 100k
 * ------------------------------------------------------------------------------
 * Port terminations
 * ------------------------------------------------------------------------------
-* balun = 0 leaves both ports on a floating 100 ohm, balun = 1 on centre-tapped
+* balun = 0 leaves the ports on floating resistors, source_r from in_p to in_n
+* and load_r from out_p to out_n. balun = 1 puts both ports on centre-tapped
 * baluns, whose grounded taps close the common mode. The termination not in
-* use is cut off by 1 Tohm. The deck sets balun and the termination's name.
-.param float_r   = {100 + balun*1e12}
-.param link_r    = {1m + (1 - balun)*1e12}
-.param winding_l = {100/(6.283185*190e9)}
-.param coupling  = 0.98
+* use is cut off by 1 Tohm. The deck sets balun, source_r, load_r and the
+* termination's name.
+.param source_float_r = {source_r + balun*1e12}
+.param load_float_r   = {load_r + balun*1e12}
+.param link_r         = {1m + (1 - balun)*1e12}
+.param winding_l      = {100/(6.283185*190e9)}
+.param coupling       = 0.98
 
-rsource  in_p   in_n   {float_r}
-rload    out_p  out_n  {float_r}
+rsource  in_p   in_n   {source_float_r}
+rload    out_p  out_n  {load_float_r}
 
 xbalun_in  in_p  in_n  port_balun
 xbalun_out out_p out_n port_balun
