@@ -14,7 +14,7 @@ DRAWN    := power_stage bias_mirror
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PLOTS    := $(DRAWN:%=doc/plots/%.png)
 
-.PHONY: all netlist layout model plots sim test tool-test model-test signoff jmax unstable solve corner-law crossed loadsweep records curves touchstone clean
+.PHONY: all netlist layout model plots sim test tool-test model-test line-test signoff jmax unstable solve corner-law crossed loadsweep records curves touchstone clean
 
 all: netlist
 
@@ -104,12 +104,27 @@ tool-test:
 model-test:
 	tclsh tests/fit.test
 
+line-test:
+	tclsh tests/line.test
+
+# The configurations run at the same time, since the crossings add a long
+# tail of transient benches to the locked corners, and each log is printed
+# when all have ended.
+
 signoff: netlist layout model
-	@status=0; \
+	@mkdir -p build; \
+	configs=""; \
 	for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    signoff run $$config | tee build/$$(basename $$config .toml).log; \
-	    tail -n 1 build/$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	    configs="$$configs $$config"; \
+	    signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $$configs; do \
+	    log=build/$$(basename $$config .toml).log; \
+	    echo "==== signoff run $$config"; cat $$log; \
+	    tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \
 	echo; echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending; \
 	exit $$status
@@ -133,7 +148,7 @@ jmax:
 	fi; \
 	echo "jmax: no warning in $$(echo "$$logs" | wc -l) logs under build/signoff"
 
-test: netlist tool-test model-test signoff
+test: netlist tool-test model-test line-test signoff
 	@$(MAKE) --no-print-directory jmax
 
 # ------------------------------------------------------------------------------
@@ -152,8 +167,9 @@ unstable:
 	@grep -E "^(powerup tt:|row )" build/unstable_powerup.log
 	@grep -q "^row ringing_differential, missed" build/unstable_powerup.log
 
-# solve: the embedding and the networks over the four corners, written back
-# into the schematics and booster.spice, with the drawn cells extracted.
+# solve: the embedding and the networks over the locked corners and the
+# crossings, written back into the schematics and booster.spice, with the
+# drawn cells extracted. It prints each line's z0, length and degrees.
 # corner-law: the lossless bound of each candidate bias law.
 
 solve: netlist layout

@@ -468,5 +468,57 @@ at 190 GHz, but a shorted line's reactance rises faster with frequency than an
 inductor's, and every series line adds its capacitance at both ends, so the
 resonances of the networks and of both stages' outputs moved.
 
-Fix: the embedding and the networks solved again with the line model
-(section 24 and the Design review, section 11).
+Fix: the lines at 110 ohm, which brought the passband's peak at tt to 11.4 dB
+(9.9 dB at 190 GHz), then the embedding and the networks solved again with
+the line model (Design review, section 11).
+
+24. The mirror's currents fell at ss_hot through base current
+-------------------------------------------------------------
+
+The stage currents fell 9.0 percent (driver) and 6.5 percent (power stage)
+from tt to ss_hot, where the mirror's PMOS outputs still had Vsd to spare.
+
+Cause: the stages' base current was drawn out of the reference current, and
+the npn13G2's beta falls from 482 at tt to 201 at ss_hot, so the reference
+collector current fell from 0.529 to 0.479 mA while the PMOS output moved 3
+percent.
+
+Fix: a PMOS level-shift follower on each reference collector drives the
+reference node and supplies the base current, and lifts the collector about
+0.46 V above gnd, which also gives the PMOS outputs about 0.6 V of Vsd.
+
+25. Followers with 33 um fingers left the reference no Vce
+----------------------------------------------------------
+
+With the followers drawn as the mirror's 33 um PMOS fingers, the reference
+HBT had 0.25 V of Vce at tt.
+
+Cause: the follower's Vsg was 0.63 V at that finger width.
+
+Fix: 9.9 um fingers, with a Vsg of about 0.47 V and a reference Vce of about
+0.40 V. The lower Vsg rests on the PSP model's finger-width behaviour, which
+was not checked against measured data.
+
+26. rsil reference emitters left the currents off at the temperature ends
+-------------------------------------------------------------------------
+
+With the reference HBTs at 1 mA over rsil emitter resistors, the stage
+currents were 5 percent high at ss_hot and 7 percent low at ss_cold.
+
+Cause: rsil's temperature coefficient (about +3100 ppm/K) against the stages'
+own emitter drop at a different current density.
+
+Fix: rppd emitter resistors in the references, whose lower temperature
+coefficient cancels the drift. The driver is then -1.6 percent at ss_hot,
+-2.1 percent at ss_cold and +6.1 percent at ff_cold against tt.
+
+27. Balance resistors scaled to the new ratio widened the spread
+----------------------------------------------------------------
+
+Balance resistors of 8.3 and 7.1 kohm, scaled to the new mirror ratio, moved
+ss_hot to -7 percent and ff_cold to +10 percent.
+
+Cause: the larger balance resistors drop more at low beta, which tracks the
+slow corners, and the smaller ones lost that.
+
+Fix: the 14.2 and 12.7 kohm balance resistors kept.

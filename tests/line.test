@@ -160,5 +160,9 @@ tcltest::test strip-5 {a quarter wave is 90 degrees} -body {
     near 90.0 [microstrip::degrees [line_l 90 70] 70 190e9] 1e-6
 } -result 1
 
-file delete -force $scratch
+set passed $tcltest::numTests(Passed)
+set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
+file delete -force $scratch
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

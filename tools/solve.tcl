@@ -4,7 +4,7 @@
 # ==============================================================================
 # Usage: tclsh tools/solve.tcl ?-rounds N? ?-write? ?-start FILE? ?-extracted CELL?
 #                              ?-load OHM? ?-dload OHM? ?-step FRACTION? ?-k FLOOR?
-#                              ?-typical DB? ?-crossing MU? ?-crossings FILE? ?-jobs N?
+#                              ?-typical DB? ?-crossing MU? ?-weight W? ?-crossings FILE? ?-jobs N?
 #                              ?-work FOLDER?
 #
 # Run from the project root after `make netlist`. Every round walks the design
@@ -226,6 +226,7 @@ set first_step 0.10
 set k_floor 1.06
 set typical_floor 11.3
 set crossing_floor 1.08
+set crossing_weight 10.0
 set crossings signoff/crossings.toml
 set slots 8
 set work [file join $root build solve]
@@ -241,6 +242,7 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
         -k         { set k_floor [lindex $argv [incr index]] }
         -typical   { set typical_floor [lindex $argv [incr index]] }
         -crossing  { set crossing_floor [lindex $argv [incr index]] }
+        -weight    { set crossing_weight [lindex $argv [incr index]] }
         -crossings { set crossings [lindex $argv [incr index]] }
         -jobs      { set slots [lindex $argv [incr index]] }
         -work      { set work [lindex $argv [incr index]] }
@@ -431,10 +433,11 @@ proc evaluate {values} {
 # bandwidth 24 GHz. K and the typical S21 have floors of their own (-k,
 # -typical). The crossings weigh less than the typical S21 and its floor,
 # since the rows met at the locked corners come first, and they are held on
-# the amplifier's mu in both modes (-crossing, default 1.08).
+# the amplifier's mu in both modes (-crossing, default 1.08, with -weight per
+# unit of mu, default 10).
 
 proc merit {result} {
-    global load_limit k_floor typical_floor driver_load_limit crossing_list crossing_floor
+    global load_limit k_floor typical_floor driver_load_limit crossing_list crossing_floor crossing_weight
     set crossing_names {}
     foreach corner $crossing_list {
         lappend crossing_names [dict get $corner name]
@@ -460,8 +463,8 @@ proc merit {result} {
             continue
         }
         if {$name in $crossing_names} {
-            set penalty [expr {$penalty + 10.0 * max(0.0, $crossing_floor - [dict get $sparam mu_min])
-                + 10.0 * max(0.0, $crossing_floor - [dict get $sparam mu_cm_min])}]
+            set penalty [expr {$penalty + $crossing_weight * max(0.0, $crossing_floor - [dict get $sparam mu_min])
+                + $crossing_weight * max(0.0, $crossing_floor - [dict get $sparam mu_cm_min])}]
             continue
         }
         set worst [expr {min($worst, [dict get $sparam s21_190_db])}]

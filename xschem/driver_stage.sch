@@ -93,10 +93,10 @@ C {lab_pin.sym} 520 -150 0 0 {name=l40 lab=gnd}
 C {capa.sym} 580 -180 0 0 {name=C14 m=1 value=2f}
 C {lab_pin.sym} 580 -210 0 0 {name=l41 lab=out_n}
 C {lab_pin.sym} 580 -150 0 0 {name=l42 lab=gnd}
-T {emitter degeneration, 1.0 ohm rsil per emitter, kept small because each ohm costs about 0.2 dB of boost at ss_hot, and narrow to keep the base lead short. 12 um wide, so that each 11.9 um contact row (35 contacts at 0.3 mA) carries the 9.7 mA mean at +5 dBm, ff_cold} 700 -660 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 700 -580 0 0 {name=R4 w=12e-6 l=0.5e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {emitter degeneration, 1.04 ohm rsil per emitter, kept small because each ohm costs about 0.2 dB of boost at ss_hot. 24 um wide so that the 9.7 mA mean at +5 dBm at ff_cold uses half the contacts of its heads at 0.3 mA each, and 2.285 um long for the same resistance as the 12 um wide original} 700 -660 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 700 -580 0 0 {name=R4 w=24e-6 l=2.285e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -610 0 0 {name=l43 lab=e_p}
 C {lab_pin.sym} 700 -550 0 0 {name=l44 lab=emit_p}
-C {sg13g2_pr/rsil.sym} 800 -580 0 0 {name=R5 w=12e-6 l=0.5e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 800 -580 0 0 {name=R5 w=24e-6 l=2.285e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -610 0 0 {name=l45 lab=e_n}
 C {lab_pin.sym} 800 -550 0 0 {name=l46 lab=emit_n}
