@@ -14,7 +14,7 @@ DRAWN    := power_stage bias_mirror
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PLOTS    := $(DRAWN:%=doc/plots/%.png)
 
-.PHONY: all netlist layout model plots sim test tool-test model-test line-test signoff jmax unstable solve corner-law crossed loadsweep records curves touchstone clean
+.PHONY: all netlist layout model plots sim test tool-test model-test line-test signoff jmax unstable solve corner-law trim crossed loadsweep records curves touchstone clean
 
 all: netlist
 
@@ -179,6 +179,12 @@ solve: netlist layout
 
 corner-law:
 	tclsh tools/corner_law.tcl
+
+# trim: the per-die trim of the parallel element weighed at the locked corners
+# and the crossings (Design review, section 14).
+
+trim: netlist layout model
+	tclsh tools/trim.tcl
 
 # crossed: each block's shortest bench at the crossed corners of
 # tests/cases/records.toml, for the record in the design review.

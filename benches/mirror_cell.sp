@@ -41,7 +41,7 @@ rdetector bias_detector 0 1meg
 
 .control
 set num_threads=1
-save vcc iref bias_driver bias_power bias_detector xdut.ref_driver xdut.ref_power vdriver#branch vpower#branch
+save vcc iref bias_driver bias_power bias_detector xdut.coll_driver xdut.coll_power vdriver#branch vpower#branch
 
 * Self-heating settles in about 5 ns, so the figures are averaged over 15 to 20 ns.
 tran 10p 20n 15n 10p
@@ -50,8 +50,8 @@ linearize
 let iref_headroom_v = mean(v(iref))
 let driver_ma       = 1e3*mean(i(vdriver))/2
 let power_ma        = 1e3*mean(i(vpower))/2
-let vsd_driver_v    = mean(v(vcc) - v(xdut.ref_driver))
-let vsd_power_v     = mean(v(vcc) - v(xdut.ref_power))
+let vsd_driver_v    = mean(v(vcc) - v(xdut.coll_driver))
+let vsd_power_v     = mean(v(vcc) - v(xdut.coll_power))
 let detector_bias_v = mean(v(bias_detector))
 
 print iref_headroom_v

@@ -1032,3 +1032,250 @@ over the corners instead (Design failures, entry 13), since K follows U of
 the device. Holding K at slow_passives with a fixed embedding costs boost at
 every corner, the limit of section 3, so the case is listed in
 signoff/pending.
+
+11 Review of the landed design
+------------------------------
+
+The landed design (power stage and mirror drawn and extracted, model fitted,
+datasheet) was reviewed before more work was planned: one reviewer read the
+netlists and benches and re-simulated copies of the sign-off decks, two
+checked the claims that six rows are out of reach with their own code and
+probes, and one used the IP from a fresh clone. The plan's revision that
+followed was read by one more reviewer (P1 to P5). The table carries each
+finding with the fix taken here and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - S1
+     - Stability rested on the MIM corner. A fast cold device with typical
+       cap_cmim gave mu 0.768, with wcs cap_cmim mu 0.033, and a 194 GHz
+       oscillation into a 200 ohm source and a 25 ohm load.
+     - blocking
+     - Crossings in their own configuration with mu and ringing rows, a
+       powerup bench with the mismatched terminations, and the solver holds
+       mu at the crossings. The crossings rows are not met together with the
+       rows met at the locked corners after three recorded attempts
+       (section 13) and stay in signoff/pending with their best figures.
+     - signoff/crossings.toml rows mu_min, mu_common_mode and the ringing
+       rows of powerup, powerup_balun and powerup_mismatch; powerup_mismatch
+       at every locked corner in signoff/booster.toml; the landed design
+       ringing at 289.6 mV at ff_cold_cap_wcs (Design failures, entry 31)
+   * - S2
+     - Lines had no shunt capacitance. With the feeds as lines of the same
+       inductance and Q, S21 at tt fell from 12.09 to 8.30 dB.
+     - blocking
+     - lumped_line carries l/z0^2 in eight sections of at most 15 degrees,
+       feeds and chokes are shorted lines, and the embedding and networks
+       were solved again on that model (section 12).
+     - tests/line.test (``make line-test``, in make test); the solver's
+       line table (section 12); sparam and tone at every corner in the
+       sign-off run
+   * - S3
+     - Peak Vce 1.970 V at ff_cold and 1.739 V at tt.
+     - blocking
+     - No element holds both output_p1db and vce_peak at every corner (L1,
+       P2, P3). Both carry out_of_reach records and stay printed with their
+       best figures. The absolute maximum rating of input power at which
+       peak Vce reaches 1.5 V is later work (the datasheet of the delivered
+       IP).
+     - compress at every locked corner and crossing (peak Vce printed at
+       the crossings)
+   * - S4
+     - make layout exited 0 with a cap_cmim missing from the mirror.
+     - major
+     - The PCell helpers read their outputs back and the Makefile fails on a
+       Magic script error (Design failures, entry 28).
+     - make layout with a planted missing device in a copy, exit 2
+   * - S5
+     - The mirror's PMOS outputs had 0.13 to 0.15 V of Vsd at ss_cold and
+       the stage currents moved 8.8 percent over the supply range.
+     - major
+     - Level-shift followers on the references, rppd reference emitters
+       (Design failures, entries 24 to 27), reviewed as a change of a block
+       (section 15).
+     - idle at every corner, own rows driver_current and power_current, with
+       the supply stepped from 1.14 to 1.26 V in the same run
+   * - S6
+     - ngspice printed the jmax warning for the emitter rsil of both stages.
+     - major
+     - The kit's resistor models set no jmax, and the warning came from an
+       unconverged operating-point step of the model bench, now skipped
+       (Design failures, entry 29). Against the process specification's
+       contact rating the driver's emitter rsil was widened at the same
+       resistance, and the power stage's stays within the rating (entry 30).
+     - make jmax in make test, on every log of the sign-off runs
+   * - S7
+     - make sim failed on a fresh clone and stopped at the first missed row.
+     - major
+     - make sim builds the netlists, layouts and model and runs every bench
+       of the configuration, failing only on a bench without figures.
+     - make sim on a fresh clone with an empty HOME (12 min 27 s, exit 0)
+   * - S8
+     - The model followed the transistors at 190 GHz only.
+     - major
+     - Not covered here. The model's band is later work.
+     - none yet (a row on the model's S21 error from 175 to 205 GHz is
+       planned)
+   * - S9
+     - What a user takes was incomplete (netlists, Touchstone range,
+       datasheet ratings, job count).
+     - minor
+     - Not covered here. The deliverables are later work.
+     - none yet
+   * - G1
+     - One fixed lossless embedding bounds S21 at ss_hot near 6.4 dB and the
+       least boost at 1.60 dB.
+     - note
+     - tone_gain, s21_190 and stage_boost carry out_of_reach records.
+     - the locked limits
+   * - L1
+     - No kit resistor or diode drops more at ff_cold than at ss_hot, so the
+       1 dB point and peak Vce cannot both be met.
+     - note
+     - output_p1db and vce_peak carry out_of_reach records, and
+       driver_margin stays pending as an own row.
+     - compress at every corner
+   * - P1
+     - The revised tt budget failed tone_gain_typical and the mismatch row.
+     - blocking
+     - The nominal S21 at tt is held at 11.1 dB or more by the solver's
+       floor on the typical corner (section 12).
+     - sparam with ten mismatch samples at tt, tone at tt
+   * - P2, P3
+     - A tail-fed power stage has no headroom at ss_cold and compresses
+       early.
+     - blocking
+     - Not built, as P2 and P3 showed.
+     - compress at every corner
+   * - P4
+     - The crossings left out a fast cold device with wcs resistors.
+     - major
+     - ff_cold_passives_wcs is a corner of the crossings configuration.
+     - signoff/crossings.toml
+   * - P5
+     - The trim was rejected against the wrong row.
+     - major
+     - Weighed against the fixed embedding that holds the crossings. A trim
+       from a MIM monitor wins 0.31 dB at tt and loses 0.23 dB at ss_hot, so
+       the estimate of P5 holds only with a device monitor (section 14).
+     - ``make trim`` (tools/trim.tcl)
+
+14 Per-die trim of the parallel element
+---------------------------------------
+
+A trim of the parallel element was weighed against a fixed embedding that
+holds K at the crossings: a cap_cmim segment beside each cross-coupled
+capacitor, switched by a 20 um sg13_lv_nmos (ten fingers of 2 um at 0.13 um,
+gate to vcc or gnd through 10 kohm), with the state set once at wafer test
+from a MIM monitor. It is not built. ``tclsh tools/trim.tcl`` runs the stage
+and driver benches at the four locked corners and the three crossings, reads
+the design's cross-coupled branch from the simulated netlist as the stage
+bench does, and evaluates each embedding with the gain tool's cross-coupled
+pair (-zcross), with the switch's on resistance and off capacitance taken
+from an AC run of the kit's device at each corner. The figures below were
+made on the landed design's values with the lines carrying their capacitance,
+before the re-solve of section 12, and they are the tool's nodal model, not
+a simulation of a stage with the switch in it.
+
+The switch has 25 to 32 ohm of on resistance and 8.9 fF of off capacitance at
+190 GHz. Even the kit's smallest cap_cmim (1.15 um side, about 2.2 fF) is a
+coarse step for the 10 percent MIM spread of a 4 to 6 fF cross capacitor, so
+only a wide switch, whose off capacitance shrinks the step, fits. Widths of
+4, 20 and 48 um gave 12.63, 12.83 and 12.71 dB of two-stage Gma at tt, and
+two segments found no solution at any width.
+
+The table gives the two-stage Gma that each choice wins over the fixed
+embedding that holds K of at least 1.05 at all seven corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Choice
+     - tt (dB)
+     - ss_hot (dB)
+   * - Trim from a MIM monitor, 20 um switch
+     - +0.31
+     - -0.23
+   * - The same trim with a lossless switch
+     - +0.70
+     - -0.06
+   * - Best trim from a MIM monitor, any lossless cap_cmim
+     - +1.08
+     - 0
+   * - Trim that also knew the device corner, lossless
+     - +6.57
+     - +5.53
+
+A MIM monitor tells the MIM corner and not the device's. At each MIM corner
+the limiting case is the fast cold device with that MIM, so at ss_hot the
+trim must set the same capacitance as the fixed embedding and wins nothing,
+and at tt it can only recover the spread between typical and wcs MIM. This
+corrects the estimate of 0.9 to 1.1 dB per stage at ss_hot made when the
+plan was revised (finding P5), which holds only for a trim that also knows
+the device corner, for example from an npn13G2 monitor at wafer test. The
+trim from a MIM monitor is not worth its switch and its test step, and the
+trim with a device monitor is the lever for later work.
+
+15 Review of the mirror's followers
+-----------------------------------
+
+The level-shift followers changed a block's circuit, so the change was read by
+one reviewer who had no part in it, with the specification, the plan and the
+change alone. The reviewer simulated the mirror in the whole amplifier with
+its extracted layout: loop gain broken at each follower's gate by double
+injection, kicks on the reference nodes, start-up from 1 ns and 10 us ramps,
+standby, headroom at the supply's ends and the gain and stability benches
+that the mirror feeds. No blocking fault was found. The loop has 45 to 63
+degrees of phase margin at every locked corner and at the MIM crossings,
+kicks decay at every corner, the block starts from both ramps, the stages
+carry about 0 mA with the reference at 0, and every device keeps its
+headroom. The table carries each fault with the fix taken here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - The idle bench divided by tt currents that a later change had moved
+       (7.022 and 6.000 mA against the constants 6.899 and 5.900 mA), so
+       both current rows read 1.7 percent high at every corner.
+     - major
+     - Constants taken again from the final design, and own tt rows that
+       hold them within 0.5 percent.
+     - idle rows driver_current_typical and power_current_typical (tt)
+   * - R2
+     - A follower can only sink, so at start-up the stage currents overshoot
+       by 54 percent at tt and 75 percent at ff_cold, and the power stage
+       settles within 10 percent only after 12.8 ns at the slow corners. The
+       powerup bench's first kick at 10 ns lands before that.
+     - minor
+     - None yet. The ringing windows (about 17.9 to 19.9 ns and 28 to 30 ns)
+       come after the currents settle, so the ringing rows hold. A faster
+       pull-up of the reference node is listed in signoff/pending.
+     - powerup at every corner; reviewer's start-up decks
+   * - R3
+     - The schematic gave 61 degrees of phase margin and 0.14 to 0.16 mA of
+       follower feed, where the whole amplifier gives 48 and 45 degrees at
+       tt and ff_cold and 0.125 mA at ss_cold, out of saturation.
+     - minor
+     - Notes restated as simulated.
+     - xschem/bias_mirror.sch
+   * - R4
+     - The mirror cell bench's Vsd figures measured the follower feeds, and
+       the docs gave the old mirror's v(iref) and supply power.
+     - minor
+     - The bench reads vcc less the PMOS outputs (0.64 and 0.68 V at
+       ss_cold), and the docs take their figures from the final run.
+     - mirror_cell at ss_cold; datasheet, section 9

@@ -522,3 +522,74 @@ Cause: the larger balance resistors drop more at low beta, which tracks the
 slow corners, and the smaller ones lost that.
 
 Fix: the 14.2 and 12.7 kohm balance resistors kept.
+
+28. make layout succeeded with a device missing
+-----------------------------------------------
+
+A KLayout PCell run that exits 0 without writing its file left the bias
+mirror's GDS with two of its three cap_cmim, and make layout still exited 0.
+Planted in a copy (the mirror's PCell helper exiting 0 before writing one
+capacitor), the old tree again exited 0, with Magic printing only that the
+cell could not be read.
+
+Cause: Magic's gds read only warns on a missing file, Magic exits 0 after a
+script error, and device files left by an earlier build could stand in for a
+run that wrote nothing. In KLayout 0.30.8 a script that raises SystemExit
+with a message also exits 0.
+
+Fix: the PCell helpers delete their old outputs and read their files back,
+the Magic scripts check every file, and the Makefile sources each script
+under catch so that an error ends Magic with exit 1. The same plants then
+stop make layout with exit 2 and the name of the missing device.
+
+29. The jmax warning came from a solver step, not from a current
+----------------------------------------------------------------
+
+ngspice printed the kit's jmax warning in the model bench at ff_cold, for the
+mirror's 1 um rsil, while no bench at any corner drives a resistor near a
+current density the kit's models check.
+
+Cause: the kit's resistor models set no jmax of their own, so the model's
+default applies, which no real current here reaches. The warning came from a
+first direct operating-point iteration of the power block that had not
+converged, where ngspice also reported a temperature of NaN.
+
+Fix: the model bench's decks skip that iteration (.option noopiter) and go to
+gmin stepping, with the same operating point, and make test fails on any jmax
+warning in the sign-off logs. The emitter rsil of both stages was checked
+against the contact rating of the process specification instead (section 30).
+
+30. The emitter rsil ran close to its contact rating
+----------------------------------------------------
+
+At +5 dBm of drive at ff_cold the power stage's emitter rsil (12 um wide)
+carried 10.06 mA on average (27 mA peak) and the driver's 9.73 mA, against
+about 10.5 mA for the roughly 35 contacts of a 12 um head at 0.3 mA each.
+The SG13G2 Process Specification limits rsil by its contacts (section 2.7)
+and gives 0.3 mA per contact for 11 years at 105 C (section 2.15).
+
+Cause: the resistors were sized for resistance and a short base lead.
+
+Fix: the driver's emitter rsil is 24 um wide and 2.285 um long (1.039 ohm
+against 1.041 ohm at tt), with twice the contacts. Drawn the same way, the
+power stage's wider resistor pushes its base feed and series input capacitor
+outward and lengthens the base lead from 28.5 to 54 um, so the power stage
+keeps its 12 um resistor and stays listed in signoff/pending.
+
+31. The landed embedding oscillated at the MIM crossing
+-------------------------------------------------------
+
+The landed design, run in the powerup bench with a 200 ohm source and a 25
+ohm load at ff_cold_cap_wcs (fast cold npn13G2 with wcs cap_cmim), rang at
+289.6 mV differential and was still at 268.6 mV in the last 2 ns, and at
+326 mV at ff_cold_passives_wcs (``signoff sim signoff/crossings.toml
+powerup_mismatch --corner ff_cold_cap_wcs``). mu there was 0.033 and 0.008,
+while the locked corners and the 100 ohm and balun terminations showed no
+ringing.
+
+Cause: the embedding had been solved with a fast device only against bcs
+MIM, and the fast cold device with wcs MIM over-neutralises both stages
+(power stage K 0.35, driver K 0.21 to 0.23 at 190 GHz).
+
+Fix: the crossings are run in their own configuration and the solver holds
+the amplifier's mu there (Design review, section 13).

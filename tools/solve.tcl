@@ -55,11 +55,11 @@ set variables {
     input_loss     booster       {xrin_p xrin_n}       rppd  0.5   6.0
     input_stub     booster       {xltin_p xltin_n}     line  80   150
     middle_shunt   booster       {xlpmid_p xlpmid_n}   line  30   150
-    middle_series  booster       {xlsmid_p xlsmid_n}   line  5    150
+    middle_series  booster       {xlsmid_p xlsmid_n}   line  1    150
     middle_loss    booster       {xrmid_p xrmid_n}     rppd  0.5   6.0
     middle_stub    booster       {xltmid_p xltmid_n}   line  80   150
     output_shunt   booster       {xlpout_p xlpout_n}   line  10   150
-    output_series  booster       {xlsout_p xlsout_n}   line  5    150
+    output_series  booster       {xlsout_p xlsout_n}   line  1    150
     output_loss    booster       {xrout_p xrout_n}     rppd  0.5   8.0
     output_stub    booster       {xltout_p xltout_n}   line  80   150
 }
@@ -224,7 +224,7 @@ set load_limit 0
 set driver_load_limit 0
 set first_step 0.10
 set k_floor 1.06
-set typical_floor 11.3
+set typical_floor 10.85
 set crossing_floor 1.08
 set crossing_weight 10.0
 set crossings signoff/crossings.toml
@@ -431,10 +431,13 @@ proc evaluate {values} {
 # ------------------------------------------------------------------------------
 # Margins above the limits at the locked corners: mu 1.10, S11 -8.5 dB,
 # bandwidth 24 GHz. K and the typical S21 have floors of their own (-k,
-# -typical). The crossings weigh less than the typical S21 and its floor,
+# -typical). K's penalty is steep, since both stages' K rows are met at every
+# locked corner. The crossings weigh less than the typical S21 and its floor,
 # since the rows met at the locked corners come first, and they are held on
 # the amplifier's mu in both modes (-crossing, default 1.08, with -weight per
-# unit of mu, default 10).
+# unit of mu, default 10). The typical floor (default 10.85 dB) keeps the
+# least of the ten mismatch samples at tt, about 0.6 dB below the nominal
+# S21 on this design, above the 10 dB limit.
 
 proc merit {result} {
     global load_limit k_floor typical_floor driver_load_limit crossing_list crossing_floor crossing_weight
@@ -476,7 +479,7 @@ proc merit {result} {
             + 0.5 * max(0.0, 24.0 - [dict get $sparam bandwidth_3db_ghz])}]
         foreach stage {power driver} {
             set k [dict get $corner $stage k_190]
-            set penalty [expr {$penalty + 10.0 * max(0.0, $k_floor - $k)}]
+            set penalty [expr {$penalty + 200.0 * max(0.0, $k_floor - $k)}]
         }
         foreach {sub stage limit} [list load power $load_limit dload driver $driver_load_limit] {
             if {$limit <= 0} {

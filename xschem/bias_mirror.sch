@@ -28,7 +28,7 @@ C {lab_pin.sym} 420 -590 0 1 {name=l9 lab=vcc}
 C {lab_pin.sym} 380 -560 0 0 {name=l10 lab=iref}
 C {lab_pin.sym} 420 -530 0 1 {name=l11 lab=coll_power}
 C {lab_pin.sym} 420 -560 0 1 {name=l12 lab=vcc}
-T {follower feeds, one unit each, 0.14 to 0.16 mA, about twice the base current of a stage pair and its reference at ss_hot} 600 -640 0 0 0.25 0.25 {}
+T {follower feeds, one unit each, 0.125 mA at ss_cold to 0.16 mA, about twice the base current of a stage pair and its reference at ss_hot. They leave saturation at ss_cold and ss_hot (0.11 to 0.15 V of Vsd), where the stage currents still hold} 600 -640 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -560 0 0 {name=M4 l=0.5u w=66u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -590 0 1 {name=l41 lab=vcc}
 C {lab_pin.sym} 580 -560 0 0 {name=l42 lab=iref}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 820 -590 0 1 {name=l45 lab=vcc}
 C {lab_pin.sym} 780 -560 0 0 {name=l46 lab=iref}
 C {lab_pin.sym} 820 -530 0 1 {name=l47 lab=ref_power}
 C {lab_pin.sym} 820 -560 0 1 {name=l48 lab=vcc}
-T {level-shift followers, 99 um in 9.9 um fingers. Each sets its reference's base one Vsg above the collector and carries the stage base current, so the reference takes the whole mirror current. In the kit model 9.9 um fingers need less Vsg than 33 um fingers, which leaves the reference 0.4 V of Vce. The loop, broken at the follower gate, has 61 degrees of phase margin at tt and ff_cold} 1000 -640 0 0 0.25 0.25 {}
+T {level-shift followers, 99 um in 9.9 um fingers. Each sets its reference's base one Vsg above the collector and carries the stage base current, so the reference takes the whole mirror current. In the kit model 9.9 um fingers need less Vsg than 33 um fingers, which leaves the reference 0.4 V of Vce. Broken at the follower gate in the whole amplifier with the extracted mirror, the driver's loop has 48 degrees of phase margin at tt and 45 at ff_cold and at the MIM crossings, the power stage's 50 to 63} 1000 -640 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -560 0 0 {name=M6 l=0.5u w=99u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -590 0 1 {name=l49 lab=ref_driver}
 C {lab_pin.sym} 980 -560 0 0 {name=l50 lab=coll_driver}

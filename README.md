@@ -20,12 +20,16 @@ iref <--------------- bias_mirror ---------------------+------------------------
 ```
 
 The leaf cells are xschem schematics in `xschem/`. Everything above them is
-hand-written SPICE in `spice/`: `lumped_line.spice` (a line section with
-skin-effect loss, Q = 20 at 190 GHz) and `booster.spice` (networks, loss
-paths, leads, feeds, decoupling and the top cell). The power stage and the
-bias mirror are drawn by the Magic scripts in `layout/` and simulated from
-their extracted netlists. The driver and the detector are simulated from
-their schematics.
+hand-written SPICE in `spice/`: `lumped_line.spice` (a TopMetal2 line over
+the Metal1 ground with skin-effect loss, Q = 20 at 190 GHz, and the shunt
+capacitance of its stated z0, in eight sections, and a lead without
+capacitance for drawn wire) and `booster.spice` (the driver and power cores
+with their feeds, the input, interstage and output networks as named
+subcircuits, decoupling and the top cell). Feeds and chokes are shorted lines,
+and every line of the design is 110 ohm and at most 120 degrees long at
+190 GHz. The power stage and the bias mirror are drawn by the Magic scripts in
+`layout/` and simulated from their extracted netlists. The driver and the
+detector are simulated from their schematics.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -124,7 +128,7 @@ corner for system simulation.
 
 ```
 make sim         # netlists, layouts and the model, then every bench of signoff/booster.toml at tt (build/sim)
-make test        # netlists, layouts, the model, the tool and fit tests, signoff run, signoff/pending, jmax
+make test        # netlists, layouts, the model, the tool, fit and line tests, signoff run of every configuration, signoff/pending, jmax
 make jmax        # fails on a jmax warning in any log under build/signoff, or on no logs
 make layout      # GDS of the drawn cells from their Magic scripts (build/layout)
 make model       # the Verilog-A model compiled by OpenVAF (build/model/booster.osdi)
@@ -132,9 +136,10 @@ make plots       # PNG of each drawn cell in doc/plots
 make curves      # PNG of S21, S11, mu, compression and the detector in doc/plots
 make records     # compression, AM-PM, two tones and the detector through the model
 make touchstone  # a differential two-port of the amplifier per corner (build/touchstone)
-make solve       # embedding and networks over the four corners, written back
+make solve       # embedding and networks over the locked corners and the crossings, written back, with the line table
+make trim        # the per-die trim of the parallel element weighed at every corner (build/trim)
 make corner-law  # lossless bound of each candidate bias law
-make crossed     # each block's shortest bench at the crossed corners
+make crossed     # each block's shortest bench at the crossed corners of tests/cases/records.toml
 make loadsweep   # gain and output power against the load at tt
 make unstable    # powerup with the cross-coupled capacitors doubled, must ring
 ```
@@ -207,9 +212,9 @@ capacitor's far plate joined to its own side) must fail LVS.
 | `xschem/` | leaf schematics: driver_stage, power_stage, bias_mirror, envelope_detector |
 | `spice/` | lumped_line.spice, booster.spice |
 | `layout/` | Magic scripts of the drawn cells, their KLayout PCell helpers, the plot script |
-| `benches/` | sparam, stage (command), model (command), tone, compress, idle, powerup and powerup_balun (with powerup_kicks.spice), detector, loadsweep, power_cell, mirror_cell, fourier.spice (Fourier functions shared by the transient benches) |
+| `benches/` | sparam, stage (command), model (command), tone, compress, idle, powerup, powerup_balun and powerup_mismatch (with powerup_kicks.spice), detector, loadsweep, power_cell, mirror_cell, fourier.spice (Fourier functions shared by the transient benches) |
 | `model/` | booster.va (Verilog-A model), fit.tcl (its fit from the block simulations) |
-| `tools/` | gainboost.tcl, solve.tcl, corner_law.tcl, records.tcl, plots.tcl, touchstone.tcl, results_table.tcl, and text.tcl and sim_runs.tcl shared by the scripts |
-| `signoff/` | booster.toml, booster.limits.toml (locked copy), power_stage.toml, bias_mirror.toml, pending |
-| `tests/` | gainboost.test, fit.test, cases/ (records.toml for the recorded runs, the patch of `make unstable`), faults/ |
+| `tools/` | gainboost.tcl, solve.tcl, microstrip.tcl (z0 of a TopMetal2 line), trim.tcl, corner_law.tcl, records.tcl, plots.tcl, touchstone.tcl, results_table.tcl, and text.tcl and sim_runs.tcl shared by the scripts |
+| `signoff/` | booster.toml, booster.limits.toml (locked copy), crossings.toml (MIM and device crossings), power_stage.toml, bias_mirror.toml, pending |
+| `tests/` | gainboost.test, fit.test, line.test, cases/ (records.toml for the recorded runs, the patch of `make unstable`), faults/ |
 | `doc/` | datasheet.rst (with results_table.rst, written by tools/results_table.tcl), design_review.rst, failures.rst, plots/ |
