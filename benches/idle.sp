@@ -76,9 +76,11 @@ let power_vce_v  = mean(power_vce[0,500])
 * Error against the typical corner
 * ------------------------------------------------------------------------------
 * Per-side currents at tt from signoff sim signoff/booster.toml idle
-* --corner tt, with the extracted mirror of this revision.
-let driver_typical_ma = 6.8989
-let power_typical_ma  = 5.9001
+* --corner tt, with the extracted mirror and the quarter-wave emitter DC
+* paths of this revision. The rows driver_current_typical and
+* power_current_typical fail when the design moves away from them.
+let driver_typical_ma = 7.0132
+let power_typical_ma  = 5.9936
 let driver_error_pct  = 100*(driver_ma/driver_typical_ma - 1)
 let power_error_pct   = 100*(power_ma/power_typical_ma - 1)
 

@@ -128,7 +128,13 @@ namespace eval gainboost {
 # Decks
 # ------------------------------------------------------------------------------
 # embedded: the stage as it sits in booster, with its cross-coupling leads
-# series:   the same stage with the far ends of its cross capacitors open
+# series:   the same stage with the far ends of its cross capacitors grounded
+#
+# A far end left open couples in_p to the output side through the cell's
+# wiring capacitance at the cross node (about 0.015 fF on the drawn power
+# stage), which the prediction would then add a second time. Grounded, the
+# cross capacitors are only shunts at the input, which leave K and the phase
+# of A as they are.
 # bare:     one npn13G2 of the pair at the embedded stage's operating point
 
 set common [format {* %s stage
@@ -161,8 +167,8 @@ wrs2p embedded.s2p
 .endc
 .end} $picohenry $picohenry]]
 
-write_text series.sp [string cat $common {ropen_p cross_p 0 1g
-ropen_n cross_n 0 1g
+write_text series.sp [string cat $common {rground_p cross_p 0 1m
+rground_n cross_n 0 1m
 .control
 set num_threads=1
 sp lin 400 1e9 400e9

@@ -3,8 +3,8 @@
 * ==============================================================================
 * Each half of the differential path is drawn out separately below, the p side
 * first. Lines are lumped_line sections at Q = 20 (190 GHz) with the shunt
-* capacitance of their z0, TopMetal2 over the Metal1 ground (110 ohm is a 2.9 um
-* wide line). Leads (lumped_lead) stand for drawn wire of a cell at 0.5 pH per
+* capacitance of their z0, TopMetal2 over the Metal1 ground (118 ohm is the kit's
+* least width of 2 um). Leads (lumped_lead) stand for drawn wire of a cell at 0.5 pH per
 * um and carry no capacitance, which the extraction holds.
 *
 * The stage capacitors, the driver's base line, the feeds and the network
@@ -25,8 +25,8 @@ xstage in_p in_n cin_p cin_n base_p base_n coll_p coll_n cout_p cout_n
 + out_p out_n cross_p cross_n emit_p emit_n tail bias gnd driver_stage
 
 * base line, sets X_in with the series capacitor
-xdbase_p   cin_p     base_p    gnd  lumped_line l=37.4p z0=110
-xdbase_n   cin_n     base_n    gnd  lumped_line l=37.4p z0=110
+xdbase_p   cin_p     base_p    gnd  lumped_line l=33.5p z0=118
+xdbase_n   cin_n     base_n    gnd  lumped_line l=33.5p z0=118
 * collector leads
 xdcoll_p   coll_p    cout_p    lumped_lead l=3.25p
 xdcoll_n   coll_n    cout_n    lumped_lead l=3.25p
@@ -37,13 +37,13 @@ xdemit_n   emit_n    tail      lumped_lead l=2p
 * the common mode at RF while each side keeps 5 ohm of DC degeneration of its
 * own against the pair's Vbe mismatch. A quarter-wave line is open at 190 GHz
 * behind its 5 ohm.
-xdbypass_p emit_p    dbyp_p    gnd  lumped_line l=144.7p z0=110
-xdbypass_n emit_n    dbyp_n    gnd  lumped_line l=144.7p z0=110
+xdbypass_p emit_p    dbyp_p    gnd  lumped_line l=155.3p z0=118
+xdbypass_n emit_n    dbyp_n    gnd  lumped_line l=155.3p z0=118
 xrdbyp_p   dbyp_p    gnd       gnd  rppd w=40e-6 l=0.5e-6 m=1 b=0
 xrdbyp_n   dbyp_n    gnd       gnd  rppd w=40e-6 l=0.5e-6 m=1 b=0
 * collector feeds, shorted stubs from the supply, part of the output resonance
-xdfeed_p   vcc       coll_p    gnd  lumped_line l=56.11p z0=110
-xdfeed_n   vcc       coll_n    gnd  lumped_line l=56.11p z0=110
+xdfeed_p   vcc       coll_p    gnd  lumped_line l=60.77p z0=118
+xdfeed_n   vcc       coll_n    gnd  lumped_line l=60.77p z0=118
 .ends driver_core
 
 * ------------------------------------------------------------------------------
@@ -69,13 +69,13 @@ xpcoll_n   coll_n    cout_n    lumped_lead l=3.15p
 xpemit_p   emit_p    tail      lumped_lead l=3.55p
 xpemit_n   emit_n    tail      lumped_lead l=3.55p
 * DC path around the tail resistor, one per side, quarter-wave as the driver's
-xpbypass_p emit_p    pbyp_p    gnd  lumped_line l=144.7p z0=110
-xpbypass_n emit_n    pbyp_n    gnd  lumped_line l=144.7p z0=110
+xpbypass_p emit_p    pbyp_p    gnd  lumped_line l=155.3p z0=118
+xpbypass_n emit_n    pbyp_n    gnd  lumped_line l=155.3p z0=118
 xrpbyp_p   pbyp_p    gnd       gnd  rppd w=40e-6 l=0.5e-6 m=1 b=0
 xrpbyp_n   pbyp_n    gnd       gnd  rppd w=40e-6 l=0.5e-6 m=1 b=0
 * collector feeds, shorted stubs from the supply
-xpfeed_p   vcc       coll_p    gnd  lumped_line l=97.62p z0=110
-xpfeed_n   vcc       coll_n    gnd  lumped_line l=97.62p z0=110
+xpfeed_p   vcc       coll_p    gnd  lumped_line l=73.34p z0=118
+xpfeed_n   vcc       coll_n    gnd  lumped_line l=73.34p z0=118
 .ends power_core
 
 * ------------------------------------------------------------------------------
@@ -90,20 +90,20 @@ xpfeed_n   vcc       coll_n    gnd  lumped_line l=97.62p z0=110
 
 .subckt input_network in_p in_n out_p out_n gnd
 xrin_p    in_p      tin_p     gnd  rppd w=2e-6 l=0.828e-6 m=1 b=0
-xltin_p   tin_p     gnd       gnd  lumped_line l=144.7p z0=110
-xlpin_p   in_p      sin_p     gnd  lumped_line l=135.3p z0=110
+xltin_p   tin_p     gnd       gnd  lumped_line l=149.9p z0=118
+xlpin_p   in_p      sin_p     gnd  lumped_line l=115.3p z0=118
 xrsin_p   sin_p     centre    gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 xcsin_p   sin_p     centre    cap_cmim w=20e-6 l=20e-6 m=1
-xlsin_p   in_p      out_p     gnd  lumped_line l=1.365p z0=110
-xcpin_p   out_p     gnd       cap_cmim w=1.864e-6 l=1.864e-6 m=1
+xlsin_p   in_p      out_p     gnd  lumped_line l=1p z0=118
+xcpin_p   out_p     gnd       cap_cmim w=1.2e-6 l=1.2e-6 m=1
 
 xrin_n    in_n      tin_n     gnd  rppd w=2e-6 l=0.828e-6 m=1 b=0
-xltin_n   tin_n     gnd       gnd  lumped_line l=144.7p z0=110
-xlpin_n   in_n      sin_n     gnd  lumped_line l=135.3p z0=110
+xltin_n   tin_n     gnd       gnd  lumped_line l=149.9p z0=118
+xlpin_n   in_n      sin_n     gnd  lumped_line l=115.3p z0=118
 xrsin_n   sin_n     centre    gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 xcsin_n   sin_n     centre    cap_cmim w=20e-6 l=20e-6 m=1
-xlsin_n   in_n      out_n     gnd  lumped_line l=1.365p z0=110
-xcpin_n   out_n     gnd       cap_cmim w=1.864e-6 l=1.864e-6 m=1
+xlsin_n   in_n      out_n     gnd  lumped_line l=1p z0=118
+xcpin_n   out_n     gnd       cap_cmim w=1.2e-6 l=1.2e-6 m=1
 
 xrcin     centre    gnd       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 .ends input_network
@@ -114,19 +114,19 @@ xrcin     centre    gnd       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 * The loss path here also keeps any loop through the two stages lossy.
 
 .subckt interstage_network in_p in_n out_p out_n gnd
-xrmid_p   in_p      tmid_p    gnd  rppd w=4e-6 l=0.5e-6 m=1 b=0
-xltmid_p  tmid_p    gnd       gnd  lumped_line l=144.7p z0=110
-xlpmid_p  in_p      smid_p    gnd  lumped_line l=116.4p z0=110
+xrmid_p   in_p      tmid_p    gnd  rppd w=4e-6 l=0.5084e-6 m=1 b=0
+xltmid_p  tmid_p    gnd       gnd  lumped_line l=147.8p z0=118
+xlpmid_p  in_p      smid_p    gnd  lumped_line l=113.1p z0=118
 xrsmid_p  smid_p    centre    gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 xcsmid_p  smid_p    centre    cap_cmim w=20e-6 l=20e-6 m=1
-xlsmid_p  in_p      out_p     gnd  lumped_line l=85.05p z0=110
+xlsmid_p  in_p      out_p     gnd  lumped_line l=77.85p z0=118
 
-xrmid_n   in_n      tmid_n    gnd  rppd w=4e-6 l=0.5e-6 m=1 b=0
-xltmid_n  tmid_n    gnd       gnd  lumped_line l=144.7p z0=110
-xlpmid_n  in_n      smid_n    gnd  lumped_line l=116.4p z0=110
+xrmid_n   in_n      tmid_n    gnd  rppd w=4e-6 l=0.5084e-6 m=1 b=0
+xltmid_n  tmid_n    gnd       gnd  lumped_line l=147.8p z0=118
+xlpmid_n  in_n      smid_n    gnd  lumped_line l=113.1p z0=118
 xrsmid_n  smid_n    centre    gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 xcsmid_n  smid_n    centre    cap_cmim w=20e-6 l=20e-6 m=1
-xlsmid_n  in_n      out_n     gnd  lumped_line l=85.05p z0=110
+xlsmid_n  in_n      out_n     gnd  lumped_line l=77.85p z0=118
 
 xrcmid    centre    gnd       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 .ends interstage_network
@@ -136,19 +136,19 @@ xrcmid    centre    gnd       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 * ------------------------------------------------------------------------------
 
 .subckt output_network in_p in_n out_p out_n gnd
-xlpout_p  in_p      sout_p    gnd  lumped_line l=64.27p z0=110
+xlpout_p  in_p      sout_p    gnd  lumped_line l=66.64p z0=118
 xrsout_p  sout_p    centre    gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 xcsout_p  sout_p    centre    cap_cmim w=20e-6 l=20e-6 m=1
-xlsout_p  in_p      out_p     gnd  lumped_line l=82.34p z0=110
+xlsout_p  in_p      out_p     gnd  lumped_line l=84.49p z0=118
 xrout_p   out_p     tout_p    gnd  rppd w=2e-6 l=0.8363e-6 m=1 b=0
-xltout_p  tout_p    gnd       gnd  lumped_line l=144.7p z0=110
+xltout_p  tout_p    gnd       gnd  lumped_line l=150p z0=118
 
-xlpout_n  in_n      sout_n    gnd  lumped_line l=64.27p z0=110
+xlpout_n  in_n      sout_n    gnd  lumped_line l=66.64p z0=118
 xrsout_n  sout_n    centre    gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 xcsout_n  sout_n    centre    cap_cmim w=20e-6 l=20e-6 m=1
-xlsout_n  in_n      out_n     gnd  lumped_line l=82.34p z0=110
+xlsout_n  in_n      out_n     gnd  lumped_line l=84.49p z0=118
 xrout_n   out_n     tout_n    gnd  rppd w=2e-6 l=0.8363e-6 m=1 b=0
-xltout_n  tout_n    gnd       gnd  lumped_line l=144.7p z0=110
+xltout_n  tout_n    gnd       gnd  lumped_line l=150p z0=118
 
 xrcout    centre    gnd       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 .ends output_network
@@ -171,9 +171,9 @@ xinterstage dout_p dout_n pin_p pin_n gnd interstage_network
 
 xpower pin_p pin_n pcross_p pcross_n pout_p pout_n pbase_p pbase_n
 + pcoll_p pcoll_n pemit_p pemit_n bias_power vcc gnd power_core
-* cross-coupling leads, 15.4 um each as drawn
-xlpx_p    pcross_p  pout_p    lumped_lead l=7.7p
-xlpx_n    pcross_n  pout_n    lumped_lead l=7.7p
+* cross-coupling leads, 15.1 um each as drawn
+xlpx_p    pcross_p  pout_p    lumped_lead l=7.55p
+xlpx_n    pcross_n  pout_n    lumped_lead l=7.55p
 
 xoutput pout_p pout_n out_p out_n gnd output_network
 
