@@ -6,6 +6,12 @@
 .include ../spice/lumped_line.spice
 .include ../spice/booster.spice
 
+* Some mismatch samples passed a current through the driver's emitter rsil in
+* the first direct operating-point iteration that set off the kit's jmax
+* warning before it converged, so the operating point goes straight to gmin
+* stepping.
+.option noopiter
+
 * ------------------------------------------------------------------------------
 * Supply and reference
 * ------------------------------------------------------------------------------

@@ -1167,6 +1167,215 @@ finding with the fix taken here and the test or run that covers it.
        the estimate of P5 holds only with a device monitor (section 14).
      - ``make trim`` (tools/trim.tcl)
 
+12 Lines with their capacitance
+-------------------------------
+
+Every line of the networks and feeds is now a lumped_line with the shunt
+capacitance of its z0 (eight sections of at most 15 degrees), and the drawn
+wire of the extracted power stage stays a lead without capacitance. The
+chokes became quarter-wave shorted lines, open at 190 GHz: the emitter DC
+paths around the tail resistors and the lines of the three loss paths. The
+feeds and the networks' shunt lines are shorted lines that set each node's
+resonance, and the networks' series elements are lines. The three networks
+are the subcircuits input_network, interstage_network and output_network of
+booster.spice, which the model bench places by name.
+
+With the lines first set to the landed reactances at 90 ohm, S21 at tt fell to
+8.61 dB and the passband moved below 190 GHz (Design failures, entry 23). A
+shorted line stores more energy than an inductor of the same reactance, so
+its Q as an inductor is Q (2 sin 2t)/(2t + sin 2t) for a length of t radians:
+11.7 at 60 degrees and 15.6 at 45 degrees for a line Q of 20. The lines were
+therefore made 118 ohm, the kit's least TopMetal2 width of 2 um, which
+shortens every resonating line. With the line Q raised to 40 as a diagnostic
+on a 110 ohm design at 11.30 dB, S21 at tt rose by 2.4 dB: 0.51 dB from the
+feeds, 0.56 dB from the networks' shunt lines, 1.06 dB from the series lines
+and 0.25 dB from the quarter-wave lines.
+
+The embedding and the networks were then solved by ``tclsh tools/solve.tcl
+-extracted power_stage -extracted bias_mirror`` over the four locked corners
+and the three crossings of section 13 (make solve writes the values back into
+the schematics and booster.spice). Its merit now holds both stages' K at
+1.06 or more at every locked corner with a steep penalty, holds S21 at tt at
+10.85 dB or more, and holds the amplifier's mu at 1.08 or more in both modes
+at the crossings. The table gives every line of the design as the solver
+printed it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Role
+     - z0 (ohm)
+     - Length (um)
+     - Inductance (pH)
+     - Degrees at 190 GHz
+   * - xdbase
+     - driver base line, part of X_in
+     - 118
+     - 50.7
+     - 33.5
+     - 19.4
+   * - xdfeed
+     - driver collector feed
+     - 118
+     - 92.0
+     - 60.8
+     - 35.2
+   * - xpfeed
+     - power stage collector feed
+     - 118
+     - 111.0
+     - 73.3
+     - 42.5
+   * - xdbypass, xpbypass
+     - emitter DC paths
+     - 118
+     - 235.1
+     - 155.3
+     - 90.0
+   * - xlpin
+     - input shunt line
+     - 118
+     - 174.5
+     - 115.3
+     - 66.8
+   * - xlsin
+     - input series line
+     - 118
+     - 1.5
+     - 1.0
+     - 0.6
+   * - xltin
+     - input loss path
+     - 118
+     - 226.9
+     - 149.9
+     - 86.9
+   * - xlpmid
+     - interstage shunt line
+     - 118
+     - 171.2
+     - 113.1
+     - 65.6
+   * - xlsmid
+     - interstage series line
+     - 118
+     - 117.9
+     - 77.8
+     - 45.1
+   * - xltmid
+     - interstage loss path
+     - 118
+     - 223.8
+     - 147.8
+     - 85.7
+   * - xlpout
+     - output shunt line
+     - 118
+     - 100.9
+     - 66.6
+     - 38.6
+   * - xlsout
+     - output series line
+     - 118
+     - 127.9
+     - 84.5
+     - 49.0
+   * - xltout
+     - output loss path
+     - 118
+     - 227.1
+     - 150.0
+     - 86.9
+
+The corner table of both stages below is from ``signoff sim
+signoff/booster.toml stage|driver --corner C`` at the locked corners and
+``signoff sim signoff/crossings.toml`` at the crossings, on this revision.
+Gma and the boost are not defined where K is below 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Power stage U / K / phase of A / Gma / boost
+     - Driver U / K / phase of A / Gma / boost
+   * - tt
+     - 6.94 dB / 2.60 / 156.6 deg / 6.90 dB / -0.04 dB
+     - 7.05 dB / 1.39 / 138.9 deg / 7.53 dB / 0.48 dB
+   * - ss_hot
+     - 3.73 dB / 2.89 / 143.4 deg / 3.25 dB / -0.48 dB
+     - 3.81 dB / 1.92 / 128.1 deg / 3.18 dB / -0.63 dB
+   * - ss_cold
+     - 5.55 dB / 2.48 / 144.8 deg / 5.46 dB / -0.09 dB
+     - 5.65 dB / 1.43 / 131.2 deg / 5.86 dB / 0.22 dB
+   * - ff_cold
+     - 10.23 dB / 2.65 / 177.6 deg / 10.27 dB / 0.04 dB
+     - 10.35 dB / 1.08 / 150.6 deg / 12.30 dB / 1.95 dB
+   * - ff_cold_cap_typ
+     - 10.23 dB / 1.48 / 179.7 deg / 11.50 dB / 1.27 dB
+     - 10.35 dB / 0.60 / 149.5 deg / - / -
+   * - ff_cold_cap_wcs
+     - 10.23 dB / 0.89 / -178.9 deg / - / -
+     - 10.35 dB / 0.34 / 148.2 deg / - / -
+   * - ff_cold_passives_wcs
+     - 10.26 dB / 0.88 / -179.1 deg / - / -
+     - 10.37 dB / 0.34 / 148.2 deg / - / -
+
+The crossings decide the power stage. With a fast cold device its K falls
+from 2.65 with bcs MIM to 0.88 with wcs MIM, so its cross-coupled capacitor is
+held where it gives no boost at the locked corners. The driver keeps its
+boost at tt (0.48 dB) and at ff_cold (1.95 dB), and its K below 1 at the
+crossings is carried by the interstage and input loss paths, which hold the
+amplifier's mu above 1.1 there. S21 at 190 GHz is 10.80 dB at tt, 3.01 dB at
+ss_hot, 7.66 dB at ss_cold and 17.07 dB at ff_cold, against 12.09, 2.86, 7.83
+and about 17 dB for the landed design with lumped inductors.
+
+13 Crossings
+------------
+
+signoff/crossings.toml runs sparam, the three powerup benches, the stage and
+driver benches and compress at three crossings of a fast cold npn13G2 (ff,
+1.26 V, -20 C, hbt bcs) with typical and wcs cap_cmim and with wcs resistors
+as well, with own rows on the amplifier's mu in both modes and the ringing of
+every powerup bench. On the landed design the powerup bench with a 200 ohm
+source and a 25 ohm load rang at 289.6 mV at ff_cold_cap_wcs and 326 mV at
+ff_cold_passives_wcs, and mu was 0.033 and 0.008 (Design failures, entry 31),
+which shows that the bench sees the oscillation.
+
+The plan asked for S21 at tt of 11.1 dB or more, from the landed design's
+mismatch spread of 1.06 dB. Three recorded attempts were made to hold that
+together with the crossings, each a solver run from the previous best on the
+extracted power stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - S21 at tt (dB)
+     - mu at ff_cold_cap_wcs / passives_wcs
+     - Limiting row
+   * - 1, 110 ohm lines, crossings weighted 10 per unit of mu, K penalty 10
+     - 10.78
+     - 1.10 / 1.09
+     - driver K at ff_cold 1.01, which fails driver_k
+   * - 2, 110 ohm lines, crossings left out
+     - 11.30
+     - 0.06 / 0.03
+     - power stage K at ff_cold 0.97, which fails stage_k
+   * - 3, 118 ohm lines, steep K penalty, typical floor 10.85 dB (kept)
+     - 10.80
+     - 1.13 / 1.12
+     - S21 at tt
+
+Attempt 2 shows that the lines with their capacitance do not reach 11.1 dB at
+tt with both stages' K held at ff_cold even without the crossings. The rows
+behind that figure are still met by the kept design: ten fixed-seed mismatch
+samples at tt give 10.21 to 11.24 dB (``signoff sim signoff/booster.toml
+sparam --corner tt --samples 10``), a spread of 0.60 dB, so
+s21_190_mismatch holds with 0.21 dB to spare, and the tone gain at tt is
+10.76 dB. The nominal S21 at tt is 0.3 dB below the plan's 11.1 dB, and a per-die
+trim from a MIM monitor would not recover it (section 14).
+
 14 Per-die trim of the parallel element
 ---------------------------------------
 

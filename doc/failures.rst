@@ -593,3 +593,41 @@ MIM, and the fast cold device with wcs MIM over-neutralises both stages
 
 Fix: the crossings are run in their own configuration and the solver holds
 the amplifier's mu there (Design review, section 13).
+
+32. The power stage's K prediction missed at ff_cold
+----------------------------------------------------
+
+With the power stage's cross-coupled capacitor held small for the crossings,
+its K at ff_cold rose to 2.65 and the gain tool's prediction read 0.032 low
+(stage_k_prediction, at most 0.02), and 0.019 low at tt.
+
+Cause: the stage bench built the two-port without the parallel element by
+leaving the far ends of the cross capacitors open. The floating cross node
+still coupled in_p to the output side through the drawn cell's wiring
+capacitance (9 aF to coll_n, 13 aF to out_n and more), about 0.015 fF of
+extra cross coupling, which the prediction then added again. At K of 2.6 a
+change of 1.5 percent in the cross capacitance moves K by 0.3, so that small
+coupling was enough.
+
+Fix: the far ends are grounded in that two-port, so the cross capacitors are
+only shunts at the input, which leave K and the phase of A as they are. The
+error fell to 0.016 at ff_cold and 0.005 at tt, and the driver's stayed at
+0.002 to 0.003.
+
+33. Lines at 110 ohm left S21 at tt below the plan
+--------------------------------------------------
+
+Solved over the locked corners with 110 ohm lines, S21 at tt reached 11.30 dB
+only with the power stage's K at ff_cold at 0.97, and 10.78 dB with the
+crossings held, where the driver's K at ff_cold fell to 1.01 (Design review,
+section 13, attempts 1 and 2).
+
+Cause: a shorted line used as an inductor has a lower Q than the line itself
+(11.7 at 60 degrees for a line Q of 20), and the series lines add loss and
+capacitance. With the line Q raised to 40 as a diagnostic, S21 at tt rose by
+2.4 dB.
+
+Fix: 118 ohm lines at the kit's least TopMetal2 width, which shortens every
+resonating line, and a steep K penalty in the solver. S21 at tt is 10.80 dB
+with the crossings held, 0.3 dB below the plan's 11.1 dB, and the mismatch
+row holds with 0.21 dB to spare.
