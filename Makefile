@@ -161,7 +161,7 @@ test: netlist tool-test model-test line-test signoff
 unstable:
 	rm -rf build/unstable && mkdir -p build/unstable
 	tar -c --exclude=./build --exclude=./.git . | tar -x -C build/unstable
-	cd build/unstable && patch -p1 < tests/cases/cross_doubled.patch && $(MAKE) netlist layout
+	cd build/unstable && patch -p1 < tests/cases/cross_doubled.patch && $(MAKE) netlist layout model
 	-cd build/unstable && signoff sim signoff/booster.toml powerup --corner tt --samples 0 \
 	    > ../unstable_powerup.log 2>&1
 	@grep -E "^(powerup tt:|row )" build/unstable_powerup.log

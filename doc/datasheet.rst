@@ -33,15 +33,18 @@ The signal path is shown below.
 
 The leaf cells (driver_stage, power_stage, bias_mirror, envelope_detector) are
 xschem schematics. The networks, leads, feeds and the top cell are SPICE in
-spice/booster.spice, and every line is a lumped section with skin-effect loss
-(Q = 20 at 190 GHz, spice/lumped_line.spice). The power stage and the bias
-mirror are drawn in Magic and simulated from their extracted netlists. The
-driver and the detector are simulated from their schematics.
+spice/booster.spice. Every line is a 118 ohm TopMetal2 line over the Metal1
+ground with skin-effect loss (Q = 20 at 190 GHz) and its shunt capacitance,
+in eight lumped sections (spice/lumped_line.spice), and the feeds and chokes
+are shorted lines. The power stage and the bias mirror are drawn in Magic and
+simulated from their extracted netlists. The driver and the detector are
+simulated from their schematics. The embedding is held so that the amplifier
+stays unconditionally stable with a fast cold npn13G2 and the cap_cmim at its
+high corner, which the kit's locked corners do not pair (section 8).
 
 Unless a section names another command, every figure in this datasheet is
-from ``signoff run signoff/booster.toml`` in ``.ci/run`` on a clean clone of
-commit f791360, which printed the same figures as the clean-clone run of the
-later commit e27ac12 (their spec/values.csv files are identical).
+from ``signoff run`` of signoff/booster.toml, signoff/crossings.toml and
+signoff/power_stage.toml in ``.ci/run`` on a clean clone of commit 1e0fab4.
 
 2 Ports
 -------
@@ -75,6 +78,9 @@ The top cell is ``booster in_p in_n out_p out_n det_p det_n iref vcc gnd``
    * - gnd
      - supply
      - ground and substrate
+
+ngspice takes a node named gnd as node 0, also as a subcircuit pin, so the
+IP's gnd is the deck's ground wherever it is connected.
 
 3 Operating conditions
 ----------------------
@@ -111,6 +117,38 @@ MOS, resistor, capacitor and HBT corners together.
      - 1.26
      - -20
 
+The stability rows are also judged at three crossings of a fast cold device
+with passives that the locked corners do not pair, since the cap_cmim (back
+end) and the npn13G2 (front end) vary independently on silicon.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS and HBT
+     - Resistors
+     - cap_cmim
+     - vcc (V)
+     - Temperature (C)
+   * - ff_cold_cap_typ
+     - fast
+     - bcs
+     - typical
+     - 1.26
+     - -20
+   * - ff_cold_cap_wcs
+     - fast
+     - bcs
+     - wcs
+     - 1.26
+     - -20
+   * - ff_cold_passives_wcs
+     - fast
+     - wcs
+     - wcs
+     - 1.26
+     - -20
+
 The source and the load are 100 ohm differential. The reference is a 1 mA
 sink to gnd with at least 100 kohm of output resistance.
 
@@ -135,10 +173,10 @@ clean clone, as its first line says.
 -----------------------
 
 S21, S11 and mu against frequency come from the sparam bench at the four
-corners (``make curves``, tools/plots.tcl). The passband's peak moves from
-about 175 GHz at ss_hot to about 197 GHz at ff_cold, as read off the plot,
-and S21 at 190 GHz falls by 15.5 dB from ff_cold to ss_hot, largely because
-the npn13G2's U does (Design review, section 3).
+corners (``make curves``, tools/plots.tcl). The 3 dB passband runs from 168 to
+200 GHz at tt, 155 to 196 GHz at ss_hot, 162 to 196 GHz at ss_cold and 179 to
+205 GHz at ff_cold, and S21 at 190 GHz falls by 14.1 dB from ff_cold to
+ss_hot, largely because the npn13G2's U does (Design review, section 3).
 
 .. image:: plots/s21.png
 .. image:: plots/s11.png
@@ -149,8 +187,8 @@ the npn13G2's U does (Design review, section 3).
 
 The compress bench sweeps the available drive from -25 dBm in 1 dB steps of
 0.2 ns and reads the output power, the power into the power stage and the
-peak Vce of every signal-path HBT. Its figures from ``signoff run
-signoff/booster.toml`` on a clean clone are below.
+peak Vce of every signal-path HBT. Its figures are below, with the three
+crossings, where the bench runs without a row on the 1 dB point.
 
 .. list-table::
    :header-rows: 1
@@ -162,36 +200,53 @@ signoff/booster.toml`` on a clean clone are below.
      - Peak Vce (V)
      - Saturated output (dBm)
    * - tt
-     - +2.46
-     - +1.93
-     - 4.30
-     - 1.739
-     - 5.14
+     - +3.14
+     - +2.60
+     - 3.48
+     - 1.735
+     - 5.55
    * - ss_hot
-     - -2.03
-     - -0.91
-     - 0.10
-     - 1.475
-     - 1.80
+     - -0.89
+     - +0.18
+     - -0.13
+     - 1.467
+     - 2.65
    * - ss_cold
-     - -0.03
-     - +0.29
-     - 2.60
-     - 1.551
-     - 3.36
+     - +1.65
+     - +1.51
+     - 2.05
+     - 1.593
+     - 4.02
    * - ff_cold
-     - +4.96
-     - +4.49
-     - 8.64
-     - 1.970
-     - 6.89
+     - +5.33
+     - +4.53
+     - 6.94
+     - 1.956
+     - 7.22
+   * - ff_cold_cap_typ
+     - +5.23
+     - +4.26
+     - 7.60
+     - 1.952
+     - 7.04
+   * - ff_cold_cap_wcs
+     - +5.02
+     - +3.79
+     - 8.29
+     - 1.940
+     - 6.84
+   * - ff_cold_passives_wcs
+     - +4.95
+     - +3.68
+     - 8.30
+     - 1.930
+     - 6.80
 
 At ss_hot both stages swing down to a Vce near 0.72 V at the 1 dB point, below
 which the device's gain at 190 GHz collapses, so the output 1 dB point there
 is set by the swing and not by the stage currents (Design failures, entries
 17 to 19). Peak Vce exceeds 1.5 V at tt, ss_cold and ff_cold, most at
-ff_cold, where the swing at the 1 dB point reaches down to 0.50 V from a DC
-Vce of 1.21 V.
+ff_cold, where the swing at the 1 dB point starts from a DC Vce of 1.22 V.
 
 .. image:: plots/compression.png
 
@@ -199,30 +254,39 @@ Vce of 1.21 V.
 ----------
 
 Ten fixed-seed mismatch samples of the sparam bench at tt, in the sign-off
-run, gave S21 at 190 GHz from 11.03 to 12.43 dB and mu from 1.258 to 1.260.
+run, gave S21 at 190 GHz from 10.21 to 11.24 dB and mu from 1.245 to 1.247.
 The recorded run ``signoff sim signoff/booster.toml sparam --corner ss_hot
---samples 10``, made again on e27ac12, gave S21 from 1.93 to 3.39 dB (sigma
-0.46 dB) and common-mode mu from 1.591 to 1.624.
+--samples 10`` on the same commit gave S21 from 2.47 to 3.53 dB and
+common-mode mu from 1.392 to 1.407.
 
 8 Stability
 -----------
 
 mu of the differential two-port stays above 1.22 and the common-mode mu
-above 1.17 from 1 to 400 GHz at every corner. The powerup bench ramps the
-supply and the reference with floating 100 ohm ports and, in its twin, with
-centre-tapped baluns on both ports whose taps are grounded through 8 pH, then
-kicks each stage one-sided and in common mode. The output rang at most
-5.3e-8 mV differential and 4.3e-5 mV in common mode with floating ports, and
-6.8e-11 and 3.0e-7 mV with the baluns, against a limit of 1 mV. With the
-cross-coupled capacitors doubled (``make unstable``) the output rang at
-1168 mV, so the bench sees an over-neutralised amplifier. Both stages' K at
-190 GHz is at least 1.12 at every corner.
+above 1.40 from 1 to 400 GHz at every locked corner, and above 1.12 and 1.40
+at the crossings of section 3. The powerup bench ramps the supply and the
+reference and then kicks each stage one-sided and in common mode, with
+floating 100 ohm ports, with centre-tapped baluns on both ports whose taps are
+grounded through 8 pH, and with a 200 ohm source and a 25 ohm load. The
+output rang at most 1.7e-8 mV differential and 1.2e-4 mV in common mode with
+floating ports, 9.3e-11 and 8.6e-7 mV with the baluns and 7.5e-9 and 1.2e-4 mV
+with the mismatched terminations at the locked corners, and at most 3.1e-8
+and 6.3e-5 mV at the crossings, against a limit of 1 mV. The landed design,
+before the crossings were held, rang at 290 mV with the mismatched
+terminations at ff_cold_cap_wcs (Design failures, entry 31), so the bench sees
+that oscillation. With the cross-coupled capacitors doubled (``make
+unstable``) the output rang at 1207 mV, so the bench still sees an
+over-neutralised amplifier. The power stage's K at 190 GHz
+is at least 2.48 at every locked corner and the driver's at least 1.08, and at
+the crossings they fall to 0.88 and 0.34, where the loss paths of the
+networks hold the amplifier's mu (Design review, section 12).
 
 9 Bias and supply
 -----------------
 
 The idle bench reads the stage currents from the devices after a 1 ns supply
-and reference ramp, with no RF input.
+and reference ramp, with no RF input, and then steps the supply to 1.14 V and
+to 1.26 V in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -234,37 +298,46 @@ and reference ramp, with no RF input.
      - Power stage Vce (V)
      - v(iref) (V)
      - Supply power (mW)
+     - Change from 1.14 to 1.26 V, driver / power stage (%)
    * - tt
-     - 6.88
-     - 5.91
-     - 1.151
-     - 1.156
-     - 0.587
-     - 33.3
+     - 7.01
+     - 5.99
+     - 1.152
+     - 1.158
+     - 0.503
+     - 35.3
+     - 2.87 / 2.86
    * - ss_hot
-     - 6.26
-     - 5.53
-     - 1.091
-     - 1.095
-     - 0.504
-     - 29.3
-   * - ss_cold
-     - 5.74
-     - 5.03
-     - 1.098
-     - 1.102
-     - 0.463
-     - 26.9
-   * - ff_cold
-     - 7.08
+     - 6.85
      - 6.00
+     - 1.088
+     - 1.095
+     - 0.410
+     - 33.1
+     - 2.20 / 2.18
+   * - ss_cold
+     - 6.83
+     - 5.89
+     - 1.092
+     - 1.098
+     - 0.385
+     - 32.8
+     - 2.86 / 2.81
+   * - ff_cold
+     - 7.51
+     - 6.28
      - 1.213
-     - 1.219
-     - 0.682
-     - 35.7
+     - 1.220
+     - 0.605
+     - 39.0
+     - 3.79 / 3.73
 
-The currents fall 15 to 17 percent at ss_cold, where the mirror's PMOS
-outputs run short of Vsd (Design review, section 6).
+Each stage's current stays within 7.1 percent of its tt value at every corner
+(rows driver_current and power_current). The mirror's PMOS outputs keep about
+0.6 V of Vsd behind the level-shift followers, which also supply the stages'
+base current, so neither the slow corners nor the supply move the currents
+much (Design review, section 15). At start-up the followers let the stage
+currents overshoot by 54 percent at tt for a few nanoseconds.
 
 10 Detector
 -----------
@@ -274,16 +347,18 @@ out_p and out_n through 9 fF, against a matched pair whose bases are held at
 AC ground, so det_p - det_n carries the rectified output while the common
 bias and its drift appear on both outputs. Each output has an rppd load and
 a 0.1 pF filter. The detector bench gave a least slope between 1 dB steps from -10 to
-0 dBm of output of 2.75 mV/dB at tt and 2.21 mV/dB at ss_hot (3.20 mV/dB at
-ff_cold).
+0 dBm of output of 2.75 mV/dB at tt and 2.23 mV/dB at ss_hot (2.87 mV/dB at
+ss_cold and 3.20 mV/dB at ff_cold).
 
 .. image:: plots/detector.png
 
 11 Area
 -------
 
-The drawn power stage occupies 2148 um2 (bounding box) and the bias mirror
-12761 um2. The driver and the detector are not drawn.
+The drawn power stage occupies 2165 um2 (bounding box, 59.5 by 36.4 um) and
+the bias mirror 13671 um2 (121.6 by 112.4 um). The driver and the detector are
+not drawn. The lines outside the drawn cells are 2 um wide and 1.5 to 235 um
+long (Design review, section 12), about 4.2 mm of line in all.
 
 .. image:: plots/power_stage.png
 .. image:: plots/bias_mirror.png
@@ -311,8 +386,8 @@ two-ports are cascaded in model/fit.tcl. Each section's shape is fitted from
 160 to 220 GHz and its gain is set to match its block at 190 GHz. Each
 limiter is fitted to its block's compression, and the detector law and its
 time constant to the detector's steps. The pin drop and the supply current
-come from the blocks' operating points (27.7 mA at tt against 27.8 mA for
-the whole amplifier, the detector's own idle current left out). The fit
+come from the blocks' operating points, the detector's own idle current left
+out. The fit
 never reads the whole amplifier's S21. The bench then runs the model and
 compares its S21 at 190 GHz with a two-port of the whole transistor amplifier.
 The model's figures at each corner are below.
@@ -328,48 +403,48 @@ The model's figures at each corner are below.
      - Model saturated output (dBm)
      - Model detector slope (mV/dB)
    * - tt
-     - 12.06
-     - 12.09
-     - 0.032
-     - +3.07
-     - 5.44
-     - 2.27
+     - 10.77
+     - 10.80
+     - 0.035
+     - +3.37
+     - 5.82
+     - 2.15
    * - ss_hot
-     - 2.83
-     - 2.86
-     - 0.028
-     - -1.11
-     - 2.41
-     - 1.73
+     - 2.98
+     - 3.02
+     - 0.031
+     - -0.19
+     - 3.15
+     - 1.80
    * - ss_cold
-     - 7.80
-     - 7.83
-     - 0.029
-     - +1.08
-     - 3.67
-     - 2.21
+     - 7.62
+     - 7.66
+     - 0.033
+     - +2.05
+     - 4.28
+     - 2.17
    * - ff_cold
-     - 18.32
-     - 18.36
-     - 0.036
-     - +5.15
-     - 7.03
-     - 2.59
+     - 17.04
+     - 17.07
+     - 0.037
+     - +5.36
+     - 7.34
+     - 2.27
 
 These figures are from ``signoff sim signoff/booster.toml model --corner C``
 on this revision, the same runs that the sign-off run makes. The model's
-output 1 dB point is 0.2 to 1.1 dB above the transistors'. Its limiters are
+output 1 dB point is 0.03 to 0.70 dB above the transistors'. Its limiters are
 fitted to each block compressing alone, and the cause of the difference was
-not isolated. Its detector slope is 0.48 mV/dB lower at ss_hot than the
-detector bench's (1.73 against 2.21 mV/dB, under the 2 mV/dB that
+not isolated. Its detector slope is 0.43 mV/dB lower at ss_hot than the
+detector bench's (1.80 against 2.23 mV/dB, under the 2 mV/dB that
 model_detector_slope holds at tt alone). The detector block is driven from a
 100 ohm source, while the detector bench drives it through the amplifier's
 output network, and which of the two sets the difference was not isolated. Its
-3 dB bandwidth (19 to 28 GHz) is narrower than the transistors' (27 to 85
+3 dB bandwidth (24 to 29 GHz) is narrower than the transistors' (26 to 41
 GHz), because a single resonance does not follow the driver block's asymmetric
-passband (1.3 dB rms over the fitted band at tt). The model's AM-PM stays
-under 0.1 degree up to its 1 dB point, since its limiters are memoryless and
-real, so it does not stand for the transistors' AM-PM.
+passband. The model's AM-PM stays under 0.1 degree up to its 1 dB point,
+since its limiters are memoryless and real, so it does not stand for the
+transistors' AM-PM.
 
 The model fault (tests/faults/detector_coupling_small.patch) draws the
 detector's coupling capacitors at the kit's smallest size. The fitted
@@ -395,32 +470,32 @@ come from the model, not from the transistors.
      - IM3 at -12 dBm per tone (dBc)
      - Detector at -30 / -10 / 0 / +5 dBm drive (mV)
    * - tt
-     - +3.15
-     - 0.04
-     - -54.1
-     - -23.0
-     - 1.8 / 90.2 / 149.1 / 152.5
-   * - ss_hot
-     - -1.05
-     - 0.06
-     - -62.9
-     - -38.0
-     - 0.3 / 14.3 / 67.8 / 87.0
-   * - ss_cold
-     - +1.13
+     - +3.45
      - 0.07
-     - -60.9
-     - -29.9
-     - 1.0 / 47.4 / 115.8 / 122.4
+     - -60.2
+     - -27.7
+     - 1.5 / 76.5 / 153.1 / 159.0
+   * - ss_hot
+     - -0.13
+     - 0.05
+     - -66.1
+     - -40.4
+     - 0.4 / 14.9 / 73.3 / 96.3
+   * - ss_cold
+     - +2.12
+     - 0.07
+     - -70.1
+     - -34.4
+     - 1.0 / 47.1 / 124.5 / 132.1
    * - ff_cold
-     - +5.26
+     - +5.45
      - 0.04
-     - -37.2
-     - -14.6
-     - 8.2 / 174.3 / 191.7 / 192.3
+     - -44.6
+     - -16.7
+     - 6.3 / 168.0 / 197.0 / 198.3
 
 The record's 1 dB point is interpolated on 1 dB steps of 0.3 ns and differs
-from the model bench's by up to 0.11 dB. Below its knee the Rapp limiter has
+from the model bench's by up to 0.09 dB. Below its knee the Rapp limiter has
 no third-order term, so the model's IM3 rises faster than 3 dB per dB and no
 intercept is quoted; it is not a prediction of the transistors' IM3.
 
@@ -458,8 +533,8 @@ applications in 28nm FD-SOI CMOS technology, S. Sadlo, 2023, sections 4.1 to
 
 The rows below are not met and are listed in signoff/pending with their best
 figure and the analysis that limits them. tone_gain, s21_190, stage_boost,
-output_p1db, driver_margin and vce_peak stand after three recorded attempts
-each (Design failures).
+output_p1db and vce_peak carry out_of_reach records in the locked limits, and
+driver_margin stands after three recorded attempts (Design failures).
 
 .. list-table::
    :header-rows: 1
@@ -469,23 +544,29 @@ each (Design failures).
      - Limit
      - What limits it
    * - tone_gain, s21_190
-     - 2.80 and 2.86 dB at ss_hot
+     - 2.98 and 3.01 dB at ss_hot
      - at least 10 dB
      - U of the npn13G2 falls 6.5 dB from ff_cold to ss_hot, and no fixed
-       embedding that holds K at ff_cold keeps the gain at ss_hot
+       embedding that holds K at ff_cold and the amplifier's mu at the MIM
+       crossings keeps the gain at ss_hot
    * - stage_boost
-     - 0.12 dB at ss_hot
+     - -0.48 dB at ss_hot
      - at least 2 dB
-     - the same spread of U, the lossless bound is 1.49 dB there
+     - the power stage's parallel element is held where the amplifier stays
+       stable with a fast device and wcs MIM
    * - output_p1db
-     - -2.03 dBm at ss_hot
+     - -0.89 dBm at ss_hot
      - at least 0 dBm
      - the Vce knee near 0.72 V at 85 C and the boosted match's load
    * - driver_margin
-     - 0.10 dB at ss_hot
+     - -0.13 dB at ss_hot
      - at least 3 dB
      - the driver swings to the same knee as the power stage
    * - vce_peak
-     - 1.970 V at ff_cold
+     - 1.956 V at ff_cold
      - at most 1.5 V
      - the swing at the 1 dB point at the cold fast corner
+
+Also open: the mirror's start-up overshoot (section 9), and S21 at 190 GHz
+at the recorded crossings of slow devices with opposite passives (4.92 dB at
+fast_passives, 8.08 dB at ss_cold_high, ``make crossed``).

@@ -1036,6 +1036,10 @@ signoff/pending.
 11 Review of the landed design
 ------------------------------
 
+Sections 1 to 10 record the design as it stood when each was written, with
+lumped inductors for its lines. The current design's figures are in sections
+12 to 15 and in the datasheet.
+
 The landed design (power stage and mirror drawn and extracted, model fitted,
 datasheet) was reviewed before more work was planned: one reviewer read the
 netlists and benches and re-simulated copies of the sign-off decks, two
@@ -1116,7 +1120,8 @@ finding with the fix taken here and the test or run that covers it.
      - major
      - make sim builds the netlists, layouts and model and runs every bench
        of the configuration, failing only on a bench without figures.
-     - make sim on a fresh clone with an empty HOME (12 min 27 s, exit 0)
+     - make sim on a fresh clone with an empty HOME, run on the revision
+       that made the repair (12 min 27 s, exit 0)
    * - S8
      - The model followed the transistors at 190 GHz only.
      - major

@@ -42,64 +42,70 @@ detector are simulated from their schematics.
 
 ## Results
 
-The extracted figures below are from `signoff run signoff/booster.toml` (and
-`signoff/power_stage.toml` for the cell row) in `.ci/run` on a clean clone of
-this design (commit f791360, 1138 s in all). There the power stage and the
+The extracted figures below are from `signoff run signoff/booster.toml`,
+`signoff/crossings.toml` and `signoff/power_stage.toml` in `.ci/run` on a
+clean clone of this design (commit 1e0fab4). There the power stage and the
 bias mirror are extracted from their layouts and the driver and the detector
-are schematic. The schematic column is every cell's schematic at tt (`signoff
-sim signoff/booster.toml BENCH --corner tt --schematic`), and the model
-column is the Verilog-A model fitted at tt by the model bench of the same
-sign-off run. The worst corner is the one with the least margin. The
-datasheet (doc/datasheet.rst) has every row at every corner.
+are schematic. The schematic column is every cell's schematic at tt
+(`signoff sim signoff/booster.toml BENCH --corner tt --schematic`), and the
+model column is the Verilog-A model fitted at tt by the model bench of the
+same sign-off run. The worst corner is the one with the least margin among
+the four locked corners, and the crossings rows are judged at the three
+crossings of a fast cold npn13G2 with typical or wcs cap_cmim. The datasheet
+(doc/datasheet.rst) has every row at every corner.
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst corner | Model, tt | Status |
 |---|---|---|---|---|---|---|
-| Tone gain at 190 GHz, tt | at least 10 dB | 9.99 dB | 12.02 dB | | | met |
-| Tone gain at 190 GHz | at least 10 dB | 9.99 dB | 12.02 dB | 2.80 dB (ss_hot) | | pending |
-| S21 at 190 GHz | at least 10 dB | 10.03 dB | 12.09 dB | 2.86 dB (ss_hot) | 12.06 dB | pending |
-| S21 at 190 GHz, 10 mismatch samples | at least 10 dB | | 11.03 dB (least) | | | met |
-| S21 3 dB bandwidth | at least 20 GHz | 38.95 GHz | 35.46 GHz | 26.97 GHz (ff_cold) | 24 GHz | met |
-| mu, 1 to 400 GHz | above 1.05 | 1.26 | 1.26 | 1.23 (ff_cold) | | met |
-| mu, 10 mismatch samples | above 1.05 | | 1.26 (least) | | | met |
-| Common-mode mu, 1 to 400 GHz (own row) | above 1.05 | 1.39 | 1.45 | 1.17 (ff_cold) | | met |
-| S11, 182 to 198 GHz | at most -7 dB | -13.89 dB | -13.32 dB | -9.17 dB (ss_hot) | | met |
-| Power stage boost over U | at least 2 dB | 0.29 dB | 1.22 dB | 0.12 dB (ss_hot) | | pending |
-| Power stage K at 190 GHz | at least 1.05 | 2.42 | 1.54 | 1.13 (ff_cold) | | met |
-| Driver K at 190 GHz (own row) | at least 1.05 | 1.35 | 1.35 | 1.12 (ff_cold) | | met |
-| Gain tool's K prediction, power stage | within 0.02 | 0.005 | 0.014 | 0.015 (ff_cold) | | met |
-| Gain tool's phase prediction, power stage | within 5 deg | 0.07 deg | 0.09 deg | 0.10 deg (ss_cold) | | met |
+| Tone gain at 190 GHz, tt | at least 10 dB | 9.17 dB | 10.76 dB | | | met |
+| Tone gain at 190 GHz | at least 10 dB | 9.17 dB | 10.76 dB | 2.98 dB (ss_hot) | | out of reach |
+| S21 at 190 GHz | at least 10 dB | 9.20 dB | 10.80 dB | 3.01 dB (ss_hot) | 10.77 dB | out of reach |
+| S21 at 190 GHz, 10 mismatch samples | at least 10 dB | | 10.21 dB (least) | | | met |
+| S21 3 dB bandwidth | at least 20 GHz | 33.96 GHz | 31.96 GHz | 25.97 GHz (ff_cold) | 26 GHz | met |
+| mu, 1 to 400 GHz | above 1.05 | 1.25 | 1.25 | 1.22 (ss_cold) | | met |
+| mu, 10 mismatch samples | above 1.05 | | 1.245 (least) | | | met |
+| Common-mode mu, 1 to 400 GHz (own row) | above 1.05 | 1.45 | 1.44 | 1.41 (ss_hot) | | met |
+| S11, 182 to 198 GHz | at most -7 dB | -13.74 dB | -13.03 dB | -10.41 dB (ff_cold) | | met |
+| Power stage boost over U | at least 2 dB | -0.51 dB | -0.04 dB | -0.48 dB (ss_hot) | | out of reach |
+| Power stage K at 190 GHz | at least 1.05 | 3.50 | 2.60 | 2.48 (ss_cold) | | met |
+| Driver K at 190 GHz (own row) | at least 1.05 | 1.39 | 1.39 | 1.08 (ff_cold) | | met |
+| Gain tool's K prediction, power stage | within 0.02 | 0.007 | 0.005 | 0.016 (ff_cold) | | met |
+| Gain tool's phase prediction, power stage | within 5 deg | 0.03 deg | 0.30 deg | 0.34 deg (ff_cold) | | met |
 | Gain tool's K prediction, driver | within 0.02 | 0.002 | 0.002 | 0.003 (ss_cold) | | met |
-| Gain tool's phase prediction, driver | within 5 deg | 0.03 deg | 0.03 deg | 0.06 deg (ss_hot) | | met |
-| Output 1 dB compression | at least 0 dBm | +2.42 dBm | +2.46 dBm | -2.03 dBm (ss_hot) | +3.07 dBm | pending |
-| Peak Vce up to the 1 dB point | at most 1.5 V | 1.714 V | 1.739 V | 1.970 V (ff_cold) | | pending |
-| Driver margin over the power stage (own row) | at least 3 dB | 3.03 dB | 4.30 dB | 0.10 dB (ss_hot) | | pending |
-| Differential ringing after kicks | at most 1 mV | 3.7e-8 mV | 3.4e-8 mV | 5.3e-8 mV (ff_cold) | | met |
-| Common-mode ringing after kicks | at most 1 mV | 2.7e-5 mV | 2.6e-5 mV | 4.3e-5 mV (ss_hot) | | met |
-| Differential ringing, baluns (own row) | at most 1 mV | 3.9e-11 mV | 3.9e-11 mV | 6.8e-11 mV (ff_cold) | | met |
-| Common-mode ringing, baluns (own row) | at most 1 mV | 2.1e-7 mV | 2.0e-7 mV | 3.0e-7 mV (ff_cold) | | met |
-| Supply power, tt | at most 65 mW | 33.3 mW | 33.3 mW | | | met |
-| v(iref) with a 1 mA sink (own row) | at least 0.25 V | 0.587 V | 0.587 V | 0.463 V (ss_cold) | | met |
-| Power stage cell K, own configuration | at least 1.05 | | 1.54 | 1.13 (ff_cold) | | met |
-| Saturated output power, tt (stretch) | at least 3 dBm | 4.90 dBm | 5.14 dBm | | 5.44 dBm | met |
-| Detector slope, -10 to 0 dBm (stretch) | at least 2 mV/dB | 2.74 mV/dB | 2.75 mV/dB | 2.21 mV/dB (ss_hot) | | met |
-| Model S21 against transistors | within 1 dB | | | | 0.032 dB (0.036 at ff_cold) | met |
-| Model detector slope, tt (own row) | at least 2 mV/dB | | | | 2.27 mV/dB | met |
+| Gain tool's phase prediction, driver | within 5 deg | 0.03 deg | 0.03 deg | 0.05 deg (ss_hot) | | met |
+| Output 1 dB compression | at least 0 dBm | +2.45 dBm | +3.14 dBm | -0.89 dBm (ss_hot) | +3.37 dBm | out of reach |
+| Peak Vce up to the 1 dB point | at most 1.5 V | 1.689 V | 1.735 V | 1.956 V (ff_cold) | | out of reach |
+| Driver margin over the power stage (own row) | at least 3 dB | 2.75 dB | 3.48 dB | -0.13 dB (ss_hot) | | pending |
+| Differential ringing after kicks | at most 1 mV | 2.2e-8 mV | 9.2e-9 mV | 1.7e-8 mV (ff_cold) | | met |
+| Common-mode ringing after kicks | at most 1 mV | 3.0e-5 mV | 2.9e-5 mV | 1.2e-4 mV (ss_cold) | | met |
+| Differential ringing, baluns (own row) | at most 1 mV | 6.3e-11 mV | 7.7e-11 mV | 9.3e-11 mV (ff_cold) | | met |
+| Common-mode ringing, baluns (own row) | at most 1 mV | 2.3e-7 mV | 3.2e-7 mV | 8.6e-7 mV (ss_cold) | | met |
+| Differential ringing, 200 ohm source and 25 ohm load (own row) | at most 1 mV | 9.2e-9 mV | 3.9e-9 mV | 7.5e-9 mV (ff_cold) | | met |
+| Common-mode ringing, 200 ohm source and 25 ohm load (own row) | at most 1 mV | 3.0e-5 mV | 2.9e-5 mV | 1.2e-4 mV (ss_cold) | | met |
+| Supply power, tt | at most 65 mW | 35.3 mW | 35.3 mW | | | met |
+| v(iref) with a 1 mA sink (own row) | at least 0.25 V | 0.503 V | 0.503 V | 0.385 V (ss_cold) | | met |
+| Driver current against tt (own row) | within 10 % | | 0.00 % | +7.07 % (ff_cold) | | met |
+| Power stage current against tt (own row) | within 10 % | | 0.00 % | +4.74 % (ff_cold) | | met |
+| mu at the crossings (own row) | above 1.05 | | | 1.125 (ff_cold_passives_wcs) | | met |
+| Common-mode mu at the crossings (own row) | above 1.05 | | | 1.40 (ff_cold_passives_wcs) | | met |
+| Ringing at the crossings, every powerup bench (own rows) | at most 1 mV | | | 1.3e-8 mV differential, 6.3e-5 mV common mode | | met |
+| Power stage cell K, own configuration | at least 1.05 | | 2.61 | 2.49 (ss_cold) | | met |
+| Saturated output power, tt (stretch) | at least 3 dBm | 4.97 dBm | 5.55 dBm | | 5.82 dBm | met |
+| Detector slope, -10 to 0 dBm (stretch) | at least 2 mV/dB | 2.74 mV/dB | 2.75 mV/dB | 2.23 mV/dB (ss_hot) | | met |
+| Model S21 against transistors | within 1 dB | | | | 0.035 dB (0.037 at ff_cold) | met |
+| Model detector slope, tt (own row) | at least 2 mV/dB | | | | 2.15 mV/dB | met |
 
-The balun rows repeat the ringing rows with centre-tapped baluns on both
-ports, whose taps are grounded through 8 pH. The gain tool predicts each
-stage's K and phase of A from its cross-coupled branch as the simulated
-netlist gives it, with the lead's loss (Design failures, entry 16). The
-schematic power stage lacks the drawn cell's wiring capacitance, on which the
-networks were solved, so its boost and the gain are lower there. Open rows
-and parts are listed in `signoff/pending`, which `make test` prints. The reasons behind the corner spread are in the Design
-review, sections 3 to 5, and each design failure met on the way is in Design
-failures.
-
-At the crossed corners outside the locked four (Design review, section 10),
-a fast npn13G2 with the cap_cmim at its high corner (slow_passives) leaves
-both stages below K = 1 and mu at 0.41. The amplifier does not ring there in
-its 100 ohm terminations or with baluns, but it is only conditionally
-stable, and this stays open in `signoff/pending`.
+Every line of the design carries the shunt capacitance of its z0, and the
+embedding is held so that the amplifier stays unconditionally stable with a
+fast cold device and wcs cap_cmim. That costs the power stage its boost at
+the locked corners, and S21 at tt is 10.80 dB against 12.09 dB for the landed
+design with lumped inductors (Design review, sections 12 and 13). The rows
+marked out of reach carry out_of_reach records in the locked limits and are
+printed with their best figures. Open rows and parts are listed in
+`signoff/pending`, which `make test` prints. The balun rows repeat the
+ringing rows with centre-tapped baluns on both ports, whose taps are grounded
+through 8 pH. The schematic power stage lacks the drawn cell's wiring
+capacitance, on which the networks were solved, so its gain is lower there.
+Each design failure met on the way is in Design failures.
 
 ## Curves
 
