@@ -519,8 +519,10 @@ applications in 28nm FD-SOI CMOS technology, S. Sadlo, 2023, sections 4.1 to
   for parasitic extraction: 14.1 um of oxide (relative permittivity 4.1)
   between Metal1 and TopMetal2, and a 3 um thick TopMetal2. The oxide cover
   above the line is not counted, so z0 is a few percent high. Every line of
-  the design is 90 ohm (6.4 um wide), with an effective permittivity of 2.9
-  and 0.51 pH per um, so a quarter wave at 190 GHz is about 232 um long. The
+  the design is 118 ohm at the least width of 2 um, with an effective
+  permittivity of 2.8 and 0.66 pH per um, so a quarter wave at 190 GHz is
+  about 235 um long. A narrow line keeps the resonating feeds and network
+  lines short, which raises their Q as inductors. The
   leads inside the core are drawn and enter the netlist at 0.5 pH per um
   without capacitance, which the extraction holds.
 - The supply is 1.2 V (1.14 to 1.26 V) over -20 to 85 C, so that the peak

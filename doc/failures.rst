@@ -469,8 +469,8 @@ inductor's, and every series line adds its capacitance at both ends, so the
 resonances of the networks and of both stages' outputs moved.
 
 Fix: the lines at 110 ohm, which brought the passband's peak at tt to 11.4 dB
-(9.9 dB at 190 GHz), then the embedding and the networks solved again with
-the line model (Design review, section 11).
+(9.9 dB at 190 GHz), then 118 ohm and the embedding and the networks solved
+again with the line model (entry 33 and the Design review, section 12).
 
 24. The mirror's currents fell at ss_hot through base current
 -------------------------------------------------------------

@@ -3,9 +3,10 @@
 * ==============================================================================
 * Each half of the differential path is drawn out separately below, the p side
 * first. Lines are lumped_line sections at Q = 20 (190 GHz) with the shunt
-* capacitance of their z0, TopMetal2 over the Metal1 ground (118 ohm is the kit's
-* least width of 2 um). Leads (lumped_lead) stand for drawn wire of a cell at 0.5 pH per
-* um and carry no capacitance, which the extraction holds.
+* capacitance of their z0, TopMetal2 over the Metal1 ground. 118 ohm is the
+* kit's least TopMetal2 width of 2 um, which keeps every resonating line short.
+* Leads (lumped_lead) stand for drawn wire of a cell at 0.5 pH per um and carry
+* no capacitance, which the extraction holds.
 *
 * The stage capacitors, the driver's base line, the feeds and the network
 * values below are written by tools/solve.tcl (make solve), which solves them

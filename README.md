@@ -26,7 +26,7 @@ capacitance of its stated z0, in eight sections, and a lead without
 capacitance for drawn wire) and `booster.spice` (the driver and power cores
 with their feeds, the input, interstage and output networks as named
 subcircuits, decoupling and the top cell). Feeds and chokes are shorted lines,
-and every line of the design is 110 ohm and at most 120 degrees long at
+and every line of the design is 118 ohm and at most 120 degrees long at
 190 GHz. The power stage and the bias mirror are drawn by the Magic scripts in
 `layout/` and simulated from their extracted netlists. The driver and the
 detector are simulated from their schematics.
@@ -185,15 +185,22 @@ second option line or one after the data. Its tests are
 | `-gma` | fail where K is below 1 |
 | `-band FLO FHI` | also print the least K and mu in that band |
 
-`tools/solve.tcl` walks the embedding capacitors, the leads and feeds that
-are not drawn, and the network values one at a time and keeps each move that
-raises its merit (the least S21 at 190 GHz over the corners plus a quarter of
-the mean of the others, less penalties on mu, S11, bandwidth, stage K and the
-typical S21, and with `-load` and `-dload` on the collector loads of the
-power stage and the driver). It simulates the drawn cells from their extracted netlists and
-writes the values back into the schematics and `spice/booster.spice`
-(`make solve`). `tools/corner_law.tcl` gives the lossless bound of the boost
-for each candidate bias law (Design review, section 3).
+`tools/solve.tcl` walks the embedding capacitors, the lines that are not
+drawn and the network values one at a time and keeps each move that raises
+its merit: the least S21 at 190 GHz over the locked corners plus a quarter of
+the mean of the others, less penalties on mu, S11, bandwidth, both stages' K
+(steep), S21 at tt below a floor (`-typical`, 10.85 dB), the amplifier's mu
+in both modes at the crossings of `signoff/crossings.toml` (`-crossing`,
+`-weight`), and with `-load` and `-dload` the collector loads. It simulates
+the drawn cells from their extracted netlists, holds every line at or below
+120 degrees, prints each line's z0, width, length and electrical length, and
+writes the values back into the schematics and `spice/booster.spice` (`make
+solve`). `-jobs` sets how many simulations run at once and `-work` the run
+folder. `tools/microstrip.tcl` gives z0 and the effective permittivity of a
+TopMetal2 strip over Metal1 on the kit's layer stack, and `tools/trim.tcl`
+weighs a per-die trim of the parallel element (Design review, section 14).
+`tools/corner_law.tcl` gives the lossless bound of the boost for each
+candidate bias law (Design review, section 3).
 
 ## Layout
 
