@@ -1120,8 +1120,8 @@ finding with the fix taken here and the test or run that covers it.
      - major
      - make sim builds the netlists, layouts and model and runs every bench
        of the configuration, failing only on a bench without figures.
-     - make sim on a fresh clone with an empty HOME, run on the revision
-       that made the repair (12 min 27 s, exit 0)
+     - make sim on a fresh clone with an empty HOME (commit 7338252: all
+       eleven benches printed their figures, exit 0 in 13 min 24 s)
    * - S8
      - The model followed the transistors at 190 GHz only.
      - major
