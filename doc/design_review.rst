@@ -1333,7 +1333,7 @@ boost at tt (0.48 dB) and at ff_cold (1.95 dB), and its K below 1 at the
 crossings is carried by the interstage and input loss paths, which hold the
 amplifier's mu above 1.1 there. S21 at 190 GHz is 10.80 dB at tt, 3.01 dB at
 ss_hot, 7.66 dB at ss_cold and 17.07 dB at ff_cold, against 12.09, 2.86, 7.83
-and about 17 dB for the landed design with lumped inductors.
+and 18.36 dB for the landed design with lumped inductors.
 
 13 Crossings
 ------------

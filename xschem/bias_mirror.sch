@@ -50,7 +50,7 @@ C {lab_pin.sym} 1220 -590 0 1 {name=l53 lab=ref_power}
 C {lab_pin.sym} 1180 -560 0 0 {name=l54 lab=coll_power}
 C {lab_pin.sym} 1220 -530 0 1 {name=l55 lab=gnd}
 C {lab_pin.sym} 1220 -560 0 1 {name=l56 lab=vcc}
-T {references, Nx=1 at 1 mA each, a ratio of 6.9 and 5.9 per stage device} 0 -460 0 0 0.25 0.25 {}
+T {references, Nx=1 at 1 mA each, a ratio of 7.0 and 6.0 per stage device at tt} 0 -460 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 0 -380 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -410 0 1 {name=l13 lab=coll_driver}
 C {lab_pin.sym} -20 -380 0 0 {name=l14 lab=base_driver}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 220 -410 0 1 {name=l17 lab=coll_power}
 C {lab_pin.sym} 180 -380 0 0 {name=l18 lab=base_power}
 C {lab_pin.sym} 220 -350 0 1 {name=l19 lab=emit_power}
 C {lab_pin.sym} 220 -380 0 1 {name=l20 lab=gnd}
-T {reference emitters, 63 and 44 ohm rppd, set for 6.9 and 5.9 mA per side at tt. The low tempco of rppd against the rsil of the stage emitters holds the stage currents within 3 percent of tt at ss_hot and ss_cold, where rsil emitters left the driver 5 percent high and 7 percent low} 500 -460 0 0 0.25 0.25 {}
+T {reference emitters, 63 and 44 ohm rppd, set for 6.9 and 5.9 mA per side at tt, which the stages run at 7.0 and 6.0 mA with the lower DC resistance of their quarter-wave emitter paths. The low tempco of rppd against the rsil of the stage emitters holds the stage currents within 3 percent of tt at ss_hot and ss_cold, where rsil emitters left the driver 5 percent high and 7 percent low} 500 -460 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 500 -380 0 0 {name=R1 w=10e-6 l=2.15e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -410 0 0 {name=l21 lab=emit_driver}
 C {lab_pin.sym} 500 -350 0 0 {name=l22 lab=gnd}

@@ -25,7 +25,7 @@ C {iopin.sym} -420 -320 0 0 {name=p16 lab=emit_n}
 C {iopin.sym} -420 -300 0 0 {name=p17 lab=tail}
 C {iopin.sym} -420 -280 0 0 {name=p18 lab=bias}
 C {iopin.sym} -420 -260 0 0 {name=p19 lab=gnd}
-T {pair, Nx=4 at 6.9 mA each at tt, 1.7 mA per unit, raised from 5 mA to lift its 1 dB point over the power stage drive} 0 -660 0 0 0.25 0.25 {}
+T {pair, Nx=4 at 7.0 mA each at tt, 1.75 mA per unit, raised from 5 mA to lift its 1 dB point over the power stage drive} 0 -660 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 0 -580 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 20 -610 0 1 {name=l1 lab=coll_p}
 C {lab_pin.sym} -20 -580 0 0 {name=l2 lab=base_p}
