@@ -129,9 +129,11 @@ signoff: netlist layout model
 	echo; echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending; \
 	exit $$status
 
-# jmax: the kit's resistor models only warn when a resistor carries more
-# current density than allowed, and the run goes on, so every log of the
-# sign-off runs is read for the warning. A check without logs fails.
+# jmax: the resistor model warns when a resistor's current density passes its
+# jmax and the run goes on, so every log of the sign-off runs is read for the
+# warning. The kit sets no jmax of its own, so the warning marks an operating
+# point that passed through an absurd current on its way. A check without
+# logs fails.
 
 jmax:
 	@logs=$$(find build/signoff -type f -name '*.log' 2>/dev/null | sort); \
