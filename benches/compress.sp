@@ -217,14 +217,33 @@ end
 let psat_dbm = vecmax(pout)
 print psat_dbm
 
+* available drive at which the peak Vce of either pair first reaches 1.5 V
+let vce_limit_found = 0
+let step = 1
+while step lt sweep_steps
+  if vce_limit_found = 0
+    if vce_step[step] ge 1.5
+      let vce_limit_found = 1
+      let fraction = (1.5 - vce_step[step - 1])/(vce_step[step] - vce_step[step - 1])
+      let vce_limit_drive_dbm = drive[step - 1] + fraction*(drive[step] - drive[step - 1])
+      print vce_limit_drive_dbm
+    end
+  end
+  let step = step + 1
+end
+if vce_limit_found = 0
+  echo note: peak Vce stays below 1.5 V over the sweep
+end
+
 * curves for the datasheet plots
-echo drive pout gain > compress_curves.txt
+echo drive pout gain vce > compress_curves.txt
 let curve_row = 0
 while curve_row lt sweep_steps
   let curve_drive = drive[curve_row]
   let curve_pout  = pout[curve_row]
   let curve_gain  = gain[curve_row]
-  echo $&curve_drive $&curve_pout $&curve_gain >> compress_curves.txt
+  let curve_vce   = vce_step[curve_row]
+  echo $&curve_drive $&curve_pout $&curve_gain $&curve_vce >> compress_curves.txt
   let curve_row = curve_row + 1
 end
 .endc

@@ -34,7 +34,7 @@ vport4 out_n 0 dc 0 ac 0 portnum 4 z0 50
 
 .control
 set num_threads=1
-sp lin 800 1e9 400e9
+sp lin 799 1e9 400e9
 
 * differential (100 ohm) and common-mode (25 ohm) two-ports
 let dd11 = 0.5*(s_1_1 - s_1_2 - s_2_1 + s_2_2)
@@ -117,9 +117,18 @@ meas sp s12_max_db max s12db from=1e9 to=400e9
 meas sp mu_min min mu_dm from=1e9 to=400e9
 meas sp mu_cm_min min mu_common from=1e9 to=400e9
 
-* curves for the datasheet plots
+* curves for the datasheet plots and the differential two-port for Touchstone
 set wr_singlescale
 set wr_vecnames
 wrdata sparam_curves.txt s21db s11db mu_dm mu_common
+let dd11_re = real(dd11)
+let dd11_im = imag(dd11)
+let dd21_re = real(dd21)
+let dd21_im = imag(dd21)
+let dd12_re = real(dd12)
+let dd12_im = imag(dd12)
+let dd22_re = real(dd22)
+let dd22_im = imag(dd22)
+wrdata sparam_differential.txt dd11_re dd11_im dd21_re dd21_im dd12_re dd12_im dd22_re dd22_im
 .endc
 .end

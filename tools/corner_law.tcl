@@ -2,7 +2,7 @@
 # ==============================================================================
 # corner_law.tcl   boost over the corners for candidate bias laws
 # ==============================================================================
-# Usage: tclsh tools/corner_law.tcl ?LAW ...?   (from the project root)
+# Usage: tclsh tools/corner_law.tcl ?-jobs N? ?LAW ...?   (from the project root)
 #
 # For each law the bare npn13G2 (Nx=4) is simulated at each corner at that
 # corner's current and Vce, its Y-parameters at 190 GHz go through the gain
@@ -14,6 +14,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools gainboost.tcl]
+source [file join $root tools sim_runs.tcl]
 
 set pi    [expr {acos(-1.0)}]
 set omega [expr {2.0 * $pi * 190e9}]
@@ -177,6 +178,7 @@ proc search {devices} {
 # Main
 # ------------------------------------------------------------------------------
 
+set slots [take_jobs argv]
 set selected [expr {[llength $argv] ? $argv : [dict keys $laws]}]
 set work [file join $root build corner_law]
 file mkdir $work
@@ -193,11 +195,16 @@ foreach name $selected {
         lappend decks [device [dict get $laws $name] $name $corner $work]
     }
 }
-set pids {}
+# at most slots decks at once
+set running {}
 foreach deck $decks {
-    lappend pids [exec sh -c "cd $work && ngspice -b $deck > $deck.log 2>&1" &]
+    while {[llength $running] >= $slots} {
+        after 100
+        set running [lmap pid $running { expr {[catch {exec kill -0 $pid}] ? [continue] : $pid} }]
+    }
+    lappend running [exec sh -c "cd $work && ngspice -b $deck > $deck.log 2>&1" &]
 }
-foreach pid $pids {
+foreach pid $running {
     while {![catch {exec kill -0 $pid}]} {
         after 100
     }

@@ -2,7 +2,7 @@
 # ==============================================================================
 # plots.tcl   datasheet curves of booster from the benches
 # ==============================================================================
-# Usage: tclsh tools/plots.tcl   (from the project root, needs gnuplot)
+# Usage: tclsh tools/plots.tcl ?-jobs N?   (from the project root, needs gnuplot)
 #
 # The PNGs written below into doc/plots/ are generated files, and each carries
 # a label that names this script.
@@ -14,16 +14,21 @@ cd $root
 
 set out   build/curves
 set plots doc/plots
-set slots 4
+set slots [take_jobs argv]
 
 set runs {
-    sparam   tt      sparam_curves.txt   {frequency s21db s11db mu_dm mu_common}  800
-    sparam   ss_hot  sparam_curves.txt   {frequency s21db s11db mu_dm mu_common}  800
-    sparam   ss_cold sparam_curves.txt   {frequency s21db s11db mu_dm mu_common}  800
-    sparam   ff_cold sparam_curves.txt   {frequency s21db s11db mu_dm mu_common}  800
-    compress tt      compress_curves.txt {drive pout gain}                         31
-    compress ss_hot  compress_curves.txt {drive pout gain}                         31
+    sparam   tt      sparam_curves.txt   {frequency s21db s11db mu_dm mu_common}  799
+    sparam   ss_hot  sparam_curves.txt   {frequency s21db s11db mu_dm mu_common}  799
+    sparam   ss_cold sparam_curves.txt   {frequency s21db s11db mu_dm mu_common}  799
+    sparam   ff_cold sparam_curves.txt   {frequency s21db s11db mu_dm mu_common}  799
+    compress tt      compress_curves.txt {drive pout gain vce}                     31
+    compress ss_hot  compress_curves.txt {drive pout gain vce}                     31
+    compress ss_cold compress_curves.txt {drive pout gain vce}                     31
+    compress ff_cold compress_curves.txt {drive pout gain vce}                     31
     detector tt      detector_curves.txt {step_pout step_det}                      16
+    detector ss_hot  detector_curves.txt {step_pout step_det}                      16
+    detector ss_cold detector_curves.txt {step_pout step_det}                      16
+    detector ff_cold detector_curves.txt {step_pout step_det}                      16
 }
 
 proc fail {message} {
@@ -118,19 +123,36 @@ data    = "%s"
 corners = "tt ss_hot ss_cold ff_cold"
 sparam(i) = data."/sparam.".word(corners, i).".dat"
 
+compress(i) = data."/compress.".word(corners, i).".dat"
+detector(i) = data."/detector.".word(corners, i).".dat"
+
+# 190 GHz and the limits in grey, dashed
+set style line 9 lc rgb "gray40" lw 1 dt 3
+set style line 10 lc rgb "gray20" lw 2
+set arrow 1 from 190, graph 0 to 190, graph 1 nohead ls 9
+set label 2 "190 GHz" at 191, graph 0.05 left font ",8" textcolor "gray30"
+
 set output "%s/s21.png"
 set title "booster differential S21"
 set xlabel "Frequency (GHz)"
 set ylabel "S21 (dB)"
 set xrange [100:300]
 set key bottom center
+set arrow 3 from 185, 10 to 195, 10 nohead ls 10
+set label 3 "s21_190 limit 10 dB" at 196, 10 left font ",8"
 plot for [i=1:4] sparam(i) using ($1/1e9):2 with lines ls i title word(corners, i)
+unset arrow 3
+unset label 3
 
 set output "%s/s11.png"
 set title "booster differential S11"
 set ylabel "S11 (dB)"
 set key bottom right
+set arrow 3 from 182, -7 to 198, -7 nohead ls 10
+set label 3 "s11_band limit -7 dB, 182 to 198 GHz" at 200, -7 left font ",8"
 plot for [i=1:4] sparam(i) using ($1/1e9):3 with lines ls i title word(corners, i)
+unset arrow 3
+unset label 3
 
 set output "%s/mu.png"
 set title "booster stability factor mu"
@@ -139,11 +161,17 @@ set xrange [0:400]
 set logscale y
 set key below horizontal maxrows 2
 set bmargin 6
+set arrow 3 from 1, 1.05 to 400, 1.05 nohead ls 10
+set label 3 "mu_min limit 1.05" at 5, 1.12 left font ",8"
 plot for [i=1:4] sparam(i) using ($1/1e9):4 with lines ls i title word(corners, i), \
     for [i=1:4] sparam(i) using ($1/1e9):5 with lines ls i + 4 notitle, \
     NaN with lines lc "black" lw 1.5 title "differential", \
     NaN with lines lc "black" lw 1.5 dt 2 title "common mode"
 unset logscale y
+unset arrow 1
+unset arrow 3
+unset label 2
+unset label 3
 
 set output "%s/compression.png"
 set title "booster output power and gain at 190 GHz"
@@ -153,25 +181,40 @@ set y2label "Gain (dB)"
 set xrange [*:*]
 set ytics nomirror
 set y2tics
-plot data."/compress.tt.dat" using 1:2 with linespoints ls 1 pt 7 ps 0.5 title "tt output power", \
-    data."/compress.ss_hot.dat" using 1:2 with linespoints ls 2 pt 7 ps 0.5 title "ss_hot output power", \
-    data."/compress.tt.dat" using 1:3 axes x1y2 with linespoints ls 5 pt 7 ps 0.5 title "tt gain", \
-    data."/compress.ss_hot.dat" using 1:3 axes x1y2 with linespoints ls 6 pt 7 ps 0.5 title "ss_hot gain"
+set arrow 3 from graph 0, first 0 to graph 1, first 0 nohead ls 10
+set label 3 "output_p1db limit 0 dBm" at graph 0.02, first 0.6 left font ",8"
+plot for [i=1:4] compress(i) using 1:2 with linespoints ls i pt 7 ps 0.4 title word(corners, i), \
+    for [i=1:4] compress(i) using 1:3 axes x1y2 with lines ls i + 4 notitle, \
+    NaN with lines lc "black" lw 1.5 title "output power", \
+    NaN with lines lc "black" lw 1.5 dt 2 title "gain"
 unset y2label
 unset y2tics
 set ytics mirror
 unset bmargin
+unset arrow 3
+unset label 3
+
+set output "%s/vce.png"
+set title "booster peak collector-emitter voltage at 190 GHz"
+set xlabel "Available drive (dBm)"
+set ylabel "Peak Vce of either pair (V)"
+set key inside top left
+set arrow 3 from graph 0, first 1.5 to graph 1, first 1.5 nohead ls 10
+set label 3 "vce_peak limit 1.5 V" at graph 0.02, first 1.52 left font ",8"
+plot for [i=1:4] compress(i) using 1:4 with linespoints ls i pt 7 ps 0.4 title word(corners, i)
+unset arrow 3
+unset label 3
 
 set output "%s/detector.png"
 set title "booster envelope detector at 190 GHz"
 set xlabel "Output power (dBm)"
 set ylabel "Detector output det_p - det_n (mV)"
 set key inside top left
-plot data."/detector.tt.dat" using 1:2 with linespoints ls 1 pt 7 ps 0.6 title "tt"
-} $out $plots $plots $plots $plots $plots]
+plot for [i=1:4] detector(i) using 1:2 with linespoints ls i pt 7 ps 0.5 title word(corners, i)
+} $out $plots $plots $plots $plots $plots $plots]
 
 file mkdir $plots
-set names {s21 s11 mu compression detector}
+set names {s21 s11 mu compression vce detector}
 foreach name $names {
     file delete -force $plots/$name.png
 }

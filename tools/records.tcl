@@ -2,7 +2,7 @@
 # ==============================================================================
 # records.tcl   long records through the fitted Verilog-A model
 # ==============================================================================
-# Usage: tclsh tools/records.tcl ?-reuse? ?CORNER ...?
+# Usage: tclsh tools/records.tcl ?-jobs N? ?-reuse? ?CORNER ...?
 #
 # Each corner's model is fitted by the model bench (signoff sim ... model),
 # then driven alone: compression and AM-PM from -30 dBm to saturation, a
@@ -13,6 +13,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools text.tcl]
 source [file join $root tools sim_runs.tcl]
 cd $root
+set slots [take_jobs argv]
 set reuse [expr {[lindex $argv 0] eq "-reuse"}]
 set corners [lrange $argv $reuse end]
 if {$corners eq {}} {
@@ -55,7 +56,7 @@ proc rows {output tag count} {
 }
 
 # ------------------------------------------------------------------------------
-# Fits, one model bench run per corner, four at a time
+# Fits, one model bench run per corner
 # ------------------------------------------------------------------------------
 
 file mkdir $work
@@ -70,7 +71,7 @@ foreach corner $corners {
     file delete -force $out
     lappend jobs [list $corner model $corner $out]
 }
-foreach {corner output} [sim_runs $jobs 4 records] {
+foreach {corner output} [sim_runs $jobs $slots records] {
     write_text [file join $work fit.$corner.log] $output
 }
 

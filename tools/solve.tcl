@@ -21,6 +21,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools text.tcl]
 source [file join $root tools microstrip.tcl]
+source [file join $root tools sim_runs.tcl]
 cd $root
 
 proc fail {message} {
@@ -228,7 +229,7 @@ set typical_floor 10.85
 set crossing_floor 1.08
 set crossing_weight 10.0
 set crossings signoff/crossings.toml
-set slots 8
+set slots [take_jobs argv]
 set work [file join $root build solve]
 for {set index 0} {$index < [llength $argv]} {incr index} {
     switch -- [lindex $argv $index] {
@@ -244,7 +245,6 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
         -crossing  { set crossing_floor [lindex $argv [incr index]] }
         -weight    { set crossing_weight [lindex $argv [incr index]] }
         -crossings { set crossings [lindex $argv [incr index]] }
-        -jobs      { set slots [lindex $argv [incr index]] }
         -work      { set work [lindex $argv [incr index]] }
         default    { fail "unknown option [lindex $argv $index]" }
     }

@@ -2,7 +2,7 @@
 # ==============================================================================
 # trim.tcl   per-die trim of the parallel element, weighed
 # ==============================================================================
-# Usage: tclsh tools/trim.tcl ?-units N? ?-segments 1|2? ?-reuse? ?-work FOLDER?
+# Usage: tclsh tools/trim.tcl ?-jobs N? ?-units N? ?-segments 1|2? ?-reuse? ?-work FOLDER?
 #        tclsh tools/trim.tcl switch
 #
 # Run from the project root after `make netlist layout model`. The second form
@@ -14,6 +14,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools text.tcl]
 source [file join $root tools gainboost.tcl]
+source [file join $root tools sim_runs.tcl]
 cd $root
 
 proc fail {message} {
@@ -101,6 +102,7 @@ if {[lindex $argv 0] eq "switch"} {
 # Options
 # ------------------------------------------------------------------------------
 
+set slots    [take_jobs argv]
 set units    {}
 set segments 1
 set reuse    0
@@ -194,36 +196,50 @@ write_text $config [string cat \
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-# One bench at one corner at a time. signoff sim exits 1 when a printed figure
-# misses its row, so a run is judged by the files that it leaves.
+# Every bench at every corner, at most slots at a time, unless -reuse finds a
+# run's files. signoff sim exits 1 when a printed figure misses its row, so a
+# run is judged by the files that it leaves.
+
+set needed {
+    switch {on.s2p off.s2p}
+    stage  {series.s2p bare.s2p command.log cells.spice}
+    driver {series.s2p bare.s2p command.log cells.spice}
+}
 
 proc run_folder {bench corner} {
     file join $::work runs $bench.$corner spec $bench $corner
 }
 
-proc bench_run {bench corner needs} {
-    global config work reuse
-    set folder [run_folder $bench $corner]
-    set present 1
-    foreach name $needs {
-        if {![file exists [file join $folder $name]]} {
-            set present 0
+proc present {bench corner} {
+    foreach name [dict get $::needed $bench] {
+        if {![file exists [file join [run_folder $bench $corner] $name]]} {
+            return 0
         }
     }
-    if {!($reuse && $present)} {
+    return 1
+}
+
+set jobs {}
+foreach corner [dict keys $corners] {
+    foreach bench [dict keys $needed] {
+        if {$reuse && [present $bench $corner]} {
+            continue
+        }
         set out [file join $work runs $bench.$corner]
         file delete -force $out
         file mkdir [file dirname $out]
-        puts stderr "trim: signoff sim $config $bench --corner $corner"
-        catch {exec signoff sim $config $bench --corner $corner --samples 0 --out $out \
-            > $out.log 2>@1}
-        foreach name $needs {
-            if {![file exists [file join $folder $name]]} {
-                fail "$bench at $corner left no $name, see $out.log"
-            }
-        }
+        lappend jobs [list $bench.$corner $bench $corner $out]
     }
-    return $folder
+}
+foreach {key output} [sim_runs $jobs $slots trim $config] {
+    write_text [file join $work runs $key.log] $output
+}
+
+proc bench_run {bench corner} {
+    if {![present $bench $corner]} {
+        fail "$bench at $corner left no [join [dict get $::needed $bench] {, }], see [file join $::work runs $bench.$corner.log]"
+    }
+    return [run_folder $bench $corner]
 }
 
 # Figures printed as "name = value" in a run's log
@@ -378,10 +394,10 @@ set stages {
 set data [dict create]
 foreach corner [dict keys $corners] {
     set cap [dict get $corners $corner]
-    set folder [bench_run switch $corner {on.s2p off.s2p}]
+    set folder [bench_run switch $corner]
     dict set data switch $corner [switch_unit $folder]
     foreach {stage bench cell lead} $stages {
-        set folder [bench_run $bench $corner {series.s2p bare.s2p command.log cells.spice}]
+        set folder [bench_run $bench $corner]
         set figures [printed $folder]
         foreach name {c_cross_ff c_cross_ground_ff k_190 k_predicted} {
             if {![dict exists $figures $name]} {
