@@ -10,7 +10,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES   := driver_stage power_stage bias_mirror envelope_detector
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
-DRAWN    := power_stage bias_mirror
+DRAWN    := driver_stage power_stage bias_mirror
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PLOTS    := $(DRAWN:%=doc/plots/%.png)
 
@@ -54,7 +54,9 @@ doc/plots/%.png: build/layout/%.gds layout/plot_layout.py
 	@mkdir -p $(@D)
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/plot_layout.py
 
-# The mirror draws its PMOS row through a PCell helper of its own.
+# The two boosted pairs share one drawing, and the mirror draws its PMOS row
+# through a PCell helper of its own.
+build/layout/driver_stage.gds build/layout/power_stage.gds: layout/boosted_stage.tcl
 build/layout/bias_mirror.gds: layout/bias_mirror_pcells.py
 
 # ------------------------------------------------------------------------------
@@ -175,9 +177,10 @@ unstable:
 # corner-law: the lossless bound of each candidate bias law.
 
 solve: netlist layout
+	signoff extract signoff/driver_stage.toml driver_stage
 	signoff extract signoff/power_stage.toml power_stage
 	signoff extract signoff/bias_mirror.toml bias_mirror
-	tclsh tools/solve.tcl -extracted power_stage -extracted bias_mirror -write
+	tclsh tools/solve.tcl -extracted driver_stage -extracted power_stage -extracted bias_mirror -write
 
 corner-law:
 	tclsh tools/corner_law.tcl

@@ -11,8 +11,8 @@
 * The stage capacitors, the driver's base line, the feeds and the network
 * values below are written by tools/solve.tcl (make solve), which solves them
 * together over the locked corners and the MIM crossings on the extracted
-* power stage, so none of them is a match for one stage alone. The leads
-* follow the drawn lengths and are not solved.
+* stages, so none of them is a match for one stage alone. The leads follow
+* the drawn lengths and are not solved.
 
 * ------------------------------------------------------------------------------
 * Driver stage with its leads and feeds
@@ -25,15 +25,23 @@
 xstage in_p in_n cin_p cin_n base_p base_n coll_p coll_n cout_p cout_n
 + out_p out_n cross_p cross_n emit_p emit_n tail bias gnd driver_stage
 
-* base line, sets X_in with the series capacitor
-xdbase_p   cin_p     base_p    gnd  lumped_line l=33.5p z0=118
-xdbase_n   cin_n     base_n    gnd  lumped_line l=33.5p z0=118
-* collector leads
-xdcoll_p   coll_p    cout_p    lumped_lead l=3.25p
-xdcoll_n   coll_n    cout_n    lumped_lead l=3.25p
-* emitter leads
-xdemit_p   emit_p    tail      lumped_lead l=2p
-xdemit_n   emit_n    tail      lumped_lead l=2p
+* base line, sets X_in with the series capacitor and the drawn base lead
+xdbase_p   cin_p     bline_p   gnd  lumped_line l=33.5p z0=118
+xdbase_n   cin_n     bline_n   gnd  lumped_line l=33.5p z0=118
+
+* Drawn wire at 0.5 pH/um, from the lengths that layout/driver_stage.tcl
+* prints, with the power core's bookkeeping: the base lead carries the in_p
+* wire between the cross and series capacitors, and each lead the 2 um gap
+* between facing pins.
+* base leads, 3.4 + 1.0 + 2 + 19.3 um
+xdblead_p  bline_p   base_p    lumped_lead l=12.85p
+xdblead_n  bline_n   base_n    lumped_lead l=12.85p
+* collector leads, 3.3 + 1.0 + 2 um
+xdcoll_p   coll_p    cout_p    lumped_lead l=3.15p
+xdcoll_n   coll_n    cout_n    lumped_lead l=3.15p
+* emitter leads, 3.9 + 3.3 um
+xdemit_p   emit_p    tail      lumped_lead l=3.6p
+xdemit_n   emit_n    tail      lumped_lead l=3.6p
 * DC path around the tail resistor, one per side, so that the tail degenerates
 * the common mode at RF while each side keeps 5 ohm of DC degeneration of its
 * own against the pair's Vbe mismatch. A quarter-wave line is open at 190 GHz
@@ -164,9 +172,9 @@ xinput in_p in_n din_p din_n gnd input_network
 
 xdriver din_p din_n dcross_p dcross_n dout_p dout_n dbase_p dbase_n
 + dcoll_p dcoll_n demit_p demit_n bias_driver vcc gnd driver_core
-* cross-coupling leads
-xldx_p    dcross_p  dout_p    lumped_lead l=5p
-xldx_n    dcross_n  dout_n    lumped_lead l=5p
+* cross-coupling leads, 14.8 um each as drawn
+xldx_p    dcross_p  dout_p    lumped_lead l=7.4p
+xldx_n    dcross_n  dout_n    lumped_lead l=7.4p
 
 xinterstage dout_p dout_n pin_p pin_n gnd interstage_network
 

@@ -36,14 +36,14 @@ C {lab_pin.sym} 220 -610 0 1 {name=l5 lab=coll_n}
 C {lab_pin.sym} 180 -580 0 0 {name=l6 lab=base_n}
 C {lab_pin.sym} 220 -550 0 1 {name=l7 lab=e_n}
 C {lab_pin.sym} 220 -580 0 1 {name=l8 lab=gnd}
-T {parallel element, 6.1 fF cross-coupled, K 1.39 at tt and 1.08 at ff_cold in the driver bench, solved with the networks over the locked corners and the MIM crossings, where the amplifier's mu holds although the driver's K falls to 0.34} 0 -480 0 0 0.25 0.25 {}
+T {parallel element, 6.1 fF cross-coupled (6.3 fF with the in_p wiring), solved with the networks over the locked corners and the MIM crossings on the schematic with estimated wire loads, where K was 1.39 at tt and 1.08 at ff_cold. Extracted with the drawn leads, K is 0.60 at tt and 0.16 at ff_cold in the driver bench} 0 -480 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -420 0 0 {name=C1 model=cap_cmim w=1.957e-6 l=1.957e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -450 0 0 {name=l9 lab=in_p}
 C {lab_pin.sym} 0 -390 0 0 {name=l10 lab=cross_n}
 C {sg13g2_pr/cap_cmim.sym} 200 -420 0 0 {name=C2 model=cap_cmim w=1.957e-6 l=1.957e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -450 0 0 {name=l11 lab=in_n}
 C {lab_pin.sym} 200 -390 0 0 {name=l12 lab=cross_p}
-T {series input element, 29.5 fF, with the 33.5 pH base line a net X_in of about +12 ohm} 0 -340 0 0 0.25 0.25 {}
+T {series input element, 29.5 fF, with the 33.5 pH base line and the 12.85 pH drawn base lead a net X_in of about +27 ohm} 0 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -280 0 0 {name=C3 model=cap_cmim w=4.382e-6 l=4.382e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -310 0 0 {name=l13 lab=in_p}
 C {lab_pin.sym} 0 -250 0 0 {name=l14 lab=cin_p}
@@ -68,31 +68,6 @@ C {lab_pin.sym} 400 -390 0 0 {name=l24 lab=base_p}
 C {sg13g2_pr/rppd.sym} 500 -420 0 0 {name=R3 w=0.5e-6 l=2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -450 0 0 {name=l25 lab=bias}
 C {lab_pin.sym} 500 -390 0 0 {name=l26 lab=base_n}
-T {estimated wire load, 2 fF for about 20 um of top metal on each RF node} 400 -340 0 0 0.25 0.25 {}
-C {capa.sym} 400 -280 0 0 {name=C7 m=1 value=2f}
-C {lab_pin.sym} 400 -310 0 0 {name=l27 lab=in_p}
-C {lab_pin.sym} 400 -250 0 0 {name=l28 lab=gnd}
-C {capa.sym} 460 -280 0 0 {name=C8 m=1 value=2f}
-C {lab_pin.sym} 460 -310 0 0 {name=l29 lab=in_n}
-C {lab_pin.sym} 460 -250 0 0 {name=l30 lab=gnd}
-C {capa.sym} 520 -280 0 0 {name=C9 m=1 value=2f}
-C {lab_pin.sym} 520 -310 0 0 {name=l31 lab=base_p}
-C {lab_pin.sym} 520 -250 0 0 {name=l32 lab=gnd}
-C {capa.sym} 580 -280 0 0 {name=C10 m=1 value=2f}
-C {lab_pin.sym} 580 -310 0 0 {name=l33 lab=base_n}
-C {lab_pin.sym} 580 -250 0 0 {name=l34 lab=gnd}
-C {capa.sym} 400 -180 0 0 {name=C11 m=1 value=2f}
-C {lab_pin.sym} 400 -210 0 0 {name=l35 lab=coll_p}
-C {lab_pin.sym} 400 -150 0 0 {name=l36 lab=gnd}
-C {capa.sym} 460 -180 0 0 {name=C12 m=1 value=2f}
-C {lab_pin.sym} 460 -210 0 0 {name=l37 lab=coll_n}
-C {lab_pin.sym} 460 -150 0 0 {name=l38 lab=gnd}
-C {capa.sym} 520 -180 0 0 {name=C13 m=1 value=2f}
-C {lab_pin.sym} 520 -210 0 0 {name=l39 lab=out_p}
-C {lab_pin.sym} 520 -150 0 0 {name=l40 lab=gnd}
-C {capa.sym} 580 -180 0 0 {name=C14 m=1 value=2f}
-C {lab_pin.sym} 580 -210 0 0 {name=l41 lab=out_n}
-C {lab_pin.sym} 580 -150 0 0 {name=l42 lab=gnd}
 T {emitter degeneration, 1.04 ohm rsil per emitter, kept small because each ohm costs about 0.2 dB of boost at ss_hot. 24 um wide so that the 9.7 mA mean at +5 dBm at ff_cold uses half the contacts of its heads at 0.3 mA each, and 2.285 um long for the same resistance as the 12 um wide original} 700 -660 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 700 -580 0 0 {name=R4 w=24e-6 l=2.285e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -610 0 0 {name=l43 lab=e_p}

@@ -27,9 +27,9 @@ capacitance for drawn wire) and `booster.spice` (the driver and power cores
 with their feeds, the input, interstage and output networks as named
 subcircuits, decoupling and the top cell). Feeds and chokes are shorted lines,
 and every line of the design is 118 ohm and at most 120 degrees long at
-190 GHz. The power stage and the bias mirror are drawn by the Magic scripts in
-`layout/` and simulated from their extracted netlists. The driver and the
-detector are simulated from their schematics.
+190 GHz. The driver, the power stage and the bias mirror are drawn by the
+Magic scripts in `layout/` and simulated from their extracted netlists. The
+detector is simulated from its schematic.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -204,17 +204,23 @@ candidate bias law (Design review, section 3).
 
 ## Layout
 
-The power stage and the bias mirror are drawn by `layout/power_stage.tcl` and
+The driver, the power stage and the bias mirror are drawn by
+`layout/driver_stage.tcl`, `layout/power_stage.tcl` and
 `layout/bias_mirror.tcl`. Each reads its device sizes from the schematic's
 netlist, draws the kit's PCells through KLayout, and places and wires them in
-Magic. The power stage's pair and cross-coupled capacitors are mirror
-symmetric about the cell's axis, and its script prints the length of every RF
-lead, from which the leads in `booster.spice` are taken at 0.5 pH per um. The
-mirror's PMOS devices share one row with a common centroid and dummies at
-both ends. `signoff/power_stage.toml` and `signoff/bias_mirror.toml` hold DRC,
-LVS and one row of each block alone, and the layout fault (a cross-coupled
-capacitor's far plate joined to its own side) must fail LVS.
+Magic. The two stages share one drawing, `layout/boosted_stage.tcl`, in which
+the pair and the cross-coupled capacitors are mirror symmetric about the
+cell's axis. Each stage's script prints the length of every RF lead, from
+which the leads in `booster.spice` are taken at 0.5 pH per um. The driver's
+24 um wide emitter rsil reaches well past its pair, so its base feed hangs
+below that resistor rather than beside it. The mirror's PMOS devices share
+one row with a common centroid and dummies at both ends.
+`signoff/driver_stage.toml`, `signoff/power_stage.toml` and
+`signoff/bias_mirror.toml` hold DRC, LVS and one row of each block alone, and
+the layout fault (a cross-coupled capacitor's far plate joined to its own
+side) must fail LVS.
 
+![driver stage](doc/plots/driver_stage.png)
 ![power stage](doc/plots/power_stage.png)
 ![bias mirror](doc/plots/bias_mirror.png)
 
@@ -225,9 +231,9 @@ capacitor's far plate joined to its own side) must fail LVS.
 | `xschem/` | leaf schematics: driver_stage, power_stage, bias_mirror, envelope_detector |
 | `spice/` | lumped_line.spice, booster.spice |
 | `layout/` | Magic scripts of the drawn cells, their KLayout PCell helpers, the plot script |
-| `benches/` | sparam, stage (command), model (command), tone, compress, idle, powerup, powerup_balun and powerup_mismatch (with powerup_kicks.spice), detector, loadsweep, power_cell, mirror_cell, fourier.spice (Fourier functions shared by the transient benches) |
+| `benches/` | sparam, stage (command), model (command), tone, compress, idle, powerup, powerup_balun and powerup_mismatch (with powerup_kicks.spice), detector, loadsweep, driver_cell, power_cell, mirror_cell, fourier.spice (Fourier functions shared by the transient benches) |
 | `model/` | booster.va (Verilog-A model), fit.tcl (its fit from the block simulations) |
 | `tools/` | gainboost.tcl, solve.tcl, microstrip.tcl (z0 of a TopMetal2 line), trim.tcl, corner_law.tcl, records.tcl, plots.tcl, touchstone.tcl, results_table.tcl, and text.tcl and sim_runs.tcl shared by the scripts |
-| `signoff/` | booster.toml, booster.limits.toml (locked copy), crossings.toml (MIM and device crossings), power_stage.toml, bias_mirror.toml, pending |
+| `signoff/` | booster.toml, booster.limits.toml (locked copy), crossings.toml (MIM and device crossings), driver_stage.toml, power_stage.toml, bias_mirror.toml, pending |
 | `tests/` | gainboost.test, fit.test, line.test, cases/ (records.toml for the recorded runs, the patch of `make unstable`), faults/ |
 | `doc/` | datasheet.rst (with results_table.rst, written by tools/results_table.tcl), design_review.rst, failures.rst, plots/ |
