@@ -10,7 +10,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES   := driver_stage power_stage bias_mirror envelope_detector
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
-DRAWN    := power_stage bias_mirror
+DRAWN    := power_stage bias_mirror envelope_detector
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PLOTS    := $(DRAWN:%=doc/plots/%.png)
 

@@ -5,56 +5,30 @@
 # Every size is read from build/netlist/power_stage.spice, so the netlist is
 # made first (make layout does both).
 
-set cell    [file rootname [file tail [info script]]]
-set root    [file dirname [file dirname [file normalize [info script]]]]
-set netlist [file join $root build netlist $cell.spice]
-set build   [file join $root build layout]
-file mkdir $build
-
-source [file join $root layout kit_devices.tcl]
+source [file join [file dirname [file normalize [info script]]] kit_devices.tcl]
+layout_paths [info script]
 
 # ------------------------------------------------------------------------------
 # Sizes from the netlist
 # ------------------------------------------------------------------------------
 
 set devices [read_devices $netlist]
-foreach name {xq1 xq2 xc1 xc2 xc3 xc4 xc5 xc6 xr1 xr2 xr3 xr4 xr5} {
-    if {![dict exists $devices $name]} {
-        error "$netlist has no $name"
-    }
-}
-foreach {p n} {xq1 xq2 xc1 xc2 xc3 xc4 xc5 xc6 xr2 xr3 xr4 xr5} {
-    if {[dict get $devices $p params] ne [dict get $devices $n params]} {
-        error "$p and $n differ in size, so the pair cannot be mirrored"
-    }
-}
+require_devices $devices $netlist {xq1 xq2 xc1 xc2 xc3 xc4 xc5 xc6 xr1 xr2 xr3 xr4 xr5}
+require_mirrored $devices {xq1 xq2 xc1 xc2 xc3 xc4 xc5 xc6 xr2 xr3 xr4 xr5}
 
-set kit_cells [make_kit_cells $devices [file join $build ${cell}_devices.gds] \
-    {{tap ptap1 {w 1u l 1u}}}]
-
-gds readonly true
-gds rescale false
-gds read [file join $build ${cell}_devices.gds]
-load $cell -silent
-snap internal
+set kit_cells [open_kit_layout $cell $build $devices {{tap ptap1 {w 1u l 1u}}}]
 
 # ------------------------------------------------------------------------------
 # Drawing in half-cell coordinates
 # ------------------------------------------------------------------------------
-# A point of the p half is (u, y) with x = -u, so u grows away from the axis.
-# A device of the p half is placed unmirrored with its origin at u = U, and
-# the n one is flipped about the axis, so a device x of px lands at u = U - px
-# on both sides.
+# A point of the p half is (u, y) with x = -u, so u grows away from the axis
+# (place_pair and half_box).
 
 set clearance 1.0
 set lead       1.0
 set cross_lead 0.5
 set top_lead   2.0
 set pin_gap   2.0
-
-proc on_grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
 
 proc paint_box {layer x1 y1 x2 y2} {
     box values [on_grid [expr {min($x1, $x2)}]] [on_grid [expr {min($y1, $y2)}]] \
@@ -80,59 +54,9 @@ proc vias_half {from to u1 y1 u2 y2} {
     vias $from $to $u1 $y1 $u2 $y2
 }
 
-# device box in half coordinates: {u1 y1 u2 y2} with u1 < u2
-proc half_box {name part} {
-    global terminal placed
-    lassign [dict get $placed $name] kit origin_u origin_y
-    lassign $terminal($kit,$part) x1 y1 x2 y2
-    return [list [expr {$origin_u - $x2}] [expr {$origin_y + $y1}] \
-                 [expr {$origin_u - $x1}] [expr {$origin_y + $y2}]]
-}
-
-proc centre_u {box} { return [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}] }
-proc centre_y {box} { return [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}] }
-
-set placed [dict create]
-
-proc place_pair {name kit origin_u origin_y} {
-    global placed
-    set origin_u [on_grid $origin_u]
-    set origin_y [on_grid $origin_y]
-    dict set placed $name [list $kit $origin_u $origin_y]
-    box values [expr {-$origin_u}] $origin_y [expr {-$origin_u}] $origin_y
-    getcell $kit child 0 0 parent [expr {-$origin_u}] $origin_y
-    identify ${name}_p
-    getcell $kit h child 0 0 parent $origin_u $origin_y
-    identify ${name}_n
-}
-
-proc place_centre {name kit origin_x origin_y} {
-    global placed
-    set origin_x [on_grid $origin_x]
-    set origin_y [on_grid $origin_y]
-    dict set placed $name [list $kit [expr {-$origin_x}] $origin_y]
-    getcell $kit child 0 0 parent $origin_x $origin_y
-    identify $name
-}
-
-# Labels are put on a pad of their own metal in this cell, because a label
-# over a subcell's shape alone names nothing.
-set pin_layers {1 metal1 2 metal2 3 metal3 4 metal4 5 metal5 6 metal6}
-set port_index 0
-
-proc pin {name level x y} {
-    global pin_layers port_index
-    set layer [dict get $pin_layers $level]
-    set half [expr {$level == 6 ? 0.9 : 0.25}]
-    paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    box values [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
-    label $name FreeSans 0.3 0 0 0 c $layer
-    port make [incr port_index]
-}
-
 proc pin_pair {net level u y} {
-    pin ${net}_p $level [expr {-$u}] $y
-    pin ${net}_n $level $u $y
+    label_port ${net}_p $level [expr {-$u}] $y
+    label_port ${net}_n $level $u $y
 }
 
 # The lead inductances of the level above follow these lengths.
@@ -268,7 +192,7 @@ set bias_y [expr {[lindex $feed_a 1] - 0.25}]
 paint_half metal1 [lindex $feed_a 0] [expr {$bias_y - 0.25}] [lindex $feed_a 2] [lindex $feed_a 3]
 vias_half 1 3 [lindex $feed_a 0] [expr {$bias_y - 0.25}] [lindex $feed_a 2] [expr {$bias_y + 0.25}]
 paint_box metal3 [expr {-[lindex $feed_a 2]}] [expr {$bias_y - 0.25}] [lindex $feed_a 2] [expr {$bias_y + 0.25}]
-pin bias 3 0 $bias_y
+label_port bias 3 0 $bias_y
 
 # ------------------------------------------------------------------------------
 # Tail resistor and substrate tap
@@ -281,7 +205,7 @@ set tail_box [half_box r_tail bbox]
 set tail_b [half_box r_tail b]
 set tail_a [half_box r_tail a]
 paint_box metal1 [expr {-[lindex $tail_b 2]}] [lindex $tail_b 1] [expr {-[lindex $tail_b 0]}] [expr {[lindex $tail_b 3] + 0.2}]
-pin tail 1 0 [expr {[lindex $tail_b 3] - 0.05}]
+label_port tail 1 0 [expr {[lindex $tail_b 3] - 0.05}]
 
 lassign $terminal(tap,bbox) tap_x1 tap_y1 tap_x2 tap_y2
 set tap_origin_y [expr {[lindex $tail_a 1] - 0.2 - $clearance - $tap_y2}]
@@ -289,7 +213,7 @@ place_centre substrate_tap tap [expr {-($tap_x1 + $tap_x2) / 2.0}] $tap_origin_y
 set tap_box [half_box substrate_tap tap]
 paint_box metal1 -0.5 [centre_y $tap_box] 0.5 [lindex $tail_a 3]
 paint_box metal1 [expr {-[lindex $tail_a 2]}] [lindex $tail_a 1] [expr {-[lindex $tail_a 0]}] [lindex $tail_a 3]
-pin gnd 1 0 [expr {[lindex $tail_a 1] - 0.5}]
+label_port gnd 1 0 [expr {[lindex $tail_a 1] - 0.5}]
 
 # ------------------------------------------------------------------------------
 # Input capacitors
@@ -355,7 +279,7 @@ foreach {net sign turn} [list cross_n -1 $low cross_p 1 $high] {
         [expr {$end_x + $half_lead}] [expr {$turn + $half_lead}]
     paint_box metal5 [expr {$end_x - $half_lead}] [expr {$turn - $half_lead}] \
         [expr {$end_x + $half_lead}] $cross_end
-    pin $net 5 $end_x [expr {$cross_end - 0.25}]
+    label_port $net 5 $end_x [expr {$cross_end - 0.25}]
     report_lead $net [expr {$cross_end - 0.25 - $plate_top + $near + $far}]
 }
 

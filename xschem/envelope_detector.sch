@@ -35,18 +35,18 @@ C {lab_pin.sym} 820 -430 0 1 {name=l13 lab=vcc}
 C {lab_pin.sym} 780 -400 0 0 {name=l14 lab=ref_n}
 C {lab_pin.sym} 820 -370 0 1 {name=l15 lab=det_n}
 C {lab_pin.sym} 820 -400 0 1 {name=l16 lab=gnd}
-T {coupling, 9 fF against about 5 fF of base, 3.3 fF as seen from the output} 0 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -240 0 0 {name=C1 model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
+T {coupling, 11.4 fF against about 5 fF of base and 1.6 fF of drawn base lead, 4.2 fF as seen from the output. 2.4 um (9 fF) gave 1.90 mV/dB at ss_hot once the lead was extracted} 0 -300 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -240 0 0 {name=C1 model=cap_cmim w=2.7e-6 l=2.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -270 0 0 {name=l17 lab=sense_p}
 C {lab_pin.sym} 0 -210 0 0 {name=l18 lab=base_p}
-C {sg13g2_pr/cap_cmim.sym} 200 -240 0 0 {name=C2 model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -240 0 0 {name=C2 model=cap_cmim w=2.7e-6 l=2.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -270 0 0 {name=l19 lab=sense_n}
 C {lab_pin.sym} 200 -210 0 0 {name=l20 lab=base_n}
 T {dummies, the same capacitance on the reference bases} 600 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -240 0 0 {name=C3 model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -240 0 0 {name=C3 model=cap_cmim w=2.7e-6 l=2.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -270 0 0 {name=l21 lab=gnd}
 C {lab_pin.sym} 600 -210 0 0 {name=l22 lab=ref_p}
-C {sg13g2_pr/cap_cmim.sym} 800 -240 0 0 {name=C4 model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -240 0 0 {name=C4 model=cap_cmim w=2.7e-6 l=2.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -270 0 0 {name=l23 lab=gnd}
 C {lab_pin.sym} 800 -210 0 0 {name=l24 lab=ref_n}
 T {base feeds, 10 kohm, far above the 60 ohm base node impedance at 190 GHz} 0 -160 0 0 0.25 0.25 {}

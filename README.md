@@ -27,9 +27,9 @@ capacitance for drawn wire) and `booster.spice` (the driver and power cores
 with their feeds, the input, interstage and output networks as named
 subcircuits, decoupling and the top cell). Feeds and chokes are shorted lines,
 and every line of the design is 118 ohm and at most 120 degrees long at
-190 GHz. The power stage and the bias mirror are drawn by the Magic scripts in
-`layout/` and simulated from their extracted netlists. The driver and the
-detector are simulated from their schematics.
+190 GHz. The power stage, the bias mirror and the detector are drawn by the
+Magic scripts in `layout/` and simulated from their extracted netlists. The
+driver is simulated from its schematic.
 
 | Port | Direction | Description |
 |---|---|---|
