@@ -27,9 +27,8 @@ capacitance for drawn wire) and `booster.spice` (the driver and power cores
 with their feeds, the input, interstage and output networks as named
 subcircuits, decoupling and the top cell). Feeds and chokes are shorted lines,
 and every line of the design is 118 ohm and at most 120 degrees long at
-190 GHz. The driver, the power stage and the bias mirror are drawn by the
-Magic scripts in `layout/` and simulated from their extracted netlists. The
-detector is simulated from its schematic.
+190 GHz. Every leaf cell is drawn by the Magic scripts in `layout/` and
+simulated from its extracted netlist.
 
 | Port | Direction | Description |
 |---|---|---|
