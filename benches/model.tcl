@@ -148,7 +148,8 @@ rref iref 0 100k
 # Small signal
 # ------------------------------------------------------------------------------
 # Two-ports in 100 ohm differential, 100 to 300 GHz in 1 GHz steps, for the
-# two blocks and, for the comparison only, the whole amplifier.
+# two blocks and, for the comparison only, the whole amplifier, whose S21 is
+# held against the model's at 190 GHz and from 175 to 205 GHz.
 
 proc two_port {name instance} {
     global includes supply
@@ -449,8 +450,20 @@ two_port amplifier {xdut port1p port1n port2p port2n det_p det_n iref vcc 0 boos
 rdetp det_p 0 100k
 rdetn det_n 0 100k
 }
-if {[catch {fit::s21_db [fit::read_touchstone amplifier.s2p] 190e9} amplifier_s21]} {
-    fail "the amplifier's two-port: $amplifier_s21"
+if {[catch {
+    set amplifier_data [fit::read_touchstone amplifier.s2p]
+    set amplifier_s21 [fit::s21_db $amplifier_data 190e9]
+} message]} {
+    fail "the amplifier's two-port: $message"
+}
+
+# Band error from both curves, 175 to 205 GHz
+set model_curve {}
+foreach frequency $frequencies gain $gains {
+    lappend model_curve $frequency $gain
+}
+if {[catch {fit::band_error $model_curve [fit::s21_curve $amplifier_data] 175e9 205e9} band]} {
+    fail "model against transistors over the band: $band"
 }
 
 # ------------------------------------------------------------------------------
@@ -462,6 +475,8 @@ if {[catch {fit::large_signal $model_rows} large]} {
 }
 set figures [list \
     s21_error_db         [expr {abs($model_s21 - $amplifier_s21)}] \
+    s21_band_error_db    [dict get $band error_db] \
+    s21_band_worst_ghz   [expr {[dict get $band frequency] / 1e9}] \
     gain_190_db          $model_s21 \
     transistor_s21_db    $amplifier_s21 \
     bandwidth_3db_ghz    [expr {$high_ghz - $low_ghz}] \

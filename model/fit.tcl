@@ -11,11 +11,20 @@ namespace eval fit {
     namespace path ::gainboost
     variable pi [expr {acos(-1.0)}]
 
-    # Each section's shape is fitted over this band, and its gain is then set
-    # to match its block exactly at the carrier, where the model is compared.
-    variable band_low  160e9
-    variable band_high 220e9
-    variable carrier   190e9
+    # Each section's shape is first fitted on its own block over the wide
+    # band. The three shapes are then fitted together so that their cascade
+    # follows the blocks' cascade over the cascade band, while each section's
+    # gain is held to its block at the carrier for the limiters behind it.
+    variable band_low      160e9
+    variable band_high     220e9
+    variable cascade_low   170e9
+    variable cascade_high  210e9
+    variable carrier       190e9
+
+    # A single resonance cannot follow the driver block's skewed passband, so
+    # the sections are let go of their own blocks by a few tenths of a dB
+    # where that buys the cascade its shape.
+    variable section_weight 0.1
 }
 
 proc fit::fail {message} {
@@ -73,6 +82,82 @@ proc fit::s21_db {data frequency} {
     set z0 [dict get $data reference]
     set sum [add [add $a [scale $b [expr {1.0 / $z0}]]] [add [scale $c $z0] $d]]
     expr {20.0 * log10(2.0 / [magnitude $sum])}
+}
+
+# S21 in dB at every file point, as {frequency dB ...}
+proc fit::s21_curve {data} {
+    set z0 [dict get $data reference]
+    set curve {}
+    foreach frequency [dict get $data frequencies] y [dict get $data matrices] {
+        lassign [abcd $y] a b c d
+        set sum [add [add $a [scale $b [expr {1.0 / $z0}]]] [add [scale $c $z0] $d]]
+        lappend curve $frequency [expr {20.0 * log10(2.0 / [magnitude $sum])}]
+    }
+    return $curve
+}
+
+# ------------------------------------------------------------------------------
+# Model against transistors over a band
+# ------------------------------------------------------------------------------
+# Both curves are {frequency dB ...}. They must hold the same points in the
+# band, the band's edges among them and no step wider than max_step, so a
+# point lost from either curve fails rather than shrinking the band.
+
+proc fit::band_points {what curve low high} {
+    if {[llength $curve] % 2} {
+        fail "$what: a frequency without a value"
+    }
+    set points {}
+    foreach {frequency value} $curve {
+        foreach number [list $frequency $value] {
+            if {![is_number $number]} {
+                fail "$what: '$number' is not a number"
+            }
+        }
+        if {$frequency >= $low * (1.0 - 1e-9) && $frequency <= $high * (1.0 + 1e-9)} {
+            lappend points [list $frequency $value]
+        }
+    }
+    lsort -real -index 0 $points
+}
+
+proc fit::band_error {model transistor low high {max_step 1e9}} {
+    set model_points [band_points "model curve" $model $low $high]
+    set transistor_points [band_points "transistor curve" $transistor $low $high]
+    set band [format "%g to %g GHz" [expr {$low / 1e9}] [expr {$high / 1e9}]]
+    foreach what {model transistor} {
+        set points [set ${what}_points]
+        if {[llength $points] < 2
+                || abs([lindex $points 0 0] - $low) > 1e-6 * $low
+                || abs([lindex $points end 0] - $high) > 1e-6 * $high} {
+            fail "the $what curve does not reach both edges of $band"
+        }
+        set previous ""
+        foreach point $points {
+            set frequency [lindex $point 0]
+            if {$previous ne "" && $frequency - $previous > $max_step * (1.0 + 1e-6)} {
+                fail [format "the %s curve has no point from %g to %g GHz" $what \
+                    [expr {$previous / 1e9}] [expr {$frequency / 1e9}]]
+            }
+            set previous $frequency
+        }
+    }
+    if {[llength $model_points] != [llength $transistor_points]} {
+        fail "the curves hold [llength $model_points] and [llength $transistor_points] points in $band"
+    }
+    set worst ""
+    foreach model_point $model_points transistor_point $transistor_points {
+        lassign $model_point frequency model_db
+        lassign $transistor_point other transistor_db
+        if {abs($frequency - $other) > 1e-6 * $frequency} {
+            fail [format "the curves' points differ at %g and %g GHz" [expr {$frequency / 1e9}] [expr {$other / 1e9}]]
+        }
+        set error [expr {abs($model_db - $transistor_db)}]
+        if {$worst eq "" || $error > [lindex $worst 0]} {
+            set worst [list $error $frequency]
+        }
+    }
+    dict create error_db [lindex $worst 0] frequency [lindex $worst 1]
 }
 
 # ------------------------------------------------------------------------------
@@ -281,6 +366,93 @@ proc fit::fit_double {frequencies magnitudes} {
 }
 
 # ------------------------------------------------------------------------------
+# Cascade of the three shapes
+# ------------------------------------------------------------------------------
+# Shapes are {centre1 q1 centre2 q2 centre3 q3} in Hz. The gains follow from
+# the blocks' magnitudes at the carrier, so the cascade is exact there.
+
+proc fit::section_gains {shapes driver_carrier power_carrier} {
+    variable carrier
+    lassign $shapes centre1 q1 centre2 q2 centre3 q3
+    list [expr {$driver_carrier / [resonance $carrier 1.0 $centre1 $q1]}] \
+        [expr {$power_carrier / ([resonance $carrier 1.0 $centre2 $q2]
+            * [resonance $carrier 1.0 $centre3 $q3])}]
+}
+
+# Errors in dB of the driver and power sections at one frequency
+proc fit::section_errors {frequency shapes gains driver power} {
+    lassign $shapes centre1 q1 centre2 q2 centre3 q3
+    lassign $gains gain1 gain2
+    set model1 [resonance $frequency $gain1 $centre1 $q1]
+    set model2 [expr {[resonance $frequency $gain2 $centre2 $q2] * [resonance $frequency 1.0 $centre3 $q3]}]
+    list [expr {20.0 * log10($model1 / $driver)}] [expr {20.0 * log10($model2 / $power)}]
+}
+
+# Points are {frequency driver power}; the parameters are centres in GHz and
+# log Q.
+proc fit::cascade_cost {points driver_carrier power_carrier parameters} {
+    variable section_weight
+    lassign $parameters centre1 log_q1 centre2 log_q2 centre3 log_q3
+    foreach centre [list $centre1 $centre2 $centre3] log_q [list $log_q1 $log_q2 $log_q3] {
+        if {$centre < 50.0 || $centre > 500.0 || abs($log_q) > 4.0} {
+            return 1e12
+        }
+    }
+    set shapes [list [expr {$centre1 * 1e9}] [expr {exp($log_q1)}] [expr {$centre2 * 1e9}] \
+        [expr {exp($log_q2)}] [expr {$centre3 * 1e9}] [expr {exp($log_q3)}]]
+    set gains [section_gains $shapes $driver_carrier $power_carrier]
+    set error 0.0
+    foreach {frequency driver power} $points {
+        lassign [section_errors $frequency $shapes $gains $driver $power] error1 error2
+        set error [expr {$error + ($error1 + $error2) ** 2 + $section_weight * ($error1 ** 2 + $error2 ** 2)}]
+    }
+    return $error
+}
+
+# Two Nelder-Mead runs, the second restarted from the first's best with
+# smaller steps, from the sections fitted on their own blocks
+proc fit::fit_cascade {frequencies driver power} {
+    variable cascade_low
+    variable cascade_high
+    set points {}
+    foreach frequency $frequencies driver_gain $driver power_gain $power {
+        if {$frequency >= $cascade_low && $frequency <= $cascade_high} {
+            if {$driver_gain <= 0.0 || $power_gain <= 0.0} {
+                fail [format "no transmission at %g GHz" [expr {$frequency / 1e9}]]
+            }
+            lappend points $frequency $driver_gain $power_gain
+        }
+    }
+    if {[llength $points] < 15} {
+        fail "fewer than 5 points in the cascade band"
+    }
+    set driver_carrier [at_carrier $frequencies $driver]
+    set power_carrier [at_carrier $frequencies $power]
+
+    set first [fit_single $frequencies $driver]
+    set second [fit_double $frequencies $power]
+    set start [list [expr {[dict get $first centre] / 1e9}] [expr {log([dict get $first q])}] \
+        [expr {[dict get $second centre] / 1e9}] [expr {log([dict get $second q])}] \
+        [expr {[dict get $second centre_out] / 1e9}] [expr {log([dict get $second q_out])}]]
+    set cost [list fit::cascade_cost $points $driver_carrier $power_carrier]
+    lassign [minimise $cost $start {5.0 0.2 5.0 0.2 5.0 0.2} 2000] best
+    lassign [minimise $cost $best {2.0 0.1 2.0 0.1 2.0 0.1} 2000] best
+
+    lassign $best centre1 log_q1 centre2 log_q2 centre3 log_q3
+    set shapes [list [expr {$centre1 * 1e9}] [expr {exp($log_q1)}] [expr {$centre2 * 1e9}] \
+        [expr {exp($log_q2)}] [expr {$centre3 * 1e9}] [expr {exp($log_q3)}]]
+    set gains [section_gains $shapes $driver_carrier $power_carrier]
+    set worst 0.0
+    foreach {frequency driver_gain power_gain} $points {
+        lassign [section_errors $frequency $shapes $gains $driver_gain $power_gain] error1 error2
+        set worst [expr {max($worst, abs($error1 + $error2))}]
+    }
+    lassign $shapes centre1 q1 centre2 q2 centre3 q3
+    dict create gain1 [lindex $gains 0] centre1 $centre1 q1 $q1 \
+        gain2 [lindex $gains 1] centre2 $centre2 q2 $q2 centre3 $centre3 q3 $q3 worst_db $worst
+}
+
+# ------------------------------------------------------------------------------
 # Limiters
 # ------------------------------------------------------------------------------
 # limit(x) = x / (1 + |x/clip|^(2 knee))^(1/(2 knee)), as in the model. Its
@@ -433,9 +605,8 @@ proc fit::rows_columns {what rows count} {
 }
 
 proc fit::model {front back front_rows back_rows detector_rows {early 0.3e-9} {step_time 1.2e-9}} {
-    set shapes [sections $front $back]
-    set driver [fit_single [dict get $shapes frequencies] [dict get $shapes driver]]
-    set power [fit_double [dict get $shapes frequencies] [dict get $shapes power]]
+    set blocks [sections $front $back]
+    set shapes [fit_cascade [dict get $blocks frequencies] [dict get $blocks driver] [dict get $blocks power]]
 
     lassign [rows_columns "driver sweep" $front_rows 4] - levels - outputs
     set incident [lmap level $levels { expr {sqrt(0.2 * pow(10.0, $level / 10.0))} }]
@@ -446,18 +617,18 @@ proc fit::model {front back front_rows back_rows detector_rows {early 0.3e-9} {s
     set detector [fit_detector $detector_rows $early $step_time]
 
     dict create \
-        gain1      [dict get $driver gain] \
-        centre1    [dict get $driver centre] \
-        q1         [dict get $driver q] \
+        gain1      [dict get $shapes gain1] \
+        centre1    [dict get $shapes centre1] \
+        q1         [dict get $shapes q1] \
         clip1      [dict get $driver_limit clip] \
         knee1      [dict get $driver_limit knee] \
-        gain2      [dict get $power gain] \
-        centre2    [dict get $power centre] \
-        q2         [dict get $power q] \
+        gain2      [dict get $shapes gain2] \
+        centre2    [dict get $shapes centre2] \
+        q2         [dict get $shapes q2] \
         clip2      [dict get $power_limit clip] \
         knee2      [dict get $power_limit knee] \
-        centre3    [dict get $power centre_out] \
-        q3         [dict get $power q_out] \
+        centre3    [dict get $shapes centre3] \
+        q3         [dict get $shapes q3] \
         det_slope  [dict get $detector slope] \
         det_knee   [dict get $detector knee] \
         det_offset [dict get $detector offset] \

@@ -182,6 +182,176 @@ tcltest::test bad-3.5 {blocks on different frequency points fail} -body {
 } -match glob -result {*frequency points differ*}
 
 # ==============================================================================
+# 4  Cascade of the sections
+# ==============================================================================
+
+proc cascade_worst {fitted driver power low high} {
+    set worst 0.0
+    foreach f [grid] a $driver b $power {
+        if {$f < $low || $f > $high} {
+            continue
+        }
+        set model [expr {[fit::resonance $f [dict get $fitted gain1] [dict get $fitted centre1] [dict get $fitted q1]]
+            * [fit::resonance $f [dict get $fitted gain2] [dict get $fitted centre2] [dict get $fitted q2]]
+            * [fit::resonance $f 1.0 [dict get $fitted centre3] [dict get $fitted q3]]}]
+        set worst [expr {max($worst, abs(20.0 * log10($model / ($a * $b))))}]
+    }
+    return $worst
+}
+
+proc power_block {gain} {
+    lmap f [grid] { expr {[fit::resonance $f $gain 160e9 3.0] * [fit::resonance $f 1.0 200e9 4.0]}}
+}
+
+tcltest::test cascade-4.1 {sections of the model's own form are recovered} -body {
+    set fitted [fit::fit_cascade [grid] [single 2.0 186e9 5.0] [power_block 1.8]]
+    list [dict get $fitted gain1] [expr {[dict get $fitted centre1] / 1e9}] [dict get $fitted q1] \
+        [expr {[cascade_worst $fitted [single 2.0 186e9 5.0] [power_block 1.8] 170e9 210e9]}]
+} -match tolerance -result {2.0 0.01 186.0 0.2 5.0 0.05 0.0 0.01}
+
+tcltest::test cascade-4.2 {a factor of 2 in the power block moves gain2 alone} -body {
+    set base [fit::fit_cascade [grid] [single 2.0 186e9 5.0] [power_block 1.8]]
+    set doubled [fit::fit_cascade [grid] [single 2.0 186e9 5.0] [power_block 3.6]]
+    list [expr {[dict get $doubled gain1] / [dict get $base gain1]}] \
+        [expr {[dict get $doubled gain2] / [dict get $base gain2]}]
+} -match tolerance -result {1.0 0.01 2.0 0.02}
+
+tcltest::test cascade-4.3 {each section meets its own block at the carrier} -body {
+    set driver [lmap f [grid] { expr {[fit::resonance $f 2.2 184e9 5.0] * [fit::resonance $f 1.0 240e9 1.5]} }]
+    set power [power_block 1.5]
+    set fitted [fit::fit_cascade [grid] $driver $power]
+    set index [lsearch -exact -real [grid] 190e9]
+    list [expr {[fit::resonance 190e9 [dict get $fitted gain1] [dict get $fitted centre1] [dict get $fitted q1]]
+            / [lindex $driver $index]}] \
+        [expr {[fit::resonance 190e9 [dict get $fitted gain2] [dict get $fitted centre2] [dict get $fitted q2]]
+            * [fit::resonance 190e9 1.0 [dict get $fitted centre3] [dict get $fitted q3]] / [lindex $power $index]}]
+} -match tolerance -result {1.0 1e-9 1.0 1e-9}
+
+# A driver block whose passband is skewed by a second, broad resonance, which
+# no single resonance follows on its own
+tcltest::test cascade-4.4 {a skewed driver block is followed in cascade over the band} -body {
+    set driver [lmap f [grid] { expr {[fit::resonance $f 2.2 184e9 5.0] * [fit::resonance $f 1.0 240e9 1.5]} }]
+    set power [power_block 1.5]
+    set fitted [fit::fit_cascade [grid] $driver $power]
+    set alone [fit::fit_single [grid] $driver]
+    set alone_worst 0.0
+    foreach f [grid] a $driver {
+        if {$f >= 175e9 && $f <= 205e9} {
+            set error [expr {20.0 * log10([fit::resonance $f [dict get $alone gain] [dict get $alone centre] \
+                [dict get $alone q]] / $a)}]
+            set alone_worst [expr {max($alone_worst, abs($error))}]
+        }
+    }
+    list [expr {[cascade_worst $fitted $driver $power 175e9 205e9] < 0.1}] [expr {$alone_worst > 0.3}] \
+        [expr {abs([dict get $fitted worst_db] - [cascade_worst $fitted $driver $power 170e9 210e9]) < 1e-9}]
+} -result {1 1 1}
+
+tcltest::test cascade-4.5 {a block without transmission in the band fails} -body {
+    set power [power_block 1.8]
+    lset power [lsearch -exact -real [grid] 200e9] 0.0
+    message {fit::fit_cascade [grid] [single 2.0 186e9 5.0] $power}
+} -match glob -result {*no transmission at 200 GHz*}
+
+tcltest::test cascade-4.6 {a block without a point at the carrier fails} -body {
+    set frequencies [lmap f [grid] { expr {$f < 185e9 || $f > 195e9 ? $f : 0.5 * ($f + 300e9)} }]
+    message {fit::fit_cascade $frequencies [single 2.0 186e9 5.0] [power_block 1.8]}
+} -match glob -result {*no point within 1 % of 190 GHz*}
+
+# ==============================================================================
+# 5  Model against transistors over the band
+# ==============================================================================
+
+proc curve {values} {
+    set curve {}
+    foreach f [grid] value $values {
+        lappend curve $f $value
+    }
+    return $curve
+}
+
+proc flat {value} {
+    lrepeat 201 $value
+}
+
+# The transistor curve with offsets added at the given frequencies in GHz
+proc offset {base changes} {
+    set result {}
+    foreach {f value} $base {
+        set ghz [expr {round($f / 1e9)}]
+        lappend result $f [expr {[dict exists $changes $ghz] ? $value + [dict get $changes $ghz] : $value}]
+    }
+    return $result
+}
+
+tcltest::test band-5.1 {a known offset is measured with its magnitude} -body {
+    set transistor [curve [flat 10.0]]
+    list [dict get [fit::band_error [offset $transistor {180 0.5}] $transistor 175e9 205e9] error_db] \
+        [dict get [fit::band_error [offset $transistor {180 -0.5}] $transistor 175e9 205e9] error_db] \
+        [dict get [fit::band_error [offset $transistor {180 0.5}] $transistor 175e9 205e9] frequency]
+} -match tolerance -result {0.5 1e-9 0.5 1e-9 180e9 1}
+
+tcltest::test band-5.2 {the worst point is taken in either order} -body {
+    set transistor [curve [lmap f [grid] { expr {$f / 20e9} }]]
+    set first [fit::band_error [offset $transistor {180 0.3 200 -0.7}] $transistor 175e9 205e9]
+    set second [fit::band_error [offset $transistor {180 -0.7 200 0.3}] $transistor 175e9 205e9]
+    list [dict get $first error_db] [dict get $first frequency] [dict get $second error_db] [dict get $second frequency]
+} -match tolerance -result {0.7 1e-9 200e9 1 0.7 1e-9 180e9 1}
+
+tcltest::test band-5.3 {points outside the band are not counted, its edges are} -body {
+    set transistor [curve [flat 10.0]]
+    list [dict get [fit::band_error [offset $transistor {174 5.0 206 5.0 175 0.2}] $transistor 175e9 205e9] error_db] \
+        [dict get [fit::band_error [offset $transistor {205 0.4}] $transistor 175e9 205e9] error_db]
+} -match tolerance -result {0.2 1e-9 0.4 1e-9}
+
+tcltest::test band-5.4 {a transistor curve read from a two-port gives its S21} -body {
+    write_block [file join $scratch amplifier.s2p] [single 3.0 188e9 4.0]
+    set curve [fit::s21_curve [fit::read_touchstone [file join $scratch amplifier.s2p]]]
+    set index [lsearch -exact -real [grid] 190e9]
+    list [lindex $curve [expr {2 * $index}]] [lindex $curve [expr {2 * $index + 1}]]
+} -match tolerance -result [list 190e9 1 [expr {20.0 * log10([fit::resonance 190e9 3.0 188e9 4.0])}] 1e-6]
+
+tcltest::test band-5.5 {S21 is read from the forward term, not S12} -body {
+    set channel [open [file join $scratch reverse.s2p] w]
+    puts $channel "# Hz S RI R 100"
+    foreach f [grid] {
+        puts $channel [format "%.6e 0 0 2.0 0 0.25 0 0 0" $f]
+    }
+    close $channel
+    lindex [fit::s21_curve [fit::read_touchstone [file join $scratch reverse.s2p]]] 1
+} -match tolerance -result [list [expr {20.0 * log10(2.0)}] 1e-6]
+
+tcltest::test band-5.6 {a model point missing in the band fails} -body {
+    set transistor [curve [flat 10.0]]
+    set index [lsearch -exact -real [grid] 190e9]
+    set model [lreplace $transistor [expr {2 * $index}] [expr {2 * $index + 1}]]
+    message {fit::band_error $model $transistor 175e9 205e9}
+} -match glob -result {*model curve has no point from 189 to 191 GHz*}
+
+tcltest::test band-5.7 {a transistor curve short of the band's edge fails} -body {
+    set transistor [curve [flat 10.0]]
+    set short [lrange $transistor 0 [expr {2 * [lsearch -exact -real [grid] 200e9] + 1}]]
+    message {fit::band_error $transistor $short 175e9 205e9}
+} -match glob -result {*transistor curve does not reach both edges of 175 to 205 GHz*}
+
+tcltest::test band-5.8 {a garbled model value fails} -body {
+    set transistor [curve [flat 10.0]]
+    set model $transistor
+    lset model [expr {2 * [lsearch -exact -real [grid] 190e9] + 1}] nan
+    message {fit::band_error $model $transistor 175e9 205e9}
+} -match glob -result {*model curve: 'nan' is not a number*}
+
+tcltest::test band-5.9 {a frequency without its value fails} -body {
+    set transistor [curve [flat 10.0]]
+    message {fit::band_error [lrange $transistor 0 end-1] $transistor 175e9 205e9}
+} -match glob -result {*model curve: a frequency without a value*}
+
+tcltest::test band-5.10 {curves on different points fail} -body {
+    set transistor [curve [flat 10.0]]
+    set model [lmap {f value} $transistor { list [expr {$f + 0.5e9}] $value }]
+    message {fit::band_error [concat {*}$model] $transistor 175e9 205e9}
+} -match glob -result {*model curve does not reach both edges*}
+
+# ==============================================================================
 # Summary
 # ==============================================================================
 
