@@ -24,7 +24,16 @@ namespace eval fit {
     # A single resonance cannot follow the driver block's skewed passband, so
     # the sections are let go of their own blocks by a few tenths of a dB
     # where that buys the cascade its shape.
-    variable section_weight 0.1
+    variable section_weight 0.03
+
+    # Left free outside the band, the fit parked a resonator of Q 55 at
+    # 153 GHz (ss_hot) and gave the model 14 dB of gain that the transistors
+    # lack. The cascade is therefore held to at most excess_margin above the
+    # blocks' at every file point, and no section is sharper than the lines'
+    # own Q of 20 at 190 GHz.
+    variable excess_margin  0.5
+    variable q_low          0.3
+    variable q_high         20.0
 }
 
 proc fit::fail {message} {
@@ -388,13 +397,17 @@ proc fit::section_errors {frequency shapes gains driver power} {
     list [expr {20.0 * log10($model1 / $driver)}] [expr {20.0 * log10($model2 / $power)}]
 }
 
-# Points are {frequency driver power}; the parameters are centres in GHz and
-# log Q.
+# Points are {frequency driver power inside}, inside being 1 in the cascade
+# band; the parameters are centres in GHz and log Q. Outside the band the
+# cascade is only kept from rising above the blocks'.
 proc fit::cascade_cost {points driver_carrier power_carrier parameters} {
     variable section_weight
+    variable q_low
+    variable q_high
+    variable excess_margin
     lassign $parameters centre1 log_q1 centre2 log_q2 centre3 log_q3
     foreach centre [list $centre1 $centre2 $centre3] log_q [list $log_q1 $log_q2 $log_q3] {
-        if {$centre < 50.0 || $centre > 500.0 || abs($log_q) > 4.0} {
+        if {$centre < 50.0 || $centre > 500.0 || $log_q < log($q_low) || $log_q > log($q_high)} {
             return 1e12
         }
     }
@@ -402,9 +415,13 @@ proc fit::cascade_cost {points driver_carrier power_carrier parameters} {
         [expr {exp($log_q2)}] [expr {$centre3 * 1e9}] [expr {exp($log_q3)}]]
     set gains [section_gains $shapes $driver_carrier $power_carrier]
     set error 0.0
-    foreach {frequency driver power} $points {
+    foreach {frequency driver power inside} $points {
         lassign [section_errors $frequency $shapes $gains $driver $power] error1 error2
-        set error [expr {$error + ($error1 + $error2) ** 2 + $section_weight * ($error1 ** 2 + $error2 ** 2)}]
+        if {$inside} {
+            set error [expr {$error + ($error1 + $error2) ** 2 + $section_weight * ($error1 ** 2 + $error2 ** 2)}]
+        } elseif {$error1 + $error2 > $excess_margin} {
+            set error [expr {$error + ($error1 + $error2 - $excess_margin) ** 2}]
+        }
     }
     return $error
 }
@@ -414,16 +431,19 @@ proc fit::cascade_cost {points driver_carrier power_carrier parameters} {
 proc fit::fit_cascade {frequencies driver power} {
     variable cascade_low
     variable cascade_high
+    variable q_low
+    variable q_high
     set points {}
+    set count 0
     foreach frequency $frequencies driver_gain $driver power_gain $power {
-        if {$frequency >= $cascade_low && $frequency <= $cascade_high} {
-            if {$driver_gain <= 0.0 || $power_gain <= 0.0} {
-                fail [format "no transmission at %g GHz" [expr {$frequency / 1e9}]]
-            }
-            lappend points $frequency $driver_gain $power_gain
+        if {$driver_gain <= 0.0 || $power_gain <= 0.0} {
+            fail [format "no transmission at %g GHz" [expr {$frequency / 1e9}]]
         }
+        set inside [expr {$frequency >= $cascade_low && $frequency <= $cascade_high}]
+        incr count $inside
+        lappend points $frequency $driver_gain $power_gain $inside
     }
-    if {[llength $points] < 15} {
+    if {$count < 5} {
         fail "fewer than 5 points in the cascade band"
     }
     set driver_carrier [at_carrier $frequencies $driver]
@@ -431,9 +451,11 @@ proc fit::fit_cascade {frequencies driver power} {
 
     set first [fit_single $frequencies $driver]
     set second [fit_double $frequencies $power]
-    set start [list [expr {[dict get $first centre] / 1e9}] [expr {log([dict get $first q])}] \
-        [expr {[dict get $second centre] / 1e9}] [expr {log([dict get $second q])}] \
-        [expr {[dict get $second centre_out] / 1e9}] [expr {log([dict get $second q_out])}]]
+    set start {}
+    foreach {fitted centre q} [list $first centre q $second centre q $second centre_out q_out] {
+        set log_q [expr {min(max(log([dict get $fitted $q]), log($q_low) + 0.01), log($q_high) - 0.01)}]
+        lappend start [expr {min(max([dict get $fitted $centre] / 1e9, 60.0), 490.0)}] $log_q
+    }
     set cost [list fit::cascade_cost $points $driver_carrier $power_carrier]
     lassign [minimise $cost $start {5.0 0.2 5.0 0.2 5.0 0.2} 2000] best
     lassign [minimise $cost $best {2.0 0.1 2.0 0.1 2.0 0.1} 2000] best
@@ -443,9 +465,11 @@ proc fit::fit_cascade {frequencies driver power} {
         [expr {exp($log_q2)}] [expr {$centre3 * 1e9}] [expr {exp($log_q3)}]]
     set gains [section_gains $shapes $driver_carrier $power_carrier]
     set worst 0.0
-    foreach {frequency driver_gain power_gain} $points {
-        lassign [section_errors $frequency $shapes $gains $driver_gain $power_gain] error1 error2
-        set worst [expr {max($worst, abs($error1 + $error2))}]
+    foreach {frequency driver_gain power_gain inside} $points {
+        if {$inside} {
+            lassign [section_errors $frequency $shapes $gains $driver_gain $power_gain] error1 error2
+            set worst [expr {max($worst, abs($error1 + $error2))}]
+        }
     }
     lassign $shapes centre1 q1 centre2 q2 centre3 q3
     dict create gain1 [lindex $gains 0] centre1 $centre1 q1 $q1 \
