@@ -14,7 +14,7 @@ DRAWN    := power_stage bias_mirror
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PLOTS    := $(DRAWN:%=doc/plots/%.png)
 
-.PHONY: all netlist layout model plots sim test tool-test model-test line-test signoff jmax unstable solve corner-law trim crossed loadsweep records curves touchstone clean
+.PHONY: all netlist layout model plots sim test tool-test model-test line-test signoff jmax unstable solve corner-law trim crossed loadsweep records curves touchstone model-table clean
 
 all: netlist
 
@@ -223,6 +223,13 @@ curves: netlist layout model
 
 touchstone: netlist layout model
 	tclsh tools/touchstone.tcl
+
+# model-table: the fitted model parameters at the locked corners, written to
+# doc/model_parameters.rst. JOBS caps the model bench runs at once (default,
+# the number of cores).
+
+model-table: netlist layout model
+	tclsh tools/model_table.tcl $(if $(JOBS),-jobs $(JOBS))
 
 clean:
 	rm -rf build

@@ -460,7 +460,12 @@ proc fit::fit_cascade {frequencies driver power} {
     lassign [minimise $cost $start {5.0 0.2 5.0 0.2 5.0 0.2} 2000] best
     lassign [minimise $cost $best {2.0 0.1 2.0 0.1 2.0 0.1} 2000] best
 
+    # The power section's two resonators are interchangeable in the cascade,
+    # so the lower centre goes to the first to keep corners comparable.
     lassign $best centre1 log_q1 centre2 log_q2 centre3 log_q3
+    if {$centre2 > $centre3} {
+        lassign [list $centre3 $log_q3 $centre2 $log_q2] centre2 log_q2 centre3 log_q3
+    }
     set shapes [list [expr {$centre1 * 1e9}] [expr {exp($log_q1)}] [expr {$centre2 * 1e9}] \
         [expr {exp($log_q2)}] [expr {$centre3 * 1e9}] [expr {exp($log_q3)}]]
     set gains [section_gains $shapes $driver_carrier $power_carrier]

@@ -142,6 +142,7 @@ make plots       # PNG of each drawn cell in doc/plots
 make curves      # PNG of S21, S11, mu, compression and the detector in doc/plots
 make records     # compression, AM-PM, two tones and the detector through the model
 make touchstone  # a differential two-port of the amplifier per corner (build/touchstone)
+make model-table # the fitted model parameters at the locked corners (doc/model_parameters.rst), JOBS=N at once
 make solve       # embedding and networks over the locked corners and the crossings, written back, with the line table
 make trim        # the per-die trim of the parallel element weighed at every corner (build/trim)
 make corner-law  # lossless bound of each candidate bias law
@@ -227,7 +228,7 @@ capacitor's far plate joined to its own side) must fail LVS.
 | `layout/` | Magic scripts of the drawn cells, their KLayout PCell helpers, the plot script |
 | `benches/` | sparam, stage (command), model (command), tone, compress, idle, powerup, powerup_balun and powerup_mismatch (with powerup_kicks.spice), detector, loadsweep, power_cell, mirror_cell, fourier.spice (Fourier functions shared by the transient benches) |
 | `model/` | booster.va (Verilog-A model), fit.tcl (its fit from the block simulations) |
-| `tools/` | gainboost.tcl, solve.tcl, microstrip.tcl (z0 of a TopMetal2 line), trim.tcl, corner_law.tcl, records.tcl, plots.tcl, touchstone.tcl, results_table.tcl, and text.tcl and sim_runs.tcl shared by the scripts |
+| `tools/` | gainboost.tcl, solve.tcl, microstrip.tcl (z0 of a TopMetal2 line), trim.tcl, corner_law.tcl, records.tcl, plots.tcl, touchstone.tcl, model_table.tcl, results_table.tcl, and text.tcl and sim_runs.tcl shared by the scripts |
 | `signoff/` | booster.toml, booster.limits.toml (locked copy), crossings.toml (MIM and device crossings), power_stage.toml, bias_mirror.toml, pending |
 | `tests/` | gainboost.test, fit.test, line.test, cases/ (records.toml for the recorded runs, the patch of `make unstable`), faults/ |
-| `doc/` | datasheet.rst (with results_table.rst, written by tools/results_table.tcl), design_review.rst, failures.rst, plots/ |
+| `doc/` | datasheet.rst (with results_table.rst, written by tools/results_table.tcl), model_parameters.rst (written by tools/model_table.tcl), design_review.rst, failures.rst, plots/ |
