@@ -217,20 +217,17 @@ unstable:
 # drawn cells extracted. It prints each line's z0, length and degrees.
 # corner-law: the lossless bound of each candidate bias law.
 
-solve: netlist layout
-	signoff extract signoff/driver_stage.toml driver_stage
-	signoff extract signoff/power_stage.toml power_stage
-	signoff extract signoff/bias_mirror.toml bias_mirror
-	tclsh tools/solve.tcl -extracted driver_stage -extracted power_stage -extracted bias_mirror -write
+solve: netlist layout $(EXTRACTED)
+	tclsh tools/solve.tcl $(DRAWN:%=-extracted %) -write $(if $(JOBS),-jobs $(JOBS))
 
 corner-law:
-	tclsh tools/corner_law.tcl
+	tclsh tools/corner_law.tcl $(if $(JOBS),-jobs $(JOBS))
 
 # trim: the per-die trim of the parallel element weighed at the locked corners
 # and the crossings (Design review, section 14).
 
 trim: netlist layout model
-	tclsh tools/trim.tcl
+	tclsh tools/trim.tcl $(if $(JOBS),-jobs $(JOBS))
 
 # crossed: each block's shortest bench at the crossed corners of
 # tests/cases/records.toml, for the record in the design review.
@@ -256,17 +253,17 @@ loadsweep: netlist layout
 # fitted at each corner, written to build/records/records.txt.
 
 records: netlist layout model
-	tclsh tools/records.tcl
+	tclsh tools/records.tcl $(if $(JOBS),-jobs $(JOBS))
 
 # curves: the datasheet's plots of S21, S11, mu, compression and the detector.
 # touchstone: a differential 100 ohm two-port of the amplifier per corner.
 
 curves: netlist layout model
 	@command -v gnuplot > /dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
-	tclsh tools/plots.tcl
+	tclsh tools/plots.tcl $(if $(JOBS),-jobs $(JOBS))
 
 touchstone: netlist layout model
-	tclsh tools/touchstone.tcl
+	tclsh tools/touchstone.tcl $(if $(JOBS),-jobs $(JOBS))
 
 # model-table: the fitted model parameters at the locked corners, written to
 # doc/model_parameters.rst. JOBS caps the model bench runs at once (default,

@@ -50,21 +50,9 @@ set units {
 # Options
 # ------------------------------------------------------------------------------
 
-if {[catch {exec nproc} slots]} {
-    set slots 1
-}
-for {set index 0} {$index < [llength $argv]} {incr index} {
-    switch -- [lindex $argv $index] {
-        -jobs {
-            set slots [lindex $argv [incr index]]
-            if {![string is integer -strict $slots] || $slots < 1} {
-                fail "-jobs takes a positive count, not '$slots'"
-            }
-        }
-        default {
-            fail "unknown option '[lindex $argv $index]' (usage: tclsh tools/model_table.tcl ?-jobs N?)"
-        }
-    }
+set slots [take_jobs argv]
+if {[llength $argv] > 0} {
+    fail "unknown option '[lindex $argv 0]' (usage: tclsh tools/model_table.tcl ?-jobs N?)"
 }
 
 # ------------------------------------------------------------------------------

@@ -38,12 +38,11 @@ proc fail {message} {
 # bounds keep the kit's least cap_cmim side (1.15 um) and rppd length (0.5 um),
 # and the upper bound of a line is also held at 120 degrees for its z0, the
 # longest that lumped_line models in 15 degree sections.
-# The power stage's series input capacitor is left out, because its size moves
-# the drawn base lead (layout/power_stage.tcl prints the lengths).
+# The series input capacitors of both stages are left out, because their size
+# moves the drawn base lead (layout/boosted_stage.tcl prints the lengths).
 
 set variables {
     driver_cross   driver_stage  {C1 C2}               cap   1.2   6.0
-    driver_in      driver_stage  {C3 C4}               cap   2.0  14.0
     driver_out     driver_stage  {C5 C6}               cap   1.5  10.0
     driver_base    booster       {xdbase_p xdbase_n}   line  3    150
     driver_feed    booster       {xdfeed_p xdfeed_n}   line  10   150
