@@ -195,6 +195,7 @@ jmax:
 
 test: netlist tool-test model-test line-test signoff
 	@$(MAKE) --no-print-directory jmax
+	@$(MAKE) --no-print-directory user-deck
 
 # ------------------------------------------------------------------------------
 # Recorded runs, too long or too special for CI

@@ -54,6 +54,8 @@ save out_p out_n supply vcc iref xdut.pin_p xdut.pin_n
 + @c.xdut.xinterstage.xlsmid_p.cb[i] @c.xdut.xinterstage.xlsmid_n.cb[i]
 + xdut.dcoll_p xdut.dcoll_n xdut.xdriver.xstage.e_p xdut.xdriver.xstage.e_n
 + xdut.pcoll_p xdut.pcoll_n xdut.xpower.xstage.e_p xdut.xpower.xstage.e_n
++ @q.xdut.xdriver.xstage.xq1.qnpn13g2[ic] @q.xdut.xdriver.xstage.xq2.qnpn13g2[ic]
++ @q.xdut.xpower.xstage.xq1.qnpn13g2[ic] @q.xdut.xpower.xstage.xq2.qnpn13g2[ic]
 
 
 * 40 points a period over the whole sweep
@@ -216,6 +218,21 @@ end
 
 let psat_dbm = vecmax(pout)
 print psat_dbm
+
+* mean collector current per side over the last 10 periods of the top step,
+* which the emitter contacts must carry
+let top_last  = length(time) - 1
+let top_start = time[top_last] - 10/190e9
+let top_first = nint(mean(time lt top_start)*length(time))
+let top_span  = time[top_first,top_last]
+let ic_dp = @q.xdut.xdriver.xstage.xq1.qnpn13g2[ic][top_first,top_last]
+let ic_dn = @q.xdut.xdriver.xstage.xq2.qnpn13g2[ic][top_first,top_last]
+let ic_pp = @q.xdut.xpower.xstage.xq1.qnpn13g2[ic][top_first,top_last]
+let ic_pn = @q.xdut.xpower.xstage.xq2.qnpn13g2[ic][top_first,top_last]
+let driver_ic_top_ma = 1e3*max(average(ic_dp, top_span), average(ic_dn, top_span))
+let power_ic_top_ma  = 1e3*max(average(ic_pp, top_span), average(ic_pn, top_span))
+print driver_ic_top_ma
+print power_ic_top_ma
 
 * available drive at which the peak Vce of either pair first reaches 1.5 V
 let vce_limit_found = 0

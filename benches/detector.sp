@@ -187,10 +187,5 @@ while curve_row lt steps
   echo $&curve_pout $&curve_det >> detector_curves.txt
   let curve_row = curve_row + 1
 end
-
-* output with no input, the operating point with the source at zero
-op
-let det_zero_mv = 1e3*(v(det_p) - v(det_n))
-print det_zero_mv
 .endc
 .end

@@ -26,8 +26,8 @@ xcbias   bias   0     cap_cmim w=36u l=36u m=1
 * ------------------------------------------------------------------------------
 xcore in_p in_n cross_p cross_n out_p out_n base_p base_n coll_p coll_n
 + emit_p emit_n bias vcc 0 driver_core
-xlead_p  cross_p out_p lumped_lead l=7.4p
-xlead_n  cross_n out_n lumped_lead l=7.4p
+xlead_p  cross_p out_p lumped_lead l=8.4p
+xlead_n  cross_n out_n lumped_lead l=8.4p
 
 vport1   in_p   in_n  dc 0 ac 1 portnum 1 z0 100
 vport2   out_p  out_n dc 0 ac 0 portnum 2 z0 100

@@ -631,3 +631,104 @@ Fix: 118 ohm lines at the kit's least TopMetal2 width, which shortens every
 resonating line, and a steep K penalty in the solver. S21 at tt is 10.80 dB
 with the crossings held, 0.3 dB below the plan's 11.1 dB, and the mismatch
 row holds with 0.21 dB to spare.
+
+34. The drawn driver detuned the amplifier
+------------------------------------------
+
+With the driver drawn and the networks left as solved on its schematic, S21
+at tt fell from 10.80 to 8.57 dB, S11 rose to -6.96 dB, the driver's K fell to
+0.60 at tt and 0.16 at ff_cold, and mu at ff_cold_cap_wcs to 0.43.
+
+Cause: the 19.3 um in_p wire between the cross and series capacitors lies in
+series with X_in and adds 12.85 pH to the solved 33.5 pH base line, and the
+drawn wiring adds about 0.2 fF to the cross-coupled capacitance.
+
+Fix: the base line was shortened by the drawn lead (20.65 pH), which alone
+restored K to 1.05 at tt, and the networks were solved again with all four
+cells extracted.
+
+35. The driver's first drawing broke MIM.e and TM1.b
+----------------------------------------------------
+
+Cause: the driver's taller emitter resistor (2.285 um) dropped the tail and
+the cross capacitor, so the in_p wire ran below the series capacitor's plate
+within 0.6 um of its MIM edge.
+
+Fix: the cross capacitor is raised when in_p would pass below the series
+plate, which also shortened in_p from 21.7 to 19.3 um and each cross lead
+from 17.2 to 14.8 um.
+
+36. A wide degeneration resistor pushed the input capacitor out
+---------------------------------------------------------------
+
+Cause: beside the driver's 24 um emitter resistor, the base feed would have
+moved the series input capacitor about 12 um further from the base.
+
+Fix: a cell may hang its base feed below the degeneration resistor and join
+it to the base on a Metal2 riser. The driver does, the power stage does not,
+and the power stage's GDS stayed the same.
+
+37. The extracted detector missed its slope at ss_hot
+-----------------------------------------------------
+
+The drawn detector gave 1.90 mV/dB at ss_hot against the 2 mV/dB of
+detector_slope (2.35 at tt).
+
+Cause: the drawn base lead adds about 1.3 fF from each base to gnd and a few
+tenths of a femtofarad to the emitter and the sense pin, which lowers the
+coupling ratio from about 9/(9 + 5) to 9/(9 + 6.6).
+
+Fix: the coupling and dummy capacitors were raised from 2.4 to 2.7 um
+(11.4 fF). The slope is 2.19 mV/dB at ss_hot and S21 at tt falls by 0.03 dB.
+
+38. The detector's coupling fault broke TM1.a
+---------------------------------------------
+
+Cause: at the kit's least cap_cmim side (1.15 um) the top plate is narrower
+than the least TopMetal1 width of 1.64 um, and a lead joined halfway along
+the plate left its narrow part exposed.
+
+Fix: each lead covers its whole plate.
+
+39. The model left the transistors away from 190 GHz
+----------------------------------------------------
+
+The fitted model peaked at 181 GHz against 186 GHz for the transistors and
+was 1.48 dB off at 178 GHz at tt.
+
+Cause: each section's shape was fitted on its own block and its gain then
+forced at 190 GHz. One resonance cannot follow the driver block's lopsided
+passband, and the fit never saw the cascade.
+
+Fix: the three section shapes are fitted together so that their cascade
+follows the cascade of the block two-ports from 170 to 210 GHz, each
+section's gain still held to its block at 190 GHz. The row model_band_error
+holds the model within 1 dB from 175 to 205 GHz.
+
+40. The first joint fit invented gain below the band
+----------------------------------------------------
+
+Cause: with the cost counted inside the band alone, the fit placed a Q 55
+resonance at 153 GHz at ss_hot, which gave the model up to 14 dB more gain
+than the transistors at 154 GHz and a 3 dB bandwidth of 2 to 3 GHz.
+
+Fix: at every file point the cascade may rise at most 0.5 dB above the
+blocks, and each Q is held at 20 or less.
+
+41. The supply current after turn-off decays slowly
+---------------------------------------------------
+
+The first pulsed bench read the standby supply 10 to 17 ns after the sink
+turned off and found 248 uA at tt against 2.2 uA at the standby operating
+point.
+
+Cause: with the sink off, the mirror's gate node (about 5 pF of PMOS gate)
+charges toward vcc through the diode-connected PMOS alone, whose current
+falls in subthreshold roughly as the inverse of time, and the stages mirror
+that current.
+
+Fix: none in the circuit. The row standby_supply judges the standby
+operating point, and the pulsed bench prints the supply current 15 to 17 ns
+after the edge, which the datasheet gives. A resistive pull-up of the gate
+node with a 10 ns time constant would be about 2 kohm and take about 0.3 mA
+of the sink's 1 mA when it is on.

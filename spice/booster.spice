@@ -26,22 +26,22 @@ xstage in_p in_n cin_p cin_n base_p base_n coll_p coll_n cout_p cout_n
 + out_p out_n cross_p cross_n emit_p emit_n tail bias gnd driver_stage
 
 * base line, sets X_in with the series capacitor and the drawn base lead
-xdbase_p   cin_p     bline_p   gnd  lumped_line l=33.5p z0=118
-xdbase_n   cin_n     bline_n   gnd  lumped_line l=33.5p z0=118
+xdbase_p   cin_p     bline_p   gnd  lumped_line l=3.705p z0=118
+xdbase_n   cin_n     bline_n   gnd  lumped_line l=3.705p z0=118
 
 * Drawn wire at 0.5 pH/um, from the lengths that layout/driver_stage.tcl
 * prints, with the power core's bookkeeping: the base lead carries the in_p
 * wire between the cross and series capacitors, and each lead the 2 um gap
 * between facing pins.
-* base leads, 3.4 + 1.0 + 2 + 19.3 um
-xdblead_p  bline_p   base_p    lumped_lead l=12.85p
-xdblead_n  bline_n   base_n    lumped_lead l=12.85p
+* base leads, 3.4 + 1.0 + 2 + 19.8 um
+xdblead_p  bline_p   base_p    lumped_lead l=13.1p
+xdblead_n  bline_n   base_n    lumped_lead l=13.1p
 * collector leads, 3.3 + 1.0 + 2 um
 xdcoll_p   coll_p    cout_p    lumped_lead l=3.15p
 xdcoll_n   coll_n    cout_n    lumped_lead l=3.15p
-* emitter leads, 3.9 + 3.3 um
-xdemit_p   emit_p    tail      lumped_lead l=3.6p
-xdemit_n   emit_n    tail      lumped_lead l=3.6p
+* emitter leads, 3.9 + 3.2 um
+xdemit_p   emit_p    tail      lumped_lead l=3.55p
+xdemit_n   emit_n    tail      lumped_lead l=3.55p
 * DC path around the tail resistor, one per side, so that the tail degenerates
 * the common mode at RF while each side keeps 5 ohm of DC degeneration of its
 * own against the pair's Vbe mismatch. A quarter-wave line is open at 190 GHz
@@ -51,8 +51,8 @@ xdbypass_n emit_n    dbyp_n    gnd  lumped_line l=155.3p z0=118
 xrdbyp_p   dbyp_p    gnd       gnd  rppd w=40e-6 l=0.5e-6 m=1 b=0
 xrdbyp_n   dbyp_n    gnd       gnd  rppd w=40e-6 l=0.5e-6 m=1 b=0
 * collector feeds, shorted stubs from the supply, part of the output resonance
-xdfeed_p   vcc       coll_p    gnd  lumped_line l=60.77p z0=118
-xdfeed_n   vcc       coll_n    gnd  lumped_line l=60.77p z0=118
+xdfeed_p   vcc       coll_p    gnd  lumped_line l=57.73p z0=118
+xdfeed_n   vcc       coll_n    gnd  lumped_line l=57.73p z0=118
 .ends driver_core
 
 * ------------------------------------------------------------------------------
@@ -65,7 +65,7 @@ xstage in_p in_n cin_p cin_n base_p base_n coll_p coll_n cout_p cout_n
 + out_p out_n cross_p cross_n emit_p emit_n tail bias gnd power_stage
 
 * Drawn wire at 0.5 pH/um, from the lengths that layout/power_stage.tcl
-* prints. The base lead also carries the 19.2 um in_p wire between the cross
+* prints. The base lead also carries the 20.7 um in_p wire between the cross
 * and series capacitors, which lies in series with X_in, and each lead the
 * 2 um gap between facing pins.
 * base leads, 3.4 + 2.4 + 2 + 20.7 um
@@ -83,8 +83,8 @@ xpbypass_n emit_n    pbyp_n    gnd  lumped_line l=155.3p z0=118
 xrpbyp_p   pbyp_p    gnd       gnd  rppd w=40e-6 l=0.5e-6 m=1 b=0
 xrpbyp_n   pbyp_n    gnd       gnd  rppd w=40e-6 l=0.5e-6 m=1 b=0
 * collector feeds, shorted stubs from the supply
-xpfeed_p   vcc       coll_p    gnd  lumped_line l=73.34p z0=118
-xpfeed_n   vcc       coll_n    gnd  lumped_line l=73.34p z0=118
+xpfeed_p   vcc       coll_p    gnd  lumped_line l=77.75p z0=118
+xpfeed_n   vcc       coll_n    gnd  lumped_line l=77.75p z0=118
 .ends power_core
 
 * ------------------------------------------------------------------------------
@@ -100,7 +100,7 @@ xpfeed_n   vcc       coll_n    gnd  lumped_line l=73.34p z0=118
 .subckt input_network in_p in_n out_p out_n gnd
 xrin_p    in_p      tin_p     gnd  rppd w=2e-6 l=0.828e-6 m=1 b=0
 xltin_p   tin_p     gnd       gnd  lumped_line l=149.9p z0=118
-xlpin_p   in_p      sin_p     gnd  lumped_line l=115.3p z0=118
+xlpin_p   in_p      sin_p     gnd  lumped_line l=114.9p z0=118
 xrsin_p   sin_p     centre    gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 xcsin_p   sin_p     centre    cap_cmim w=20e-6 l=20e-6 m=1
 xlsin_p   in_p      out_p     gnd  lumped_line l=1p z0=118
@@ -108,7 +108,7 @@ xcpin_p   out_p     gnd       cap_cmim w=1.2e-6 l=1.2e-6 m=1
 
 xrin_n    in_n      tin_n     gnd  rppd w=2e-6 l=0.828e-6 m=1 b=0
 xltin_n   tin_n     gnd       gnd  lumped_line l=149.9p z0=118
-xlpin_n   in_n      sin_n     gnd  lumped_line l=115.3p z0=118
+xlpin_n   in_n      sin_n     gnd  lumped_line l=114.9p z0=118
 xrsin_n   sin_n     centre    gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 xcsin_n   sin_n     centre    cap_cmim w=20e-6 l=20e-6 m=1
 xlsin_n   in_n      out_n     gnd  lumped_line l=1p z0=118
@@ -125,17 +125,17 @@ xrcin     centre    gnd       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 .subckt interstage_network in_p in_n out_p out_n gnd
 xrmid_p   in_p      tmid_p    gnd  rppd w=4e-6 l=0.5084e-6 m=1 b=0
 xltmid_p  tmid_p    gnd       gnd  lumped_line l=147.8p z0=118
-xlpmid_p  in_p      smid_p    gnd  lumped_line l=113.1p z0=118
+xlpmid_p  in_p      smid_p    gnd  lumped_line l=106.8p z0=118
 xrsmid_p  smid_p    centre    gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 xcsmid_p  smid_p    centre    cap_cmim w=20e-6 l=20e-6 m=1
-xlsmid_p  in_p      out_p     gnd  lumped_line l=77.85p z0=118
+xlsmid_p  in_p      out_p     gnd  lumped_line l=79.02p z0=118
 
 xrmid_n   in_n      tmid_n    gnd  rppd w=4e-6 l=0.5084e-6 m=1 b=0
 xltmid_n  tmid_n    gnd       gnd  lumped_line l=147.8p z0=118
-xlpmid_n  in_n      smid_n    gnd  lumped_line l=113.1p z0=118
+xlpmid_n  in_n      smid_n    gnd  lumped_line l=106.8p z0=118
 xrsmid_n  smid_n    centre    gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 xcsmid_n  smid_n    centre    cap_cmim w=20e-6 l=20e-6 m=1
-xlsmid_n  in_n      out_n     gnd  lumped_line l=77.85p z0=118
+xlsmid_n  in_n      out_n     gnd  lumped_line l=79.02p z0=118
 
 xrcmid    centre    gnd       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 .ends interstage_network
@@ -145,17 +145,17 @@ xrcmid    centre    gnd       gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 * ------------------------------------------------------------------------------
 
 .subckt output_network in_p in_n out_p out_n gnd
-xlpout_p  in_p      sout_p    gnd  lumped_line l=66.64p z0=118
+xlpout_p  in_p      sout_p    gnd  lumped_line l=65.94p z0=118
 xrsout_p  sout_p    centre    gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 xcsout_p  sout_p    centre    cap_cmim w=20e-6 l=20e-6 m=1
-xlsout_p  in_p      out_p     gnd  lumped_line l=84.49p z0=118
+xlsout_p  in_p      out_p     gnd  lumped_line l=85.76p z0=118
 xrout_p   out_p     tout_p    gnd  rppd w=2e-6 l=0.8363e-6 m=1 b=0
 xltout_p  tout_p    gnd       gnd  lumped_line l=150p z0=118
 
-xlpout_n  in_n      sout_n    gnd  lumped_line l=66.64p z0=118
+xlpout_n  in_n      sout_n    gnd  lumped_line l=65.94p z0=118
 xrsout_n  sout_n    centre    gnd  rppd w=4e-6 l=0.6e-6 m=1 b=0
 xcsout_n  sout_n    centre    cap_cmim w=20e-6 l=20e-6 m=1
-xlsout_n  in_n      out_n     gnd  lumped_line l=84.49p z0=118
+xlsout_n  in_n      out_n     gnd  lumped_line l=85.76p z0=118
 xrout_n   out_n     tout_n    gnd  rppd w=2e-6 l=0.8363e-6 m=1 b=0
 xltout_n  tout_n    gnd       gnd  lumped_line l=150p z0=118
 
@@ -172,9 +172,9 @@ xinput in_p in_n din_p din_n gnd input_network
 
 xdriver din_p din_n dcross_p dcross_n dout_p dout_n dbase_p dbase_n
 + dcoll_p dcoll_n demit_p demit_n bias_driver vcc gnd driver_core
-* cross-coupling leads, 14.8 um each as drawn
-xldx_p    dcross_p  dout_p    lumped_lead l=7.4p
-xldx_n    dcross_n  dout_n    lumped_lead l=7.4p
+* cross-coupling leads, 16.8 um each as drawn
+xldx_p    dcross_p  dout_p    lumped_lead l=8.4p
+xldx_n    dcross_n  dout_n    lumped_lead l=8.4p
 
 xinterstage dout_p dout_n pin_p pin_n gnd interstage_network
 

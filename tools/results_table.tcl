@@ -14,6 +14,7 @@ if {$argc != 2} {
     exit 1
 }
 lassign $argv csv run
+package require csv
 
 proc fail {message} {
     puts stderr "results_table: $message"
@@ -71,7 +72,7 @@ foreach line [split [read_text $csv] \n] {
     if {$number == 1 || [string trim $line] eq ""} {
         continue
     }
-    set fields [split $line ,]
+    set fields [csv::split $line]
     if {[llength $fields] != 5} {
         fail "$csv line $number: [llength $fields] fields, not 5"
     }
@@ -79,7 +80,7 @@ foreach line [split [read_text $csv] \n] {
     if {![string is double -strict $value]} {
         fail "$csv line $number: '$value' is not a number"
     }
-    regsub { sample \d+$} $where {} corner
+    regsub {(, sigma of \d+ samples| sample \d+)$} $where {} corner
     dict lappend values $name $corner $value
     dict set netlists $name $netlist
 }
@@ -166,14 +167,19 @@ foreach row $rows {
         }
         set status [expr {$held ? "met" : ($name in $pending ? "pending" : "missed")}]
     }
-    # Benches that carry a schematic cell print "schematic"; the power stage
-    # and the bias mirror are extracted in every bench.
+    # A bench that carries a schematic cell prints "schematic"; every cell is
+    # drawn, so the others are extracted.
     set netlist [expr {[dict exists $netlists $name] ? [dict get $netlists $name] : "-"}]
     if {[string match model.* [dict get $row figure]]} {
         set netlist model
     } else {
-        set netlist [dict get {schematic "extracted, schematic driver or detector"
-            configured extracted netlist drawn - -} $netlist]
+        switch -- $netlist {
+            schematic                    { set netlist "schematic" }
+            configured - extracted       { set netlist "extracted" }
+            netlist                      { set netlist "drawn" }
+            -                            { set netlist "-" }
+            default                      { fail "$csv: netlist '$netlist' of $name" }
+        }
     }
     puts "   * - $name"
     puts "     - $limit"

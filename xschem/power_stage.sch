@@ -37,10 +37,10 @@ C {lab_pin.sym} 180 -580 0 0 {name=l6 lab=base_n}
 C {lab_pin.sym} 220 -550 0 1 {name=l7 lab=e_n}
 C {lab_pin.sym} 220 -580 0 1 {name=l8 lab=gnd}
 T {parallel element, 5.7 fF cross-coupled (5.9 fF with the in_p wiring), K 2.60 at tt and 2.65 at ff_cold extracted. Held small so that the amplifier keeps mu above 1.05 with a fast device and wcs MIM, where this stage's K is 0.88. Solved with the networks over the locked corners and the crossings, K moves by about 0.3 for each 1.5 percent of capacitance} 0 -480 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -420 0 0 {name=C1 model=cap_cmim w=1.897e-6 l=1.897e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -420 0 0 {name=C1 model=cap_cmim w=1.912e-6 l=1.912e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -450 0 0 {name=l9 lab=in_p}
 C {lab_pin.sym} 0 -390 0 0 {name=l10 lab=cross_n}
-C {sg13g2_pr/cap_cmim.sym} 200 -420 0 0 {name=C2 model=cap_cmim w=1.897e-6 l=1.897e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -420 0 0 {name=C2 model=cap_cmim w=1.912e-6 l=1.912e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -450 0 0 {name=l11 lab=in_n}
 C {lab_pin.sym} 200 -390 0 0 {name=l12 lab=cross_p}
 T {series input element, 48 fF, cancels the 14 pH drawn base lead to an X_in near zero, also the DC block} 0 -340 0 0 0.25 0.25 {}
@@ -51,10 +51,10 @@ C {sg13g2_pr/cap_cmim.sym} 200 -280 0 0 {name=C4 model=cap_cmim w=5.6e-6 l=5.6e-
 C {lab_pin.sym} 200 -310 0 0 {name=l15 lab=in_n}
 C {lab_pin.sym} 200 -250 0 0 {name=l16 lab=cin_n}
 T {series output element, 74 fF with the collector lead, also the DC block} 0 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -140 0 0 {name=C5 model=cap_cmim w=6.967e-6 l=6.967e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -140 0 0 {name=C5 model=cap_cmim w=6.877e-6 l=6.877e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -170 0 0 {name=l17 lab=cout_p}
 C {lab_pin.sym} 0 -110 0 0 {name=l18 lab=out_p}
-C {sg13g2_pr/cap_cmim.sym} 200 -140 0 0 {name=C6 model=cap_cmim w=6.967e-6 l=6.967e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -140 0 0 {name=C6 model=cap_cmim w=6.877e-6 l=6.877e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -170 0 0 {name=l19 lab=cout_n}
 C {lab_pin.sym} 200 -110 0 0 {name=l20 lab=out_n}
 T {tail, 16.7 ohm of common-mode degeneration at RF, bypassed at DC by a line outside the cell. Kept compact because the substrate capacitance of a larger one made the common mode unstable near 156 GHz} 400 -660 0 0 0.25 0.25 {}

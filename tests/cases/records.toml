@@ -17,12 +17,20 @@ cells     = ["driver_stage", "power_stage", "bias_mirror", "envelope_detector"]
 schematic = "build/netlist/{cell}.spice"
 
 [[cell]]
+name   = "driver_stage"
+layout = "build/layout/driver_stage.gds"
+
+[[cell]]
 name   = "power_stage"
 layout = "build/layout/power_stage.gds"
 
 [[cell]]
 name   = "bias_mirror"
 layout = "build/layout/bias_mirror.gds"
+
+[[cell]]
+name   = "envelope_detector"
+layout = "build/layout/envelope_detector.gds"
 
 [spice]
 options = "reltol=1e-4"

@@ -120,27 +120,67 @@ detector bench at tt. The datasheet is doc/datasheet.rst.
 
 ## Using the IP
 
-`xschem/booster.sym` places the top cell in a schematic. Its netlist includes
-`spice/booster.spice` and `spice/lumped_line.spice`, and the user supplies
-the four leaf subcircuits (driver_stage, power_stage, bias_mirror,
-envelope_detector), for example from the `cells.spice` of a sign-off run,
-which holds the extracted power stage and mirror. `model/booster.va` is the
-behavioural view with the same ports (datasheet, section 12), and `make
-touchstone` writes a differential 100 ohm two-port of the amplifier per
-corner for system simulation.
+`make views` writes `build/views/booster.spice`, one netlist of the IP: the
+four cells as extracted from their layouts, `lumped_line.spice` and
+`booster.spice` with the top cell. A deck includes it once after the kit's
+model `.lib` lines, beside the kit's `.spiceinit` (which loads the OSDI models
+and sets the model search path) with `PDK=ihp-sg13g2` set. The deck below is
+`tests/cases/user_deck.sp`, which `make test` runs at tt (`make user-deck`)
+and holds to the sparam bench's S21 at 190 GHz within 0.1 dB.
+
+```
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.include ../../build/views/booster.spice
+
+.temp 27
+.option reltol=1e-4
+
+vsupply  vcc    0     1.2
+isink    iref   0     1m
+rdetp    det_p  0     100k
+rdetn    det_n  0     100k
+
+xbooster in_p in_n out_p out_n det_p det_n iref vcc 0 booster
+
+vport1   in_p   in_n  dc 0 ac 1 portnum 1 z0 100
+vport2   out_p  out_n dc 0 ac 0 portnum 2 z0 100
+rfloat1  in_n   0     1g
+rfloat2  out_n  0     1g
+
+.control
+set num_threads=1
+sp lin 21 180e9 200e9
+let s21_db = db(s_2_1)
+meas sp s21_190_db find s21_db at=190e9
+.endc
+.end
+```
+
+The slow and fast corners take `mos_ss`, `res_wcs`, `cap_wcs` and `hbt_wcs`
+or `mos_ff`, `res_bcs`, `cap_bcs` and `hbt_bcs`, with the corner's
+temperature and supply (datasheet, section 3). `xschem/booster.sym` places
+the top cell in a schematic. `model/booster.va` is the behavioural view with
+the same ports (datasheet, section 12), and `make touchstone` writes a
+differential 100 ohm two-port of the amplifier from 1 to 400 GHz in 0.5 GHz
+steps at the four corners and the three crossings (build/touchstone).
 
 ## Commands
 
 ```
 make sim         # netlists, layouts and the model, then every bench of signoff/booster.toml at tt (build/sim)
-make test        # netlists, layouts, the model, the tool, fit and line tests, signoff run of every configuration, signoff/pending, jmax
+make test        # netlists, layouts, the model, the tool, fit and line tests, signoff run of every configuration, signoff/pending, jmax, the user deck
 make jmax        # fails on a jmax warning in any log under build/signoff, or on no logs
 make layout      # GDS of the drawn cells from their Magic scripts (build/layout)
 make model       # the Verilog-A model compiled by OpenVAF (build/model/booster.osdi)
 make plots       # PNG of each drawn cell in doc/plots
 make curves      # PNG of S21, S11, mu, compression and the detector in doc/plots
 make records     # compression, AM-PM, two tones and the detector through the model
-make touchstone  # a differential two-port of the amplifier per corner (build/touchstone)
+make touchstone  # a differential two-port of the amplifier, 1 to 400 GHz, per corner and crossing (build/touchstone)
+make views       # one netlist of the IP, the extracted cells and the top cell (build/views/booster.spice)
+make user-deck   # tests/cases/user_deck.sp on that netlist against the sparam bench at tt
 make model-table # the fitted model parameters at the locked corners (doc/model_parameters.rst), JOBS=N at once
 make solve       # embedding and networks over the locked corners and the crossings, written back, with the line table
 make trim        # the per-die trim of the parallel element weighed at every corner (build/trim)
@@ -150,6 +190,9 @@ make loadsweep   # gain and output power against the load at tt
 make unstable    # powerup with the cross-coupled capacitors doubled, must ring
 ```
 
+The scripts behind curves, records, touchstone, model-table, solve, trim and
+corner-law run at most `JOBS` simulations at once (`make curves JOBS=4`, or
+`-jobs N` to the script), by default as many as the machine has cores.
 `make test` is what CI runs (`.ci/run`). It needs ngspice, xschem, Magic,
 KLayout, OpenVAF, tclsh with tcllib and tcltest, and the IHP SG13G2 PDK under
 `$PDK_ROOT` (default `/opt/pdk`). `make curves` installs gnuplot from Debian where it is missing.
@@ -204,25 +247,31 @@ candidate bias law (Design review, section 3).
 
 ## Layout
 
-The driver, the power stage and the bias mirror are drawn by
-`layout/driver_stage.tcl`, `layout/power_stage.tcl` and
-`layout/bias_mirror.tcl`. Each reads its device sizes from the schematic's
-netlist, draws the kit's PCells through KLayout, and places and wires them in
-Magic. The two stages share one drawing, `layout/boosted_stage.tcl`, in which
-the pair and the cross-coupled capacitors are mirror symmetric about the
-cell's axis. Each stage's script prints the length of every RF lead, from
-which the leads in `booster.spice` are taken at 0.5 pH per um. The driver's
-24 um wide emitter rsil reaches well past its pair, so its base feed hangs
-below that resistor rather than beside it. The mirror's PMOS devices share
-one row with a common centroid and dummies at both ends.
-`signoff/driver_stage.toml`, `signoff/power_stage.toml` and
-`signoff/bias_mirror.toml` hold DRC, LVS and one row of each block alone, and
+Every leaf cell is drawn: `layout/driver_stage.tcl`,
+`layout/power_stage.tcl`, `layout/bias_mirror.tcl` and
+`layout/envelope_detector.tcl`. Each reads its device sizes from the
+schematic's netlist, draws the kit's PCells through KLayout, and places and
+wires them in Magic with the helpers of `layout/kit_devices.tcl`. The two
+stages share one drawing, `layout/boosted_stage.tcl`, in which the pair and
+the cross-coupled capacitors are mirror symmetric about the cell's axis and
+the crossing leads are of equal length. Each stage's script prints the length
+of every RF lead, from which the leads in `booster.spice` are taken at 0.5 pH
+per um. The driver's 24 um wide emitter rsil reaches well past its pair, so
+its base feed hangs below that resistor rather than beside it. The detector
+places its four transistors in one row, sense, reference, reference, sense,
+so that det_p and det_n share a centroid on the axis, and prints its sense
+and base lead lengths. The mirror's PMOS devices share one row with a common
+centroid and dummies at both ends. Each cell has a configuration of kind
+analog (`signoff/driver_stage.toml`, `power_stage.toml`, `bias_mirror.toml`,
+`envelope_detector.toml`) with DRC, LVS and one row on that cell alone, and
 the layout fault (a cross-coupled capacitor's far plate joined to its own
-side) must fail LVS.
+side) must fail LVS in both stages. `make plots` draws each cell with its pin
+names and a scale bar.
 
 ![driver stage](doc/plots/driver_stage.png)
 ![power stage](doc/plots/power_stage.png)
 ![bias mirror](doc/plots/bias_mirror.png)
+![envelope detector](doc/plots/envelope_detector.png)
 
 ## Layout of the repository
 
