@@ -1493,3 +1493,108 @@ headroom. The table carries each fault with the fix taken here.
      - The bench reads vcc less the PMOS outputs (0.64 and 0.68 V at
        ss_cold), and the docs take their figures from the final run.
      - mirror_cell at ss_cold; datasheet, section 9
+
+16 Every block drawn
+--------------------
+
+With the driver and the detector drawn, every bench simulates the whole
+amplifier from the four extracted cells. The driver shares the power stage's
+drawing (layout/boosted_stage.tcl), and its leads enter booster.spice at
+0.5 pH per um from the lengths that the script prints. Left on the networks
+solved for the schematic driver, the drawn driver took S21 at tt from 10.80
+to 8.57 dB and mu at ff_cold_cap_wcs to 0.43 (Design failures, entry 34).
+The networks were solved again on the four extracted cells, and S21 at tt
+then had to hold s21_190_mismatch, whose ten fixed-seed samples at tt lie up
+to 0.6 dB below the nominal figure. The attempts, each a solver run from the
+previous best and checked with ``signoff sim signoff/booster.toml sparam
+--corner tt --samples 10``, are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - S21 at tt (dB)
+     - Least mismatch sample (dB)
+     - mu at the crossings
+     - Limiting row
+   * - 1, networks solved, driver's base line shortened by its drawn lead
+     - 10.48
+     - 10.00
+     - 1.09 / 1.10
+     - s21_190_mismatch, on its limit
+   * - 2, floors of the driver's K and the crossings' mu lowered to 1.055 and 1.06
+     - 10.51
+     - 9.94
+     - 1.05 / 1.06
+     - s21_190_mismatch
+   * - 3, the driver's emitter rsil halved in length, solved again
+     - 10.48
+     - not run
+     - 1.06 / 1.08
+     - the driver's K at ff_cold, which took back the gain
+   * - 4, the driver's series input capacitor from 4.4 to 8 um, solved again (kept)
+     - 10.70
+     - 10.09
+     - 1.16 / 1.17
+     - s21_190_mismatch, 0.09 dB above its limit
+
+The spread comes from the kit's HBT mismatch model, which varies each
+device's area, and so its capacitances, by 10 percent (one sigma) whatever
+its Nx. Doubling the stages' DC degeneration lowered the stage currents by 10
+percent and S21 at tt by 0.29 dB and left the spread as it was (sigma 0.33 dB),
+so the spread is the networks' tuning against the devices' capacitance and
+not their currents. In attempt 4 the larger series capacitor lets the drawn
+base lead set most of X_in, with 3.7 pH of base line where attempt 1 needed
+20.6 pH, so less lossy inductance sits at the driver's base. That raised S21
+at tt and the driver's K at ff_cold together, and the margin it gave at the
+crossings was spent on the power stage's parallel element (boost at tt from
+0.04 to 0.23 dB). The figures of the kept design are from the sign-off run
+named in the datasheet.
+
+In standby the output is set by what the off stages pass. With the sink off
+the driver's bases sit at gnd and its Vbc at -vcc, where Cbc is smaller than
+the cross-coupled capacitors that neutralise it when the stage is on, so the
+off driver passes its input to its collectors almost unattenuated and the off
+power stage gives about 13 dB of isolation (ac analysis at tt and ss_hot on
+attempt 1). The rejection is that isolation plus the on gain, which is least
+at ss_hot.
+
+The lines of the kept design, as ``tclsh tools/solve.tcl`` prints them with
+all four cells extracted, are below, each 118 ohm and 2.0 um wide; the n side
+mirrors the p side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Length (um)
+     - Inductance (pH)
+     - Degrees at 190 GHz
+   * - xdbase, the driver's base line
+     - 5.6
+     - 3.7
+     - 2.1
+   * - xdfeed, the driver's collector feed
+     - 87.4
+     - 57.7
+     - 33.5
+   * - xpfeed, the power stage's collector feed
+     - 117.7
+     - 77.8
+     - 45.1
+   * - xdbypass, xpbypass, the emitters' DC paths
+     - 235.1
+     - 155.3
+     - 90.0
+   * - xlpin, xlsin, xltin, the input network
+     - 173.9, 1.5, 226.9
+     - 114.9, 1.0, 149.9
+     - 66.6, 0.6, 86.9
+   * - xlpmid, xlsmid, xltmid, the interstage network
+     - 161.7, 119.6, 223.8
+     - 106.8, 79.0, 147.8
+     - 61.9, 45.8, 85.7
+   * - xlpout, xlsout, xltout, the output network
+     - 99.8, 129.8, 227.1
+     - 65.9, 85.8, 150.0
+     - 38.2, 49.7, 86.9

@@ -728,7 +728,23 @@ falls in subthreshold roughly as the inverse of time, and the stages mirror
 that current.
 
 Fix: none in the circuit. The row standby_supply judges the standby
-operating point, and the pulsed bench prints the supply current 15 to 17 ns
+operating point, and the pulsed bench prints the supply current 13 to 15 ns
 after the edge, which the datasheet gives. A resistive pull-up of the gate
 node with a 10 ns time constant would be about 2 kohm and take about 0.3 mA
 of the sink's 1 mA when it is on.
+
+42. The drawn driver left the mismatch row on its limit
+-------------------------------------------------------
+
+Solved again with all four cells extracted, S21 at tt reached 10.48 dB and
+the least of the ten mismatch samples 10.00 dB, and lowering the stability
+floors or the driver's emitter resistance bought no more than 0.03 dB
+(Design review, section 16).
+
+Cause: the driver's X_in was set by 33 pH of lossy base inductance against a
+30 fF series capacitor, and the drawn lead's capacitance and the emitter and
+cross leads held the driver's K at ff_cold close to its row.
+
+Fix: the driver's series input capacitor was raised from 4.4 to 8 um, so
+that the drawn lead and 3.7 pH of line set X_in. S21 at tt rose to 10.70 dB,
+the least mismatch sample to 10.09 dB, and mu at the crossings to 1.16.

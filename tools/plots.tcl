@@ -198,7 +198,7 @@ set output "%s/vce.png"
 set title "booster peak collector-emitter voltage at 190 GHz"
 set xlabel "Available drive (dBm)"
 set ylabel "Peak Vce of either pair (V)"
-set key inside top left
+set key inside bottom right
 set arrow 3 from graph 0, first 1.5 to graph 1, first 1.5 nohead ls 10
 set label 3 "vce_peak limit 1.5 V" at graph 0.02, first 1.52 left font ",8"
 plot for [i=1:4] compress(i) using 1:4 with linespoints ls i pt 7 ps 0.4 title word(corners, i)

@@ -36,7 +36,7 @@ C {lab_pin.sym} 220 -610 0 1 {name=l5 lab=coll_n}
 C {lab_pin.sym} 180 -580 0 0 {name=l6 lab=base_n}
 C {lab_pin.sym} 220 -550 0 1 {name=l7 lab=e_n}
 C {lab_pin.sym} 220 -580 0 1 {name=l8 lab=gnd}
-T {parallel element, 6.1 fF cross-coupled (6.3 fF with the in_p wiring), solved with the networks over the locked corners and the MIM crossings on the schematic with estimated wire loads, where K was 1.39 at tt and 1.08 at ff_cold. Extracted with the drawn leads, K is 0.60 at tt and 0.16 at ff_cold in the driver bench} 0 -480 0 0 0.25 0.25 {}
+T {parallel element, 5.4 fF cross-coupled (5.7 fF with the in_p wiring), K 1.65 at tt and 1.09 at ff_cold extracted, solved with the networks over the locked corners and the MIM crossings, where the amplifier's mu holds although this stage's K falls to 0.40. K at ff_cold moves by about 0.05 for each percent of capacitance} 0 -480 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -420 0 0 {name=C1 model=cap_cmim w=1.848e-6 l=1.848e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -450 0 0 {name=l9 lab=in_p}
 C {lab_pin.sym} 0 -390 0 0 {name=l10 lab=cross_n}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 0 -250 0 0 {name=l14 lab=cin_p}
 C {sg13g2_pr/cap_cmim.sym} 200 -280 0 0 {name=C4 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -310 0 0 {name=l15 lab=in_n}
 C {lab_pin.sym} 200 -250 0 0 {name=l16 lab=cin_n}
-T {series output element, 20.9 fF with the collector lead, also the DC block} 0 -200 0 0 0.25 0.25 {}
+T {series output element, 17 fF, with the collector lead part of the output resonance, also the DC block} 0 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -140 0 0 {name=C5 model=cap_cmim w=3.315e-6 l=3.315e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -170 0 0 {name=l17 lab=cout_p}
 C {lab_pin.sym} 0 -110 0 0 {name=l18 lab=out_p}

@@ -36,7 +36,7 @@ C {lab_pin.sym} 220 -610 0 1 {name=l5 lab=coll_n}
 C {lab_pin.sym} 180 -580 0 0 {name=l6 lab=base_n}
 C {lab_pin.sym} 220 -550 0 1 {name=l7 lab=e_n}
 C {lab_pin.sym} 220 -580 0 1 {name=l8 lab=gnd}
-T {parallel element, 5.7 fF cross-coupled (5.9 fF with the in_p wiring), K 2.60 at tt and 2.65 at ff_cold extracted. Held small so that the amplifier keeps mu above 1.05 with a fast device and wcs MIM, where this stage's K is 0.88. Solved with the networks over the locked corners and the crossings, K moves by about 0.3 for each 1.5 percent of capacitance} 0 -480 0 0 0.25 0.25 {}
+T {parallel element, 5.8 fF cross-coupled (6.0 fF with the in_p wiring), K 2.36 at tt and 2.23 at ff_cold extracted. Held small so that the amplifier keeps mu above 1.05 with a fast device and wcs MIM, where this stage's K is 0.74. Solved with the networks over the locked corners and the crossings, the amplifier's mu at the crossings falls by about 0.07 for each percent of capacitance} 0 -480 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -420 0 0 {name=C1 model=cap_cmim w=1.912e-6 l=1.912e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -450 0 0 {name=l9 lab=in_p}
 C {lab_pin.sym} 0 -390 0 0 {name=l10 lab=cross_n}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 0 -250 0 0 {name=l14 lab=cin_p}
 C {sg13g2_pr/cap_cmim.sym} 200 -280 0 0 {name=C4 model=cap_cmim w=5.6e-6 l=5.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -310 0 0 {name=l15 lab=in_n}
 C {lab_pin.sym} 200 -250 0 0 {name=l16 lab=cin_n}
-T {series output element, 74 fF with the collector lead, also the DC block} 0 -200 0 0 0.25 0.25 {}
+T {series output element, 72 fF with the collector lead, also the DC block} 0 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -140 0 0 {name=C5 model=cap_cmim w=6.877e-6 l=6.877e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -170 0 0 {name=l17 lab=cout_p}
 C {lab_pin.sym} 0 -110 0 0 {name=l18 lab=out_p}

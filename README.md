@@ -41,81 +41,86 @@ simulated from its extracted netlist.
 
 ## Results
 
-The extracted figures below are from `signoff run signoff/booster.toml`,
-`signoff/crossings.toml` and `signoff/power_stage.toml` in `.ci/run` on a
-clean clone of this design (commit 1e0fab4). There the power stage and the
-bias mirror are extracted from their layouts and the driver and the detector
-are schematic. The schematic column is every cell's schematic at tt
-(`signoff sim signoff/booster.toml BENCH --corner tt --schematic`), and the
+The figures below are from `signoff run` of `signoff/booster.toml`,
+`signoff/crossings.toml` and the four cell configurations in `.ci/run` on a
+clean clone of this design (commit @RUN@). Every cell is drawn, and every
+bench simulates the whole amplifier from the four extracted netlists. The
 model column is the Verilog-A model fitted at tt by the model bench of the
 same sign-off run. The worst corner is the one with the least margin among
 the four locked corners, and the crossings rows are judged at the three
 crossings of a fast cold npn13G2 with typical or wcs cap_cmim. The datasheet
 (doc/datasheet.rst) has every row at every corner.
 
-| Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst corner | Model, tt | Status |
-|---|---|---|---|---|---|---|
-| Tone gain at 190 GHz, tt | at least 10 dB | 9.17 dB | 10.76 dB | | | met |
-| Tone gain at 190 GHz | at least 10 dB | 9.17 dB | 10.76 dB | 2.98 dB (ss_hot) | | out of reach |
-| S21 at 190 GHz | at least 10 dB | 9.20 dB | 10.80 dB | 3.01 dB (ss_hot) | 10.77 dB | out of reach |
-| S21 at 190 GHz, 10 mismatch samples | at least 10 dB | | 10.21 dB (least) | | | met |
-| S21 3 dB bandwidth | at least 20 GHz | 33.96 GHz | 31.96 GHz | 25.97 GHz (ff_cold) | 26 GHz | met |
-| mu, 1 to 400 GHz | above 1.05 | 1.25 | 1.25 | 1.22 (ss_cold) | | met |
-| mu, 10 mismatch samples | above 1.05 | | 1.245 (least) | | | met |
-| Common-mode mu, 1 to 400 GHz (own row) | above 1.05 | 1.45 | 1.44 | 1.41 (ss_hot) | | met |
-| S11, 182 to 198 GHz | at most -7 dB | -13.74 dB | -13.03 dB | -10.41 dB (ff_cold) | | met |
-| Power stage boost over U | at least 2 dB | -0.51 dB | -0.04 dB | -0.48 dB (ss_hot) | | out of reach |
-| Power stage K at 190 GHz | at least 1.05 | 3.50 | 2.60 | 2.48 (ss_cold) | | met |
-| Driver K at 190 GHz (own row) | at least 1.05 | 1.39 | 1.39 | 1.08 (ff_cold) | | met |
-| Gain tool's K prediction, power stage | within 0.02 | 0.007 | 0.005 | 0.016 (ff_cold) | | met |
-| Gain tool's phase prediction, power stage | within 5 deg | 0.03 deg | 0.30 deg | 0.34 deg (ff_cold) | | met |
-| Gain tool's K prediction, driver | within 0.02 | 0.002 | 0.002 | 0.003 (ss_cold) | | met |
-| Gain tool's phase prediction, driver | within 5 deg | 0.03 deg | 0.03 deg | 0.05 deg (ss_hot) | | met |
-| Output 1 dB compression | at least 0 dBm | +2.45 dBm | +3.14 dBm | -0.89 dBm (ss_hot) | +3.37 dBm | out of reach |
-| Peak Vce up to the 1 dB point | at most 1.5 V | 1.689 V | 1.735 V | 1.956 V (ff_cold) | | out of reach |
-| Driver margin over the power stage (own row) | at least 3 dB | 2.75 dB | 3.48 dB | -0.13 dB (ss_hot) | | pending |
-| Differential ringing after kicks | at most 1 mV | 2.2e-8 mV | 9.2e-9 mV | 1.7e-8 mV (ff_cold) | | met |
-| Common-mode ringing after kicks | at most 1 mV | 3.0e-5 mV | 2.9e-5 mV | 1.2e-4 mV (ss_cold) | | met |
-| Differential ringing, baluns (own row) | at most 1 mV | 6.3e-11 mV | 7.7e-11 mV | 9.3e-11 mV (ff_cold) | | met |
-| Common-mode ringing, baluns (own row) | at most 1 mV | 2.3e-7 mV | 3.2e-7 mV | 8.6e-7 mV (ss_cold) | | met |
-| Differential ringing, 200 ohm source and 25 ohm load (own row) | at most 1 mV | 9.2e-9 mV | 3.9e-9 mV | 7.5e-9 mV (ff_cold) | | met |
-| Common-mode ringing, 200 ohm source and 25 ohm load (own row) | at most 1 mV | 3.0e-5 mV | 2.9e-5 mV | 1.2e-4 mV (ss_cold) | | met |
-| Supply power, tt | at most 65 mW | 35.3 mW | 35.3 mW | | | met |
-| v(iref) with a 1 mA sink (own row) | at least 0.25 V | 0.503 V | 0.503 V | 0.385 V (ss_cold) | | met |
-| Driver current against tt (own row) | within 10 % | | 0.00 % | +7.07 % (ff_cold) | | met |
-| Power stage current against tt (own row) | within 10 % | | 0.00 % | +4.74 % (ff_cold) | | met |
-| mu at the crossings (own row) | above 1.05 | | | 1.125 (ff_cold_passives_wcs) | | met |
-| Common-mode mu at the crossings (own row) | above 1.05 | | | 1.40 (ff_cold_passives_wcs) | | met |
-| Ringing at the crossings, every powerup bench (own rows) | at most 1 mV | | | 1.3e-8 mV differential, 6.3e-5 mV common mode | | met |
-| Power stage cell K, own configuration | at least 1.05 | | 2.61 | 2.49 (ss_cold) | | met |
-| Saturated output power, tt (stretch) | at least 3 dBm | 4.97 dBm | 5.55 dBm | | 5.82 dBm | met |
-| Detector slope, -10 to 0 dBm (stretch) | at least 2 mV/dB | 2.74 mV/dB | 2.75 mV/dB | 2.23 mV/dB (ss_hot) | | met |
-| Model S21 against transistors | within 1 dB | | | | 0.035 dB (0.037 at ff_cold) | met |
-| Model detector slope, tt (own row) | at least 2 mV/dB | | | | 2.15 mV/dB | met |
+| Row | Limit | tt | Worst corner | Model, tt | Status |
+|---|---|---|---|---|---|
+| Tone gain at 190 GHz, tt | at least 10 dB | 10.66 dB | | | met |
+| Tone gain at 190 GHz | at least 10 dB | 10.66 dB | 2.94 dB (ss_hot) | | out of reach |
+| S21 at 190 GHz | at least 10 dB | 10.70 dB | 2.97 dB (ss_hot) | 10.66 dB | out of reach |
+| S21 at 190 GHz, 10 mismatch samples | at least 10 dB | 10.09 dB (least) | | | met |
+| S21 3 dB bandwidth | at least 20 GHz | 34.5 GHz | 28.0 GHz (ff_cold) | 30 GHz | met |
+| mu, 1 to 400 GHz | above 1.05 | 1.25 | 1.22 (ss_cold) | | met |
+| mu, 10 mismatch samples | above 1.05 | 1.247 (least) | | | met |
+| Common-mode mu, 1 to 400 GHz (own row) | above 1.05 | 1.47 | 1.43 (ss_hot) | | met |
+| S11, 182 to 198 GHz | at most -7 dB | -13.78 dB | -10.34 dB (ss_hot) | | met |
+| Power stage boost over U | at least 2 dB | 0.13 dB | -0.39 dB (ss_hot) | | out of reach |
+| Power stage K at 190 GHz | at least 1.05 | 2.36 | 2.23 (ff_cold) | | met |
+| Driver K at 190 GHz (own row) | at least 1.05 | 1.65 | 1.09 (ff_cold) | | met |
+| Gain tool's K prediction, power stage | within 0.02 | 0.005 | 0.012 (ff_cold) | | met |
+| Gain tool's phase prediction, power stage | within 5 deg | 0.27 deg | 0.27 deg (ff_cold) | | met |
+| Gain tool's K prediction, driver | within 0.02 | 0.006 | 0.007 (ss_cold) | | met |
+| Gain tool's phase prediction, driver | within 5 deg | 0.13 deg | 0.14 deg (ss_hot) | | met |
+| Output 1 dB compression | at least 0 dBm | +3.12 dBm | -0.95 dBm (ss_hot) | +3.44 dBm | out of reach |
+| Peak Vce up to the 1 dB point | at most 1.5 V | 1.730 V | 1.950 V (ff_cold) | | out of reach |
+| Driver margin over the power stage (own row) | at least 3 dB | 3.70 dB | 0.02 dB (ss_hot) | | pending |
+| Differential ringing after kicks | at most 1 mV | 9.8e-9 mV | 1.8e-8 mV (ff_cold) | | met |
+| Common-mode ringing after kicks | at most 1 mV | 1.8e-5 mV | 2.8e-4 mV (ss_cold) | | met |
+| Differential ringing, baluns (own row) | at most 1 mV | 4.4e-11 mV | 7.3e-11 mV (ff_cold) | | met |
+| Common-mode ringing, baluns (own row) | at most 1 mV | 1.4e-7 mV | 1.9e-6 mV (ss_cold) | | met |
+| Differential ringing, 200 ohm source and 25 ohm load (own row) | at most 1 mV | 4.2e-9 mV | 8.0e-9 mV (ff_cold) | | met |
+| Common-mode ringing, 200 ohm source and 25 ohm load (own row) | at most 1 mV | 1.8e-5 mV | 2.8e-4 mV (ss_cold) | | met |
+| Supply power, tt | at most 65 mW | 35.3 mW | | | met |
+| v(iref) with a 1 mA sink (own row) | at least 0.25 V | 0.503 V | 0.385 V (ss_cold) | | met |
+| Driver current against tt (own row) | within 10 % | 0.00 % | +7.07 % (ff_cold) | | met |
+| Power stage current against tt (own row) | within 10 % | 0.00 % | +4.74 % (ff_cold) | | met |
+| Standby supply current (own row) | at most 50 uA | @SS_TT@ uA | @SS_W@ | | met |
+| Output in standby below the on state (own row) | at least 30 dB | @SR_TT@ dB | @SR_W@ | | met |
+| Settling after the sink turns on (own row) | at most 100 ns | @ST_TT@ ns | @ST_W@ | | met |
+| mu at the crossings (own row) | above 1.05 | | 1.173 (ff_cold_passives_wcs) | | met |
+| Common-mode mu at the crossings (own row) | above 1.05 | | 1.43 (ff_cold_passives_wcs) | | met |
+| Ringing at the crossings, every powerup bench (own rows) | at most 1 mV | | 3.2e-8 mV differential, 1.7e-4 mV common mode | | met |
+| Saturated output power, tt (stretch) | at least 3 dBm | 5.51 dBm | | 5.83 dBm | met |
+| Detector slope, -10 to 0 dBm (stretch) | at least 2 mV/dB | 2.70 mV/dB | 2.19 mV/dB (ss_hot) | | met |
+| Detector output at zero input (printed) | none | 0.00 mV | sigma 3.25 mV over 10 mismatch samples | | printed |
+| Model S21 against transistors at 190 GHz | within 1 dB | | | 0.035 dB (0.037 at ff_cold) | met |
+| Model S21 against transistors, 175 to 205 GHz (own row) | within 1 dB | | | 0.24 dB (0.27 at ff_cold) | met |
+| Model detector slope, tt (own row) | at least 2 mV/dB | | | 2.07 mV/dB | met |
+| Driver cell U at 190 GHz, own configuration | at least 1.5 dB | 5.68 dB | 2.52 dB (ss_hot) | | met |
+| Power stage cell K, own configuration | at least 1.05 | 2.37 | 2.22 (ff_cold) | | met |
+| Mirror cell v(iref), own configuration | at least 0.25 V | 0.504 V | 0.386 V (ss_cold) | | met |
+| Detector cell slope, own configuration | at least 2 mV/dB | 2.72 mV/dB | 2.21 mV/dB (ss_hot) | | met |
 
 Every line of the design carries the shunt capacitance of its z0, and the
 embedding is held so that the amplifier stays unconditionally stable with a
-fast cold device and wcs cap_cmim. That costs the power stage its boost at
-the locked corners, and S21 at tt is 10.80 dB against 12.09 dB for the landed
-design with lumped inductors (Design review, sections 12 and 13). The rows
-marked out of reach carry out_of_reach records in the locked limits and are
-printed with their best figures. Open rows and parts are listed in
-`signoff/pending`, which `make test` prints. The balun rows repeat the
-ringing rows with centre-tapped baluns on both ports, whose taps are grounded
-through 8 pH. The schematic power stage lacks the drawn cell's wiring
-capacitance, on which the networks were solved, so its gain is lower there.
-Each design failure met on the way is in Design failures.
+fast cold device and wcs cap_cmim. That costs the power stage most of its
+boost at the locked corners, and S21 at tt is 10.70 dB (Design review,
+sections 12, 13 and 16). The rows marked out of reach carry out_of_reach
+records in the locked limits and are printed with their best figures. Open
+rows and parts are listed in `signoff/pending`, which `make test` prints. The
+balun rows repeat the ringing rows with centre-tapped baluns on both ports,
+whose taps are grounded through 8 pH. Each design failure met on the way is
+in Design failures.
 
 ## Curves
 
 The plots below are generated by `make curves` (tools/plots.tcl) from the
-sparam bench at the four corners, the compress bench at tt and ss_hot and the
-detector bench at tt. The datasheet is doc/datasheet.rst.
+sparam, compress and detector benches at the four corners, each marking
+190 GHz or the limit of its row. The datasheet is doc/datasheet.rst.
 
 ![S21](doc/plots/s21.png)
 ![S11](doc/plots/s11.png)
 ![mu](doc/plots/mu.png)
 ![compression](doc/plots/compression.png)
+![peak Vce](doc/plots/vce.png)
 ![detector](doc/plots/detector.png)
 
 ## Using the IP
@@ -175,8 +180,8 @@ make test        # netlists, layouts, the model, the tool, fit and line tests, s
 make jmax        # fails on a jmax warning in any log under build/signoff, or on no logs
 make layout      # GDS of the drawn cells from their Magic scripts (build/layout)
 make model       # the Verilog-A model compiled by OpenVAF (build/model/booster.osdi)
-make plots       # PNG of each drawn cell in doc/plots
-make curves      # PNG of S21, S11, mu, compression and the detector in doc/plots
+make plots       # PNG of each drawn cell with its pin names and a scale bar in doc/plots
+make curves      # PNG of S21, S11, mu, compression, peak Vce and the detector in doc/plots
 make records     # compression, AM-PM, two tones and the detector through the model
 make touchstone  # a differential two-port of the amplifier, 1 to 400 GHz, per corner and crossing (build/touchstone)
 make views       # one netlist of the IP, the extracted cells and the top cell (build/views/booster.spice)
