@@ -134,14 +134,14 @@ set includes [format {.include %s
 } $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $root spice lumped_line.spice] \
     [file join $root spice booster.spice] [file join $env(SIGNOFF_DIR) blocks.spice]]
 
-# The first direct operating-point iteration of a block at ff_cold passed a
-# current through a mirror resistor that set off the kit's jmax warning before
-# it converged, so the operating point goes straight to gmin stepping.
+# With every cell extracted, gmin stepping from the start (noopiter) passed a
+# base feed resistor through a current that set off the kit's jmax warning in
+# the amplifier's deck at tt, while the direct iteration converges at every
+# corner without one, so the operating point takes ngspice's default path.
 set supply {vsupply supply 0 {vdd}
 rsupply supply vcc 0.2
 iref iref 0 1m
 rref iref 0 100k
-.option noopiter
 }
 
 # ------------------------------------------------------------------------------

@@ -449,7 +449,42 @@ begins.
      - Overshoot (dB)
      - Output 30 dB down after turn-off (ns)
      - Supply 13 to 15 ns after turn-off (uA)
-@PULSED@
+   * - tt
+     - 2.34
+     - -9.6
+     - -56.2
+     - 46.6
+     - 6.1
+     - 1.14
+     - 6.1
+     - 222
+   * - ss_hot
+     - 2.25
+     - -17.8
+     - -53.3
+     - 35.5
+     - 8.6
+     - 0.76
+     - 5.6
+     - 249
+   * - ss_cold
+     - 1.92
+     - -13.1
+     - -54.0
+     - 40.9
+     - 6.6
+     - 0.85
+     - 5.6
+     - 179
+   * - ff_cold
+     - 2.59
+     - -3.0
+     - -52.7
+     - 49.7
+     - 5.1
+     - 1.28
+     - 6.1
+     - 208
 
 The rows standby_supply (at most 50 uA, at the standby operating point),
 standby_rejection (at least 30 dB, both before the first turn-on and from
@@ -464,7 +499,10 @@ In standby the output is what the off stages pass: with its bases at gnd the
 off driver's Cbc is smaller than the cross-coupled capacitors that
 neutralise it when it is on, so it passes its input nearly unattenuated, and
 the off power stage isolates (Design review, section 16). The rejection is
-least at ss_hot, where the on gain is least.
+least at ss_hot, where the on gain is least. The plot shows the output power in
+each window at tt and ss_hot (``make curves``).
+
+.. image:: plots/pulsed.png
 
 12 Detector
 -----------
@@ -731,7 +769,7 @@ A deck takes the IP netlist with one ``.include`` after the kit's model
 ``.spiceinit``, which loads the OSDI models. tests/cases/user_deck.sp is
 such a deck: the IP between 100 ohm differential ports with a 1 mA sink. It
 runs at tt in ``make test`` (``make user-deck``), where S21 at 190 GHz is
-@USER@ dB against @BENCH@ dB from the sparam bench, within the 0.1 dB that
+10.707 dB against 10.699 dB from the sparam bench, within the 0.1 dB that
 the target holds.
 
 16 Changes from the MOS original

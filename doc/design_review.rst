@@ -1125,15 +1125,23 @@ finding with the fix taken here and the test or run that covers it.
    * - S8
      - The model followed the transistors at 190 GHz only.
      - major
-     - Not covered here. The model's band is later work.
-     - none yet (a row on the model's S21 error from 175 to 205 GHz is
-       planned)
+     - The three section shapes are fitted together so that their cascade
+       follows the cascade of the block two-ports from 170 to 210 GHz
+       (Design failures, entries 39 and 40).
+     - model bench, row model_band_error (at most 1 dB from 175 to 205 GHz
+       at every corner)
    * - S9
      - What a user takes was incomplete (netlists, Touchstone range,
        datasheet ratings, job count).
      - minor
-     - Not covered here. The deliverables are later work.
-     - none yet
+     - make views writes one IP netlist of the extracted cells and the top
+       cell, make touchstone covers 1 to 400 GHz at every corner, the
+       datasheet gives absolute maximum ratings, the fitted model parameters
+       and the detector's output at zero input, and every script that starts
+       simulations takes a job count.
+     - make user-deck in make test (tests/cases/user_deck.sp against the
+       sparam bench at tt), make touchstone, datasheet sections 3, 12, 14
+       and 15
    * - G1
      - One fixed lossless embedding bounds S21 at ss_hot near 6.4 dB and the
        least boost at 1.60 dB.

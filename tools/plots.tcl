@@ -29,6 +29,8 @@ set runs {
     detector ss_hot  detector_curves.txt {step_pout step_det}                      16
     detector ss_cold detector_curves.txt {step_pout step_det}                      16
     detector ff_cold detector_curves.txt {step_pout step_det}                      16
+    pulsed   tt      pulsed_curves.txt   {time_ns pout_dbm}                        156
+    pulsed   ss_hot  pulsed_curves.txt   {time_ns pout_dbm}                        156
 }
 
 proc fail {message} {
@@ -211,10 +213,22 @@ set xlabel "Output power (dBm)"
 set ylabel "Detector output det_p - det_n (mV)"
 set key inside top left
 plot for [i=1:4] detector(i) using 1:2 with linespoints ls i pt 7 ps 0.5 title word(corners, i)
-} $out $plots $plots $plots $plots $plots $plots]
+
+set output "%s/pulsed.png"
+set title "booster output with the reference sink switched, 190 GHz at -20 dBm"
+set xlabel "Time (ns)"
+set ylabel "Output power (dBm)"
+set key inside center right
+set arrow 3 from 3, graph 0 to 3, graph 1 nohead ls 9
+set arrow 4 from 63, graph 0 to 63, graph 1 nohead ls 9
+set label 3 "sink on" at 4, graph 0.05 left font ",8" textcolor "gray30"
+set label 4 "sink off" at 64, graph 0.05 left font ",8" textcolor "gray30"
+plot data."/pulsed.tt.dat" using 1:2 with lines ls 1 title "tt", \
+    data."/pulsed.ss_hot.dat" using 1:2 with lines ls 2 title "ss_hot"
+} $out $plots $plots $plots $plots $plots $plots $plots]
 
 file mkdir $plots
-set names {s21 s11 mu compression vce detector}
+set names {s21 s11 mu compression vce detector pulsed}
 foreach name $names {
     file delete -force $plots/$name.png
 }
