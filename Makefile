@@ -256,8 +256,10 @@ loadsweep: netlist layout
 records: netlist layout model
 	tclsh tools/records.tcl $(if $(JOBS),-jobs $(JOBS))
 
-# curves: the datasheet's plots of S21, S11, mu, compression and the detector.
-# touchstone: a differential 100 ohm two-port of the amplifier per corner.
+# curves: the datasheet's plots of S21, S11, mu, compression, peak Vce, the
+# detector and the pulsed output. touchstone: a differential 100 ohm two-port
+# of the amplifier from 1 to 400 GHz at every corner and crossing. JOBS caps
+# the simulations that these scripts run at once (default, the cores).
 
 curves: netlist layout model
 	@command -v gnuplot > /dev/null || { apt-get update && apt-get install -y gnuplot-nox; }

@@ -45,7 +45,7 @@ cap_cmim at its high corner, which the kit's locked corners do not pair
 
 Unless a section names another command, every figure in this datasheet is
 from ``signoff run`` of signoff/booster.toml, signoff/crossings.toml and the
-four cell configurations in ``.ci/run`` on a clean clone of commit @RUN@.
+four cell configurations in ``.ci/run`` on a clean clone of commit 229d799.
 
 2 Ports
 -------
@@ -362,7 +362,9 @@ with the mismatched terminations at the locked corners, and at most 3.2e-8
 and 1.7e-4 mV at the crossings, against a limit of 1 mV. An earlier design,
 before the crossings were held, rang at 290 mV with the mismatched
 terminations at ff_cold_cap_wcs (Design failures, entry 31), so the bench sees
-that oscillation. The power stage's K at 190 GHz is at least 2.23 at every
+that oscillation. With the cross-coupled capacitors doubled (``make
+unstable`` on this design) the output rang at 1206 mV, so the bench still
+sees an over-neutralised amplifier. The power stage's K at 190 GHz is at least 2.23 at every
 locked corner and the driver's at least 1.09, and at the MIM crossings they
 fall to 0.74 and 0.40 (``tclsh tools/solve.tcl`` on this design), where the
 loss paths of the networks hold the amplifier's mu (Design review, sections
@@ -615,7 +617,7 @@ detector law and its time constant to the detector's steps. The pin drop and
 the supply current come from the blocks' operating points, the detector's
 own idle current left out. The bench then runs the model and compares its
 S21 with a two-port of the whole transistor amplifier, at 190 GHz (row
-model_s21_error) and as the largest difference of |S21| from 175 to 205 GHz
+model_s21_error) and as the largest difference of the magnitude of S21 from 175 to 205 GHz
 in 1 GHz steps (row model_band_error, at most 1 dB). The model's figures at
 each corner are below.
 

@@ -821,7 +821,7 @@ failures, entry 14).
 
 The mirror's fingers went from 20 to 33 um in this revision (Design
 failures, entry 12). With the same 1 uA per um, the kit's PSP model gives a
-PMOS diode |Vgs| of 0.49 V with 20 um fingers and 0.61 V with 33 um fingers
+PMOS diode Vsg of 0.49 V with 20 um fingers and 0.61 V with 33 um fingers
 (an ngspice operating point of one diode at 1 mA, tt), and 0.46 V with 10 um
 and 0.74 V with 100 um fingers. That is why v(iref) fell by about 0.12 V. The
 ratios of the mirror do not depend on it, and the stage currents moved by

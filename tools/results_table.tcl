@@ -172,6 +172,8 @@ foreach row $rows {
     set netlist [expr {[dict exists $netlists $name] ? [dict get $netlists $name] : "-"}]
     if {[string match model.* [dict get $row figure]]} {
         set netlist model
+    } elseif {[string match *.area_um2 [dict get $row figure]]} {
+        set netlist drawn
     } else {
         switch -- $netlist {
             schematic                    { set netlist "schematic" }

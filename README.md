@@ -43,7 +43,7 @@ simulated from its extracted netlist.
 
 The figures below are from `signoff run` of `signoff/booster.toml`,
 `signoff/crossings.toml` and the four cell configurations in `.ci/run` on a
-clean clone of this design (commit @RUN@). Every cell is drawn, and every
+clean clone of this design (commit 229d799). Every cell is drawn, and every
 bench simulates the whole amplifier from the four extracted netlists. The
 model column is the Verilog-A model fitted at tt by the model bench of the
 same sign-off run. The worst corner is the one with the least margin among
@@ -132,8 +132,9 @@ four cells as extracted from their layouts, `lumped_line.spice` and
 `booster.spice` with the top cell. A deck includes it once after the kit's
 model `.lib` lines, beside the kit's `.spiceinit` (which loads the OSDI models
 and sets the model search path) with `PDK=ihp-sg13g2` set. The deck below is
-`tests/cases/user_deck.sp`, which `make test` runs at tt (`make user-deck`)
-and holds to the sparam bench's S21 at 190 GHz within 0.1 dB.
+`tests/cases/user_deck.sp` without its title and comment lines. `make test`
+runs it at tt (`make user-deck`) and holds its S21 at 190 GHz to the sparam
+bench's within 0.1 dB.
 
 ```
 .lib cornerMOSlv.lib mos_tt
