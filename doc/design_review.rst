@@ -1548,8 +1548,9 @@ previous best and checked with ``signoff sim signoff/booster.toml sparam
 
 The spread comes from the kit's HBT mismatch model, which varies each
 device's area, and so its capacitances, by 10 percent (one sigma) whatever
-its Nx. Doubling the stages' DC degeneration lowered the stage currents by 10
-percent and S21 at tt by 0.29 dB and left the spread as it was (sigma 0.33 dB),
+its Nx. On the design of attempt 2, doubling the stages' DC degeneration
+lowered the stage currents by 10 percent and S21 at tt by 0.29 dB and left
+the spread as it was (sigma 0.33 dB),
 so the spread is the networks' tuning against the devices' capacitance and
 not their currents. In attempt 4 the larger series capacitor lets the drawn
 base lead set most of X_in, with 3.7 pH of base line where attempt 1 needed
@@ -1563,8 +1564,8 @@ In standby the output is set by what the off stages pass. With the sink off
 the driver's bases sit at gnd and its Vbc at -vcc, where Cbc is smaller than
 the cross-coupled capacitors that neutralise it when the stage is on, so the
 off driver passes its input to its collectors almost unattenuated and the off
-power stage gives about 13 dB of isolation (ac analysis at tt and ss_hot on
-attempt 1). The rejection is that isolation plus the on gain, which is least
+power stage gives about 13 dB of isolation (ac analysis at tt and ss_hot
+with the drawn driver, before the networks were solved again). The rejection is that isolation plus the on gain, which is least
 at ss_hot.
 
 The lines of the kept design, as ``tclsh tools/solve.tcl`` prints them with
