@@ -234,8 +234,13 @@ let power_ic_top_ma  = 1e3*max(average(ic_pp, top_span), average(ic_pn, top_span
 print driver_ic_top_ma
 print power_ic_top_ma
 
-* available drive at which the peak Vce of either pair first reaches 1.5 V
+* available drive at which the peak Vce of either pair first reaches 1.5 V,
+* left out where the first step already reaches it
 let vce_limit_found = 0
+if vce_step[0] ge 1.5
+  let vce_limit_found = 2
+  echo note: peak Vce reaches 1.5 V at the first step of the sweep
+end
 let step = 1
 while step lt sweep_steps
   if vce_limit_found = 0

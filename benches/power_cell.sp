@@ -10,41 +10,11 @@
 * voltage moves the current more over the corners than the mirror does.
 .param vbias = 0.95
 
-* ------------------------------------------------------------------------------
-* Supply and bias reference, each with a 2 pF feed capacitor
-* ------------------------------------------------------------------------------
-vsupply  supply 0     {vdd}
-rsupply  supply vcc   0.2
-xcvcc    vcc    dvcc  cap_cmim w=36u l=36u m=1
-xrvcc    dvcc   0     0 rsil w=10u l=2.6u m=1 b=0
-
-vref     ref    0     {vbias}
-rref     ref    bias  100
-xcbias   bias   0     cap_cmim w=36u l=36u m=1
-
-* ------------------------------------------------------------------------------
-* Stage with its leads and feeds, cross-coupling leads as in booster
-* ------------------------------------------------------------------------------
+* stage with its leads and feeds, cross-coupling leads as in booster
 xcore in_p in_n cross_p cross_n out_p out_n base_p base_n coll_p coll_n
 + emit_p emit_n bias vcc 0 power_core
 xlead_p  cross_p out_p lumped_lead l=7.55p
 xlead_n  cross_n out_n lumped_lead l=7.55p
 
-vport1   in_p   in_n  dc 0 ac 1 portnum 1 z0 100
-vport2   out_p  out_n dc 0 ac 0 portnum 2 z0 100
-rfloat1  in_p   0     1g
-rfloat2  out_p  0     1g
-
-.control
-set num_threads=1
-op
-let supply_ma = -1e3*i(vsupply)
-let vbe_v = v(base_p) - v(emit_p)
-print supply_ma vbe_v
-
-sp lin 3 189e9 191e9
-let delta = s_1_1*s_2_2 - s_1_2*s_2_1
-let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2) / (2*mag(s_1_2*s_2_1))
-meas sp k_190 find k at=190e9
-.endc
+.include ../benches/stage_cell.spice
 .end

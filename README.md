@@ -288,9 +288,9 @@ names and a scale bar.
 | `xschem/` | leaf schematics: driver_stage, power_stage, bias_mirror, envelope_detector |
 | `spice/` | lumped_line.spice, booster.spice |
 | `layout/` | Magic scripts of the drawn cells, their KLayout PCell helpers, the plot script |
-| `benches/` | sparam, stage (command), model (command), tone, compress, idle, powerup, powerup_balun and powerup_mismatch (with powerup_kicks.spice), detector, loadsweep, driver_cell, power_cell, mirror_cell, fourier.spice (Fourier functions shared by the transient benches) |
+| `benches/` | sparam, stage (command), model (command), tone, compress, idle, pulsed, powerup, powerup_balun and powerup_mismatch (with powerup_kicks.spice), detector, detector_zero, loadsweep, the cell benches driver_cell and power_cell (with stage_cell.spice), detector_cell and mirror_cell, fourier.spice (Fourier functions shared by the transient benches) |
 | `model/` | booster.va (Verilog-A model), fit.tcl (its fit from the block simulations) |
 | `tools/` | gainboost.tcl, solve.tcl, microstrip.tcl (z0 of a TopMetal2 line), trim.tcl, corner_law.tcl, records.tcl, plots.tcl, touchstone.tcl, model_table.tcl, results_table.tcl, and text.tcl and sim_runs.tcl shared by the scripts |
 | `signoff/` | booster.toml, booster.limits.toml (locked copy), crossings.toml (MIM and device crossings), driver_stage.toml, power_stage.toml, bias_mirror.toml, envelope_detector.toml, pending |
-| `tests/` | gainboost.test, fit.test, line.test, cases/ (records.toml for the recorded runs, the patch of `make unstable`), faults/ |
+| `tests/` | gainboost.test, fit.test, line.test, cases/ (records.toml for the recorded runs, the patch of `make unstable`, user_deck.sp), faults/ |
 | `doc/` | datasheet.rst (with results_table.rst, written by tools/results_table.tcl), model_parameters.rst (written by tools/model_table.tcl), design_review.rst, failures.rst, plots/ |
