@@ -61,10 +61,14 @@ The top cell is ``booster in_p in_n out_p out_n det_p det_n iref vcc gnd``
      - Description
    * - in_p, in_n
      - input
-     - 190 GHz, 100 ohm differential, DC-blocked inside
+     - 190 GHz, 100 ohm differential. Each pin has a resistive DC path to
+       gnd through the input network's shunt loss resistors, so a source at a
+       DC level needs its own blocking capacitor
    * - out_p, out_n
      - output
-     - into a 100 ohm differential load, DC-blocked inside
+     - into a 100 ohm differential load. Each pin has a resistive DC path to
+       gnd through the output network's shunt loss resistors, so a load at a
+       DC level needs its own blocking capacitor
    * - det_p, det_n
      - output
      - detector voltage, det_p - det_n rises with output power, load 100 kohm

@@ -32,8 +32,8 @@ simulated from its extracted netlist.
 
 | Port | Direction | Description |
 |---|---|---|
-| in_p, in_n | input | 190 GHz, 100 ohm differential, DC-blocked inside |
-| out_p, out_n | output | 100 ohm differential load, DC-blocked inside |
+| in_p, in_n | input | 190 GHz, 100 ohm differential. Each pin has a resistive DC path to gnd through the input network's shunt loss resistors, so a source at a DC level needs its own blocking capacitor |
+| out_p, out_n | output | 100 ohm differential load. Each pin has a resistive DC path to gnd through the output network's shunt loss resistors, so a load at a DC level needs its own blocking capacitor |
 | det_p, det_n | output | detector voltage, det_p - det_n rises with output power, load 100 kohm or more |
 | iref | input | 1 mA drawn out of the pin by a sink to gnd, the pin stays at least 0.25 V above gnd |
 | vcc | supply | 1.2 V (1.14 to 1.26 V) |
@@ -293,4 +293,4 @@ names and a scale bar.
 | `tools/` | gainboost.tcl, solve.tcl, microstrip.tcl (z0 of a TopMetal2 line), trim.tcl, corner_law.tcl, records.tcl, plots.tcl, touchstone.tcl, model_table.tcl, results_table.tcl, and text.tcl and sim_runs.tcl shared by the scripts |
 | `signoff/` | booster.toml, booster.limits.toml (locked copy), crossings.toml (MIM and device crossings), driver_stage.toml, power_stage.toml, bias_mirror.toml, envelope_detector.toml, pending |
 | `tests/` | gainboost.test, fit.test, line.test, cases/ (records.toml for the recorded runs, the patch of `make unstable`, user_deck.sp), faults/ |
-| `doc/` | datasheet.rst (with results_table.rst, written by tools/results_table.tcl), model_parameters.rst (written by tools/model_table.tcl), design_review.rst, failures.rst, plots/ |
+| `doc/` | datasheet.rst (with results_table.rst, written by tools/results_table.tcl), model_parameters.rst (written by tools/model_table.tcl), design_review.rst, failures.rst, attempts/ (the recorded attempts on each row out of reach, a file each), plots/ |
